@@ -1,0 +1,12 @@
+Minstep S-parameters under mismatch at band edges and centre
+* ------------------------------------------------------------------------------
+* mismatch.sp   Steps of every state at 3.3, 3.55 and 3.8 GHz
+* ------------------------------------------------------------------------------
+
+.control
+set points = 3
+.endc
+
+.include sweep_states.inc
+
+.end

@@ -1,0 +1,29 @@
+* ------------------------------------------------------------------------------
+* atten_core.spice   Five attenuator bits and their gate drivers
+* ------------------------------------------------------------------------------
+
+.subckt atten_core rfc com d0 d1 d2 d3 d4 vdd vss
+
+* Bits, RFC to COM
+xb0p5 rfc n1  att0 attb0 vdd vss bit_t0p5
+xb4   n1  n2  att3 attb3 vdd vss bit_pi4
+xb1   n2  n3  att1 attb1 vdd vss bit_t1
+xb8   n3  n4  att4 attb4 vdd vss bit_pi8
+xb2   n4  com att2 attb2 vdd vss bit_t2
+
+* Gate drivers
+xdrv0 d0 att0 attb0 vdd vss driver
+xdrv1 d1 att1 attb1 vdd vss driver
+xdrv2 d2 att2 attb2 vdd vss driver
+xdrv3 d3 att3 attb3 vdd vss driver
+xdrv4 d4 att4 attb4 vdd vss driver
+
+* RF line wire loads
+* Estimated for a 10 um wide met5 line, about 80 um per bit, with its via
+* stacks down to the devices.
+cw1 n1  vss 10f
+cw2 n2  vss 10f
+cw3 n3  vss 10f
+cw4 n4  vss 10f
+
+.ends atten_core
