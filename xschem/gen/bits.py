@@ -15,11 +15,11 @@ UNITS = {5.73: (72.76, 56.64), 2.85: (144.7, 113.6)}
 # ------------------------------------------------------------------------------
 
 BITS = {
-    "bit_pi8":  dict(kind="pi", step=8.0, series=210.5, always_on=30.0,  shunt=25.7,  r1=43.08, r2=95.05,  cc=94.9e-15),
-    "bit_pi4":  dict(kind="pi", step=4.0, series=399.3, always_on=73.5,  shunt=20.0,  r1=11.55, r2=125.0,  cc=76.6e-15),
-    "bit_t2":   dict(kind="t",  step=2.0, series=377.4, always_on=399.3, shunt=23.4,  r1=2.51,  r2=117.3,  cc=23.8e-15),
-    "bit_t1":   dict(kind="t",  step=1.0, series=118.5, always_on=216.2, shunt=20.0,  r1=2.50,  r2=539.3,  cc=8.0e-15),
-    "bit_t0p5": dict(kind="t",  step=0.5, series=101.7, always_on=558.4, shunt=241.7, r1=2.50,  r2=2000.0, cc=8.1e-15),
+    "bit_pi8":  dict(kind="pi", step=8.0, series=194.4, always_on=31.8,  shunt=27.5,  r1=46.63, r2=101.53, cc=88.1e-15),
+    "bit_pi4":  dict(kind="pi", step=4.0, series=393.0, always_on=79.8,  shunt=20.0,  r1=15.37, r2=148.39, cc=61.8e-15),
+    "bit_t2":   dict(kind="t",  step=2.0, series=403.7, always_on=387.8, shunt=25.8,  r1=2.50,  r2=116.88, cc=23.5e-15),
+    "bit_t1":   dict(kind="t",  step=1.0, series=182.9, always_on=326.1, shunt=20.0,  r1=2.53,  r2=414.51, cc=8.4e-15),
+    "bit_t0p5": dict(kind="t",  step=0.5, series=122.7, always_on=544.3, shunt=212.2, r1=2.50,  r2=1997.2, cc=9.0e-15),
 }
 
 WIRE_LOAD = 3e-15
