@@ -11,7 +11,7 @@ CORNER   ?= tt
 CELLS    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 spdt driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup schematics netlist test sim signoff clean
+.PHONY: all setup schematics netlist test sim signoff fit clean
 
 all: signoff
 
@@ -62,6 +62,16 @@ sim: setup netlist
 
 signoff: setup netlist
 	signoff run signoff/minstep.toml
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# Prints fitted bit sizes and inductors; they are copied into xschem/gen/bits.py
+# and spice/minstep.spice by hand, rounded.
+fit: setup
+	$(PYTHON) design/fet_table.py build/design
+	cd design && OPENBLAS_NUM_THREADS=1 $(PYTHON) fit.py ../build/design
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ The first 8 dB bit, sized with 2 kohm body and gate resistors, lost 0.55 dB in t
 1.2 Steps move with switch resistance across corners
 -----------------------------------------------------
 
-A chain tuned at tt alone, with each Mp stack at 10 to 15 % of its R2, gave an RMS amplitude error of 0.02 dB at tt, 0.42 dB at ss_hot and 0.34 dB at ff_cold (nodal model of the chain built from ngspice Y-parameters of one FET at each corner). Every step shrinks as Ron rises, because the bypass FET leaves the path when its bit attenuates and the shunt FETs add to R2. Each bit now carries always-on FETs (Mc) in series with R1, of the same device, so the attenuating loss rises with Ron as the reference loss does. The sizes of every bit and both inductors were fitted together at tt, ss_hot and ff_cold. This trades reference loss for tracking: the loss at tt rose from 2.4 dB to about 3.5 dB, which is within the specification's limit of 8 dB.
+A chain tuned at tt alone, with each Mp stack at 10 to 15 % of its R2, gave an RMS amplitude error of 0.02 dB at tt, 0.42 dB at ss_hot and 0.34 dB at ff_cold (nodal model of the chain built from ngspice Y-parameters of one FET at each corner). Every step shrinks as Ron rises, because the bypass FET leaves the path when its bit attenuates and the shunt FETs add to R2. Each bit now carries always-on FETs (Mc) in series with R1, of the same device, so the attenuating loss rises with Ron as the reference loss does. The sizes of every bit and both inductors were fitted together at tt, ss_hot and ff_cold. This trades reference loss for tracking: the loss at tt rose from 2.4 dB to 3.4 dB (sparams bench, tt), within the limit of 8 dB, and the RMS amplitude error of the schematic is 0.05 dB at tt and at most 0.21 dB over the five corners (sparams bench, every corner).
 
 1.3 The well diode model gives a false operating point
 -------------------------------------------------------

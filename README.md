@@ -51,6 +51,7 @@ One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .c
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics (bits, SPDT, driver), written by the generators in xschem/gen/ |
+| design/ | the nodal model of the chain and the fit of bit sizes and inductors (`make fit`) |
 | spice/ | hand-written levels above the leaves (atten_core, minstep) and the inductor model ind_q15 |
 | benches/ | ngspice decks of the sign-off benches |
 | scripts/ | measurement scripts that turn bench output into figures |
