@@ -60,7 +60,7 @@ def shunt_arm(sheet, x, y, size, node, tag):
               f"Cc {size['cc'] * 1e15:.1f} fF: cancels the lead of Ms(off) at 3.55 GHz")
     for index, (drain, source) in enumerate([(arm, f"{tag}_mid"), (f"{tag}_mid", "vss")]):
         rf_fet(sheet, x + 400, y + 500 + 300 * index, size["shunt"], drain, "att", source, f"{tag}{index + 1}",
-               f"W {size['shunt']:g}: stack of two, off in the reference state")
+               f"W {size['shunt']:g}, Ron {1800 / size['shunt']:.0f} ohm for the stack of two, off in the reference state")
     sheet.wire_load(x - 400, y, arm, WIRE_LOAD)
 
 
@@ -68,13 +68,16 @@ def draw(name, size):
     sheet = Sheet(name, f"{size['step']:g} dB switched-{'pi' if size['kind'] == 'pi' else 'T'} attenuator bit",
                   "xschem/gen/bits.py")
     sheet.ports(["in", "out", "att", "att_b", "vdd", "vss"])
+    sheet.text("Every size below was fitted with the whole chain at tt, ss_hot and ff_cold\n"
+               "(design/fit.py). Ron is about 900 ohm um / W at tt.", -300, -1700, 0.3)
 
     sheet.text("---- Bypass ----", -400, -1350, 0.4)
     rf_fet(sheet, 0, -1200, size["series"], "in", "att_b", "out", "series",
-           f"W {size['series']:g}: its Coff sets the phase lead that Cc cancels")
+           f"W {size['series']:g}, Ron {900 / size['series']:.1f} ohm: its Coff sets the phase lead that Cc cancels")
 
     sheet.text("---- Series arm ----", 1500, -1350, 0.4)
-    always_on = f"W {size['always_on']:g}: always on, so the attenuating loss\ntracks the Ron of the bypass across corners"
+    always_on = (f"W {size['always_on']:g}, Ron {900 / size['always_on']:.1f} ohm: always on, so the attenuating\n"
+                 "loss tracks the Ron of the bypass across corners")
     if size["kind"] == "pi":
         resistor_bank(sheet, 1600, -1200, size["r1"], "in", "r1_end", "R1")
         rf_fet(sheet, 3200, -1200, size["always_on"], "r1_end", "vdd", "out", "track", always_on)
