@@ -31,3 +31,8 @@ With one p-well under both FETs of each SPDT stack, the isolation of the off arm
 -----------------------------------------------------------------------------
 
 The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where the sparams bench gave 10.4 dB (sparams bench, tt). The nodal model had been checked against plain ngspice runs of each bit, and those carried twice the poly capacitance of every res_high_po. The kit's xschem symbol writes m=1 on each resistor instance, and plain ngspice then replaces the m=0.5 of the model's two poly capacitors. The sign-off runs set ngbehavior=hsa, under which the model's own value holds. Every scratch run now uses the same ngspice settings as the sign-off, and the nodal model carries the model's capacitance. With that, the model and the bench agree within 0.05 dB of RMS amplitude error and 0.1 dB of return loss at tt.
+
+1.6 The P1dB sweep cannot reach compression
+-------------------------------------------
+
+The stepped-power transient reaches +19 dBm with only 0.52 dB of compression from RFC to TX and 0.69 dB from RX to RFC (p1db bench, tt). At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. The stacks and the gate and body resistors hold the switch linear past the range that the simulation can follow, so the figure has no 1 dB point and the row stays open with that reason.
