@@ -27,11 +27,29 @@ The top level is the subcircuit minstep in spice/minstep.spice.
 | tx_en | CMOS input | 1 connects RFC to TX, 0 connects RFC to RX |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
-The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC. tx_en must change with RF off, because both series FETs of the SPDT conduct for a few nanoseconds after its edge.
+The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC. tx_en must change with RF off, because both series FETs of the SPDT conduct for about 4 ns after its edge.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below is from `signoff run signoff/minstep.toml` in the CI run of commit 2caa5a1 (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C; ff at 1.98 V, -40 and 95 C) on the schematic, over 3.3 to 3.8 GHz. The rows marked extracted in the specification still await the drawn core, so their figures here come from the schematic.
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| RMS phase error, 32 states | at most 3 deg | 1.44 deg | ff_hot | met, schematic |
+| RMS amplitude error, 32 states | at most 0.4 dB | 0.214 dB | ss_hot | met, schematic |
+| Reference-state insertion loss | at most 8 dB | 4.44 dB | ss_hot | met, schematic |
+| Return loss, every state | at least 10 dB | 11.06 dB | ss_hot | met, schematic |
+| Isolation of the off SPDT arm | at least 25 dB | 35.1 dB | ss_hot | met, schematic |
+| Input P1dB, reference state | at least +5 dBm | none | every corner | open: under 1 dB of compression at +19 dBm, where the simulation stops |
+| Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.019 uW | tt | met, schematic |
+| Smallest step under mismatch, 20 samples | above 0 dB | 0.372 dB | tt | met, schematic |
+| Whole circuit in transient, tt | at most 0.4 dB | 0.017 dB | tt | met, schematic |
+| Whole circuit in transient, every corner | at most 0.4 dB | 0.118 dB | ss_hot | met, schematic |
+| Model against transistors | at most 0.2 dB | none | | open: the model is not built yet |
+| IIP3 (stretch) | at least +15 dBm | +32.0 dBm | ss_hot | met, schematic |
+| Settling (stretch) | at most 20 ns | 9.98 ns | ss_hot | met, schematic |
+
+At tt the reference-state loss is 3.36 dB, the RMS amplitude error 0.05 dB and the RMS phase error 0.54 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge (settling bench, every corner). The last full CI run took 285 s of wall time on 8 cores.
 
 ## 3 Use
 
