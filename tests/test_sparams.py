@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_sparams.py   Tests of the S-parameter bench's figures script
 # ------------------------------------------------------------------------------
-#
-# 1. The asymmetric pi network, run in ngspice and read back, against its
-#    analytic answer; 2. the same network with its ports swapped; 3. missing,
-#    garbled and truncated files; 4. the figures on synthetic state sets.
 
 import importlib.util
 import shutil

@@ -6,10 +6,6 @@ Asymmetric pi network with an analytic answer
 * Shunt 100 ohm in parallel with 1 pF at node a, 30 ohm in series from a to b,
 * shunt 200 ohm at node b. At 3.55 GHz, with a at port 1: S11 -6.78 dB,
 * S22 -16.93 dB, S21 -6.73 dB at -26.7 degrees.
-*
-* Writes, in the folder ngspice runs in:
-*   pi_network.s2p   node a at port 1, node b at port 2
-*   pi_swapped.s2p   the same network with its ports reversed (swap = 1)
 
 .param swap = 0
 

@@ -61,7 +61,7 @@ def shunt_arm(sheet, x, y, size, node, tag):
     for index, (drain, source) in enumerate([(arm, f"{tag}_mid"), (f"{tag}_mid", "vss")]):
         rf_fet(sheet, x + 400, y + 500 + 300 * index, size["shunt"], drain, "att", source, f"{tag}{index + 1}",
                f"W {size['shunt']:g}, Ron {1800 / size['shunt']:.0f} ohm for the stack of two, off in the reference state")
-    sheet.wire_load(x - 400, y, arm, WIRE_LOAD)
+    sheet.wire_load(x - 400, y, arm, WIRE_LOAD, "arm wiring, estimate")
 
 
 def draw(name, size):
@@ -92,7 +92,7 @@ def draw(name, size):
         resistor_bank(sheet, 4400, -1200, size["r1"], "r1_out", "out", "R1, out")
         sheet.text("---- Shunt arm ----", -400, -150, 0.4)
         shunt_arm(sheet, 0, 0, size, "mid", "shunt")
-        sheet.wire_load(-400, -900, "mid", WIRE_LOAD)
+        sheet.wire_load(-400, -900, "mid", WIRE_LOAD, "mid node wiring, estimate")
     return sheet
 
 

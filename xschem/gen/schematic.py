@@ -137,7 +137,7 @@ def well(width, fingers):
     rows = math.ceil(fingers / 40)
     across = min(fingers, 40) * 0.454 + 3.0
     along = rows * (width / fingers + 0.75) + 3.0
-    return across * along, 2 * (across + along), f"p-well {across:.1f} x {along:.1f} um"
+    return across * along, 2 * (across + along), f"pw2dn: p-well {across:.1f} x {along:.1f} um"
 
 
 def rf_fet(sheet, x, y, width, drain, control, source, tag, note):
@@ -147,7 +147,7 @@ def rf_fet(sheet, x, y, width, drain, control, source, tag, note):
     rg_length, rg = gate_resistor(width)
     rb_length, rb = body_resistor(width)
     area, perimeter, size = well(width, fingers)
-    sheet.res_high_po(x - 300, y, 0.35, rg_length, control, gate, f"Rg {rg / 1e3:.1f} kohm")
+    sheet.res_high_po(x - 300, y, 0.35, rg_length, control, gate, f"Rg {rg / 1e3:.1f} kohm: 12 x Xgs(off) at 3.3 GHz")
     sheet.mos("nfet", x, y, width, fingers, drain, gate, source, body, note)
-    sheet.res_high_po(x + 500, y, 0.35, rb_length, body, "vss", f"Rb {rb / 1e3:.1f} kohm")
+    sheet.res_high_po(x + 500, y, 0.35, rb_length, body, "vss", f"Rb {rb / 1e3:.1f} kohm: at least 10 x Xj at 3.3 GHz")
     sheet.pw2dn(x + 700, y, body, area, perimeter, size)
