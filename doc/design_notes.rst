@@ -35,4 +35,4 @@ The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where 
 1.6 The P1dB sweep cannot reach compression
 -------------------------------------------
 
-The stepped-power transient reaches +19 dBm with only 0.52 dB of compression from RFC to TX and 0.69 dB from RX to RFC (p1db bench, tt). At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. The stacks and the gate and body resistors hold the switch linear past the range that the simulation can follow, so the figure has no 1 dB point and the row stays open with that reason.
+The stepped-power transient reaches +19 dBm with only 0.52 dB of compression from RFC to TX and 0.69 dB from RX to RFC (p1db bench, tt), and with at most 0.71 dB at ff_hot and ff_cold. At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. At ss_hot and ss_cold the run already stops near +18 dBm, on a time step too small at the source of a driver FET (p1db bench in the CI run). The stacks and the gate and body resistors hold the switch linear past the range that the simulation can follow, so the figure has no 1 dB point and the row stays open with that reason.

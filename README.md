@@ -40,7 +40,7 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Reference-state insertion loss | at most 8 dB | 4.44 dB | ss_hot | met, schematic |
 | Return loss, every state | at least 10 dB | 11.06 dB | ss_hot | met, schematic |
 | Isolation of the off SPDT arm | at least 25 dB | 35.1 dB | ss_hot | met, schematic |
-| Input P1dB, reference state | at least +5 dBm | none | every corner | open: under 1 dB of compression at +19 dBm, where the simulation stops |
+| Input P1dB, reference state | at least +5 dBm | none | every corner | open: at most 0.71 dB of compression at +19 dBm (tt, ff), and the ss runs stop near +18 dBm |
 | Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.019 uW | tt | met, schematic |
 | Smallest step under mismatch, 20 samples | above 0 dB | 0.372 dB | tt | met, schematic |
 | Whole circuit in transient, tt | at most 0.4 dB | 0.017 dB | tt | met, schematic |
