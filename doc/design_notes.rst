@@ -30,7 +30,7 @@ With one p-well under both FETs of each SPDT stack, the isolation of the off arm
 1.5 Sizing runs without the sign-off's ngspice settings misjudged return loss
 -----------------------------------------------------------------------------
 
-The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where the sparams bench gave 10.4 dB (sparams bench, tt). The nodal model had been checked against plain ngspice runs of each bit, and those carried twice the poly capacitance of every res_high_po. The kit's xschem symbol writes m=1 on each resistor instance, and plain ngspice then replaces the m=0.5 of the model's two poly capacitors. The sign-off runs set ngbehavior=hsa, under which the model's own value holds. Every scratch run now uses the same ngspice settings as the sign-off, and the nodal model carries the model's capacitance. With that, the model and the bench agree within 0.05 dB of RMS amplitude error and 0.1 dB of return loss at tt.
+The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where the sparams bench gave 10.4 dB (sparams bench, tt). The nodal model had been checked against plain ngspice runs of each bit, and those carried twice the poly capacitance of every res_high_po. The kit's xschem symbol writes m=1 on each resistor instance, and plain ngspice then replaces the m=0.5 of the model's two poly capacitors. The sign-off runs set ngbehavior=hsa, under which the model's own value holds. Every scratch run now uses the same ngspice settings as the sign-off, and the nodal model carries the model's capacitance. With that, the model and the bench agree within 0.05 dB of RMS amplitude error and 0.1 dB of return loss at tt. The sizes kept in the schematics were fitted on FET tables taken before that change. Rerun on the sign-off's settings, design/fit.py moves no size by more than 15 %, and its sizes do worse at ss_hot on the sparams bench (0.24 against 0.21 dB RMS amplitude error, 10.8 against 11.1 dB return loss), because the fit holds every resistor at its nominal corner. The kept sizes stay until the fit carries the passive corners.
 
 1.6 The P1dB sweep cannot reach compression
 -------------------------------------------

@@ -186,13 +186,18 @@ def test_empty_file(tmp_path, script):
     assert "empty file" in done.stderr
 
 
+def small_dump(tmp_path, script, names, edit=None):
+    """Five rows of made-up data under the given column names, one row edited."""
+    rows = [" ".join(f"{k * 1e-12 + n: .10e}" for n in range(len(names))) for k in range(5)]
+    if edit:
+        row, change = edit
+        rows[row] = change(rows[row])
+    (tmp_path / SCRIPT_FILES[script]).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
 @pytest.mark.parametrize("script", SCRIPT_FILES)
 def test_garbled_value(tmp_path, script):
-    module = globals()[script]
-    names = ["time", *module.COLUMNS]
-    rows = [" ".join(f"{k * 1e-12 + n: .10e}" for n in range(len(names))) for k in range(5)]
-    rows[2] = rows[2].replace("e", "x", 1)
-    (tmp_path / SCRIPT_FILES[script]).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    small_dump(tmp_path, script, ["time", *globals()[script].COLUMNS], (2, lambda row: row.replace("e", "x", 1)))
     done = run_cli(script, tmp_path)
     assert done.returncode != 0
     assert "line 4" in done.stderr and "not a number" in done.stderr
@@ -200,11 +205,7 @@ def test_garbled_value(tmp_path, script):
 
 @pytest.mark.parametrize("script", SCRIPT_FILES)
 def test_short_row(tmp_path, script):
-    module = globals()[script]
-    names = ["time", *module.COLUMNS]
-    rows = [" ".join(f"{k * 1e-12 + n: .10e}" for n in range(len(names))) for k in range(5)]
-    rows[3] = rows[3].rsplit(" ", 1)[0]
-    (tmp_path / SCRIPT_FILES[script]).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    small_dump(tmp_path, script, ["time", *globals()[script].COLUMNS], (3, lambda row: row.rsplit(" ", 1)[0]))
     done = run_cli(script, tmp_path)
     assert done.returncode != 0
     assert "line 5" in done.stderr
@@ -212,13 +213,10 @@ def test_short_row(tmp_path, script):
 
 @pytest.mark.parametrize("script", SCRIPT_FILES)
 def test_missing_column(tmp_path, script):
-    module = globals()[script]
-    names = ["time", *module.COLUMNS[:-1]]
-    rows = [" ".join(f"{k * 1e-12 + n: .10e}" for n in range(len(names))) for k in range(5)]
-    (tmp_path / SCRIPT_FILES[script]).write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    small_dump(tmp_path, script, ["time", *globals()[script].COLUMNS[:-1]])
     done = run_cli(script, tmp_path)
     assert done.returncode != 0
-    assert f"no column {module.COLUMNS[-1]}" in done.stderr
+    assert f"no column {globals()[script].COLUMNS[-1]}" in done.stderr
 
 
 @pytest.mark.parametrize("script", SCRIPT_FILES)

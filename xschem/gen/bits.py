@@ -69,7 +69,10 @@ def draw(name, size):
                   "xschem/gen/bits.py")
     sheet.ports(["in", "out", "att", "att_b", "vdd", "vss"])
     sheet.text("Every size below was fitted with the whole chain at tt, ss_hot and ff_cold\n"
-               "(design/fit.py). Ron is about 900 ohm um / W at tt.", -300, -1700, 0.3)
+               "(fit of design/fit.py on FET tables taken without ngbehavior=hsa). Rerun on\n"
+               "the sign-off's settings, the fit moves no size by more than 15 %, and the\n"
+               "sparams bench favours the sizes kept here at ss_hot, because the fit holds\n"
+               "resistors at their nominal corner. Ron is about 900 ohm um / W at tt.", -300, -1700, 0.3)
 
     sheet.text("---- Bypass ----", -400, -1350, 0.4)
     rf_fet(sheet, 0, -1200, size["series"], "in", "att_b", "out", "series",
