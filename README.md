@@ -31,7 +31,7 @@ The RF ports must be AC coupled outside, because the shunt inductors hold the RF
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` in the CI run of commit 2e79f44 (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C; ff at 1.98 V, -40 and 95 C) on the schematic, over 3.3 to 3.8 GHz. The rows marked extracted in the specification still await the drawn core, so their figures here come from the schematic.
+The table below is from `signoff run signoff/minstep.toml` in the CI run of commit 08f97af (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C; ff at 1.98 V, -40 and 95 C) on the schematic, over 3.3 to 3.8 GHz. The rows marked extracted in the specification still await the drawn core, so their figures here come from the schematic.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Settling (stretch) | at most 20 ns | 9.98 ns | ss_hot | met, schematic |
 | Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.445 dB | tt | met, schematic |
 
-At tt the reference-state loss is 3.36 dB, the RMS amplitude error 0.05 dB and the RMS phase error 0.54 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge (settling bench, every corner). The last full CI run took 349 s of wall time on 8 cores.
+At tt the reference-state loss is 3.36 dB, the RMS amplitude error 0.05 dB and the RMS phase error 0.54 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge (settling bench, every corner). The last full CI run took 314 s of wall time on 8 cores.
 
 ## 3 Use
 
