@@ -9,9 +9,10 @@ BENCH    ?= sparams
 CORNER   ?= tt
 
 CELLS    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 spdt driver
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/lvs/%.spice)
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all setup schematics netlist test sim signoff fit clean
+.PHONY: all setup netlist test sim signoff fit crossings clean
 
 all: signoff
 
@@ -27,28 +28,24 @@ build/requirements.stamp: requirements.txt
 setup: build/requirements.stamp
 
 # ------------------------------------------------------------------------------
-# Schematics from their generators
-# ------------------------------------------------------------------------------
-
-# The committed schematics must equal these; signoff compares them.
-schematics:
-	@mkdir -p build/sch
-	cd xschem/gen && $(PYTHON) bits.py ../../build/sch && $(PYTHON) spdt.py ../../build/sch/spdt.sch \
-	    && $(PYTHON) driver.py ../../build/sch/driver.sch
-
-# ------------------------------------------------------------------------------
 # Leaf netlists from xschem
 # ------------------------------------------------------------------------------
 
+# The simulation netlist keeps the estimated wire loads and well diodes. The
+# LVS netlist drops them (lvs_ignore), because the drawing has no such devices.
 # xschem exits 0 on a missing symbol, so an empty or cut netlist is caught here.
-build/xschem/%.spice: xschem/%.sch
-	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
-	@! grep -i 'error\|not found' build/xschem/$*.log || { rm -f $@; exit 1; }
+define netlist_rule
+build/$(1)/%.spice: xschem/%.sch
+	@mkdir -p build/$(1) $$(HOME)/.xschem
+	$$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore $(2)' \
+	    -o $$(CURDIR)/build/$(1) -N $$*.spice $$< > build/$(1)/$$*.log 2>&1
+	@grep -q '^\.subckt $$* ' $$@ && grep -q '^\.ends' $$@ || { cat build/$(1)/$$*.log; rm -f $$@; exit 1; }
+	@! grep -i 'error\|not found' build/$(1)/$$*.log || { rm -f $$@; exit 1; }
+endef
+$(eval $(call netlist_rule,xschem,0))
+$(eval $(call netlist_rule,lvs,1))
 
-netlist: schematics $(NETLISTS)
+netlist: $(NETLISTS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -67,11 +64,27 @@ signoff: setup netlist
 # Sizing
 # ------------------------------------------------------------------------------
 
-# Prints fitted bit sizes and inductors; they are copied into xschem/gen/bits.py
-# and spice/minstep.spice by hand, rounded.
+# Prints fitted bit sizes, inductors and line loads. They are entered by hand,
+# rounded, in design/sizes.py, the schematics and spice/.
 fit: setup
 	$(PYTHON) design/fet_table.py build/design
-	cd design && OPENBLAS_NUM_THREADS=1 $(PYTHON) fit.py ../build/design
+	cd design && OPENBLAS_NUM_THREADS=1 $(PYTHON) fit.py ../build/design 40
+
+# ------------------------------------------------------------------------------
+# Crossings of process, supply, temperature and passives
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the corners that lie between the sign-off
+# ones. Outside CI; the figures are recorded in doc/design_notes.rst.
+CROSSINGS := ff_hot_1v62 ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low
+CROSSING_BENCHES := sparams isolation power function
+
+crossings: setup netlist
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 \
+	        | tee build/crossings/$$bench.$$corner.log | grep "^$$bench " || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -10,28 +10,85 @@ from multiprocessing import Pool
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "xschem", "gen"))
-import schematic  # noqa: E402
+import sizes
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
-WIDTHS = (20, 35, 60, 100, 160, 250, 400)
-CORNERS = {"tt": ("tt", 27, 1.80), "ss_hot": ("ss", 95, 1.62), "ff_cold": ("ff", -40, 1.98)}
+COMBINED = f"{PDK_ROOT}/sky130A/libs.tech/combined"
+WIDTHS = (20, 35, 60, 100, 160, 250, 400, 600)
+
+# Sign-off corners and the crossings: process, temperature, supply, passives
+CORNERS = {
+    "tt":             ("tt", 27, 1.80, "nom"),
+    "ss_hot":         ("ss", 95, 1.62, "high"),
+    "ss_cold":        ("ss", -40, 1.62, "high"),
+    "ff_hot":         ("ff", 95, 1.98, "low"),
+    "ff_cold":        ("ff", -40, 1.98, "low"),
+    "ff_hot_1v62":    ("ff", 95, 1.62, "low"),
+    "ss_hot_rc_low":  ("ss", 95, 1.62, "low"),
+    "ff_cold_rc_high": ("ff", -40, 1.98, "high"),
+    "tt_rc_high":     ("tt", 27, 1.80, "high"),
+    "tt_rc_low":      ("tt", 27, 1.80, "low"),
+}
 
 # The sign-off's own ngspice settings, so that the table matches its benches
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 
-def deck(width, process, temp, vdd):
-    fingers = max(1, round(width / 5.0))
-    finger = width / fingers
-    rg_length, _ = schematic.gate_resistor(width)
-    rb_length, _ = schematic.body_resistor(width)
-    area, perimeter, _ = schematic.well(width, fingers)
-    return f"""RF switch FET, W = {width} um
-.lib {LIBRARY} {process}
+def header(process, passives, temp):
+    """The models as the sign-off includes them, with passives at their own corner."""
+    rescap = "typical" if passives == "nom" else passives
+    return f"""* {process}, res and cap {passives}
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {COMBINED}/continuous/parameters_fet_{process}.spice
+.include {COMBINED}/continuous/parameters_res_{passives}.spice
+.include {COMBINED}/continuous/parameters_cap_{passives}.spice
+.include {COMBINED}/continuous/models_global.spice
+.include {COMBINED}/continuous/models_fet.spice
+.include {COMBINED}/continuous/models_diodes.spice
+.include {COMBINED}/continuous/models_resistors.spice
+.include {COMBINED}/continuous/models_capacitors.spice
+.include {COMBINED}/corners/{process}.spice
+.include {COMBINED}/rescap/res_{rescap}__cap_{rescap}.spice
+.include {COMBINED}/rescap/res_{rescap}__cap_{rescap}__lin.spice
 .temp {temp}
+"""
+
+
+def passives_deck(process, temp, passives):
+    """Resistance of a 5.73 x 2 um and a 0.35 x 40 um res_high_po unit, and a 10 um MIM."""
+    return f"""Passives at one corner
+{header(process, passives, temp)}
+v1 a 0 dc 0.01
+xr1 a 0 0 sky130_fd_pr__res_high_po W=5.73 L=2 mult=1 m=1
+v2 b 0 dc 0.01
+xr2 b 0 0 sky130_fd_pr__res_high_po W=0.35 L=40 mult=1 m=1
+v3 c 0 dc 0 ac 1
+xc1 c 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+.control
+op
+let wide = 0.01 / (-i(v1))
+let narrow = 0.01 / (-i(v2))
+echo "passives $&wide $&narrow"
+ac lin 1 3.5e9 3.5e9
+let mim = imag(-i(v3)) / (2 * pi * 3.5e9)
+echo "mim $&mim"
+.endc
+.end
+"""
+
+
+def deck(width, process, temp, vdd, passives):
+    fingers = sizes.fingers(width)
+    finger = width / fingers
+    rg_length, _ = sizes.gate_resistor(width)
+    rb_length, _ = sizes.body_resistor(width)
+    area, perimeter, _, _ = sizes.well(width)
+    return f"""RF switch FET, W = {width} um
+{header(process, passives, temp)}
 .options noopiter
 vdd vdd 0 {vdd}
 vg gate 0 0
@@ -67,18 +124,33 @@ def admittance(path, width):
     return data[:, 0], np.array(table)
 
 
+def ngspice(folder, text, label):
+    with open(os.path.join(folder, "deck.sp"), "w") as out:
+        out.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as out:
+        out.write(SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, SPICE_USERINIT_DIR=folder))
+    if run.returncode:
+        raise RuntimeError(f"ngspice failed for {label}:\n{run.stdout[-1500:]}")
+    return run.stdout
+
+
 def one(job):
     corner, width = job
-    process, temp, vdd = CORNERS[corner]
+    process, temp, vdd, passives = CORNERS[corner]
     with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, "fet.sp"), "w") as out:
-            out.write(deck(width, process, temp, vdd))
-        with open(os.path.join(folder, ".spiceinit"), "w") as out:
-            out.write(SPICEINIT)
-        run = subprocess.run(["ngspice", "-b", "fet.sp"], cwd=folder, capture_output=True, text=True,
-                             env=dict(os.environ, SPICE_USERINIT_DIR=folder))
-        if run.returncode or not os.path.exists(os.path.join(folder, "on.txt")):
-            raise RuntimeError(f"ngspice failed for W = {width} at {corner}:\n{run.stdout[-1500:]}")
+        if width is None:
+            words = [line.split()[1:] for line in ngspice(folder, passives_deck(process, temp, passives),
+                                                          corner).splitlines()
+                     if line.startswith(("passives ", "mim "))]
+            values = [float(word) for line in words for word in line]
+            if len(values) != 3:
+                raise RuntimeError(f"no passive values at {corner}")
+            return corner, None, np.array(values)
+        ngspice(folder, deck(width, process, temp, vdd, passives), f"W = {width} at {corner}")
+        if not os.path.exists(os.path.join(folder, "on.txt")):
+            raise RuntimeError(f"no on-state table for W = {width} at {corner}")
         freqs, off = admittance(os.path.join(folder, "off.txt"), width)
         _, on = admittance(os.path.join(folder, "on.txt"), width)
     return corner, width, freqs, on, off
@@ -86,12 +158,16 @@ def one(job):
 
 def main(folder, jobs=4):
     os.makedirs(folder, exist_ok=True)
+    jobs_list = [(corner, width) for corner in CORNERS for width in WIDTHS + (None,)]
     with Pool(jobs) as pool:
-        results = pool.map(one, [(corner, width) for corner in CORNERS for width in WIDTHS])
+        results = pool.map(one, jobs_list)
+    nominal = next(r[2] for r in results if r[0] == "tt" and r[1] is None)
     for corner in CORNERS:
-        rows = sorted((r for r in results if r[0] == corner), key=lambda r: r[1])
+        rows = sorted((r for r in results if r[0] == corner and r[1] is not None), key=lambda r: r[1])
+        scale = next(r[2] for r in results if r[0] == corner and r[1] is None) / nominal
         np.savez(os.path.join(folder, f"fet_{corner}.npz"), freqs=rows[0][2], widths=np.array(WIDTHS, float),
-                 on=np.array([r[3] for r in rows]), off=np.array([r[4] for r in rows]))
+                 on=np.array([r[3] for r in rows]), off=np.array([r[4] for r in rows]), passives=scale)
+        print(corner, "res wide x{:.3f} narrow x{:.3f}, MIM x{:.3f}".format(*scale))
         ron = [1.0 / (-r[3][5, 0, 1] * r[1]).real for r in rows]
         print(corner, "Ron at 3.55 GHz:", " ".join(f"{w}um {x:.2f}" for w, x in zip(WIDTHS, ron)))
 

@@ -2,15 +2,9 @@
 # nodal.py   Small-signal nodal model of the Minstep chain
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "xschem", "gen"))
-import bits  # noqa: E402
-import spdt  # noqa: E402
+import sizes
 
 Z0 = 50.0
 Q = 15.0
@@ -18,7 +12,6 @@ Q_FREQ = 3.55e9
 
 # RFC to COM, with the state bit that drives each
 ORDER = (("bit_t0p5", 0), ("bit_pi4", 3), ("bit_t1", 1), ("bit_pi8", 4), ("bit_t2", 2))
-LINE_LOAD = 10e-15
 PORT_LOAD = 15e-15
 POLY_CAP = 0.106e-15          # res_high_po body and heads to substrate, F/um2
 
@@ -31,6 +24,7 @@ class Tables:
         self.freqs = data["freqs"]
         self.log_widths = np.log(data["widths"])
         self.on, self.off = data["on"], data["off"]
+        self.res_scale, _, self.cap_scale = data["passives"]
 
     def fet(self, width, on):
         table = self.on if on else self.off
@@ -68,12 +62,15 @@ class Net:
         self.admittance(a, b, 1.0 / (Q_FREQ * 2 * np.pi * henries / Q + 1j * self.omega * henries))
 
     def res_high_po(self, a, b, ohms):
-        """A bank of units as bits.units() draws it, with its poly capacitance split over both ends."""
-        count, width, length, unit = bits.units(ohms)
+        """A bank of units as sizes.units() gives it, with its poly capacitance split over both ends."""
+        count, width, length, unit = sizes.units(ohms)
         cap = count * POLY_CAP * (width + 0.01) * (length + 2.08)
-        self.resistor(a, b, unit / count)
+        self.resistor(a, b, self.tables.res_scale * unit / count)
         self.capacitor(a, "0", cap / 2)
         self.capacitor(b, "0", cap / 2)
+
+    def mim(self, a, b, farads):
+        self.capacitor(a, b, self.tables.cap_scale * sizes.mim_farads(sizes.mim_side(farads)))
 
     def fet(self, drain, source, width, on):
         self.two_port(drain, source, self.tables.fet(width, on))
@@ -102,50 +99,52 @@ class Net:
 # ------------------------------------------------------------------------------
 
 def bit(net, a, b, size, attenuating, tag):
-    """One bit as bits.draw() builds it."""
+    """One bit as its schematic has it, with the wiring of the floorplan."""
+    loads = sizes.bit_loads(size)
     net.fet(a, b, size["series"], not attenuating)
+    net.capacitor(a, "0", loads["in"])
+    net.capacitor(b, "0", loads["out"])
     if size["kind"] == "pi":
         net.res_high_po(a, tag + "r1", size["r1"])
         net.fet(tag + "r1", b, size["always_on"], True)
+        net.capacitor(tag + "r1", "0", loads["r1"])
         arms = [(a, tag + "arm_in"), (b, tag + "arm_out")]
     else:
         mid = tag + "mid"
-        net.res_high_po(a, tag + "r1_in", size["r1"])
-        net.fet(tag + "r1_in", mid, size["always_on"], True)
-        net.fet(mid, tag + "r1_out", size["always_on"], True)
-        net.res_high_po(tag + "r1_out", b, size["r1"])
-        net.capacitor(mid, "0", bits.WIRE_LOAD)
+        net.fet(a, mid, size["always_on"], True)
+        net.fet(mid, b, size["always_on"], True)
+        net.capacitor(mid, "0", loads["mid"])
         arms = [(mid, tag + "arm")]
     for node, arm in arms:
         net.res_high_po(node, arm, size["r2"])
-        net.capacitor(node, arm, size["cc"])
-        net.capacitor(arm, "0", bits.WIRE_LOAD)
+        net.mim(node, arm, size["cc"])
+        net.capacitor(arm, "0", loads["arm"])
         net.stack(arm, "0", size["shunt"], attenuating, arm + "_mid")
 
 
-def chain(tables, sizes, state, transmit, inductors):
+def chain(tables, bit_sizes, state, transmit, inductors):
     """Three-port S (RFC, TX, RX) of the whole circuit in one state and mode."""
     net = Net(tables, ["rfc", "tx", "rx"])
     nodes = ["rfc", "n1", "n2", "n3", "n4", "com"]
     for index, (name, pin) in enumerate(ORDER):
-        bit(net, nodes[index], nodes[index + 1], sizes[name], bool(state >> pin & 1), name)
-    for node in nodes[1:5]:
-        net.capacitor(node, "0", LINE_LOAD)
+        bit(net, nodes[index], nodes[index + 1], bit_sizes[name], bool(state >> pin & 1), name)
+    for node, load in zip(nodes[1:5], sizes.node_loads([name for name, _ in ORDER], bit_sizes)):
+        net.capacitor(node, "0", load)
     net.inductor("rfc", "0", inductors[0])
     net.inductor("com", "0", inductors[1])
     for node in ("com", "tx", "rx"):
         net.capacitor(node, "0", PORT_LOAD)
-    net.stack("com", "tx", spdt.SERIES_WIDTH, transmit, "tx_series")
-    net.stack("com", "rx", spdt.SERIES_WIDTH, not transmit, "rx_series")
-    net.stack("tx", "0", spdt.SHUNT_WIDTH, not transmit, "tx_shunt")
-    net.stack("rx", "0", spdt.SHUNT_WIDTH, transmit, "rx_shunt")
+    net.stack("com", "tx", sizes.SPDT_SERIES, transmit, "tx_series")
+    net.stack("com", "rx", sizes.SPDT_SERIES, not transmit, "rx_series")
+    net.stack("tx", "0", sizes.SPDT_SHUNT, not transmit, "tx_shunt")
+    net.stack("rx", "0", sizes.SPDT_SHUNT, transmit, "rx_shunt")
     return net.s()
 
 
-def figures(tables, sizes, inductors, transmit=True):
+def figures(tables, bit_sizes, inductors, transmit=True):
     """Relative attenuation and phase of every state, and the S-parameters, in one mode."""
     port = 1 if transmit else 2
-    s = np.array([chain(tables, sizes, state, transmit, inductors)[:, [0, port]][:, :, [0, port]] for state in range(32)])
+    s = np.array([chain(tables, bit_sizes, state, transmit, inductors)[:, [0, port]][:, :, [0, port]] for state in range(32)])
     gain = s[:, :, 1, 0]
     atten = 20 * np.log10(np.abs(gain[0])) - 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.angle(gain / gain[0]))

@@ -19,11 +19,11 @@ xdrv3 d3 att3 attb3 vdd vss driver
 xdrv4 d4 att4 attb4 vdd vss driver
 
 * RF line wire loads
-* Estimated for a 10 um wide met5 line, about 80 um per bit, with its via
-* stacks down to the devices.
-cw1 n1  vss 10f
-cw2 n2  vss 10f
-cw3 n3  vss 10f
-cw4 n4  vss 10f
+* A 10 um met5 line, half of each neighbouring bit's column, from the
+* floorplan in design/sizes.py. The device combs are in the bits.
+cw1 n1  vss 8.2f
+cw2 n2  vss 8.2f
+cw3 n3  vss 7.0f
+cw4 n4  vss 6.9f
 
 .ends atten_core
