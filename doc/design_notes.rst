@@ -30,9 +30,83 @@ With one p-well under both FETs of each SPDT stack, the isolation of the off arm
 1.5 Sizing runs without the sign-off's ngspice settings misjudged return loss
 -----------------------------------------------------------------------------
 
-The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where the sparams bench gave 10.4 dB (sparams bench, tt). The nodal model had been checked against plain ngspice runs of each bit, and those carried twice the poly capacitance of every res_high_po. The kit's xschem symbol writes m=1 on each resistor instance, and plain ngspice then replaces the m=0.5 of the model's two poly capacitors. The sign-off runs set ngbehavior=hsa, under which the model's own value holds. Every scratch run now uses the same ngspice settings as the sign-off, and the nodal model carries the model's capacitance. With that, the model and the bench agree within 0.05 dB of RMS amplitude error and 0.1 dB of return loss at tt. The sizes kept in the schematics were fitted on FET tables taken before that change. Rerun on the sign-off's settings, design/fit.py moves no size by more than 15 %, and its sizes do worse at ss_hot on the sparams bench (0.24 against 0.21 dB RMS amplitude error, 10.8 against 11.1 dB return loss), because the fit holds every resistor at its nominal corner. The kept sizes stay until the fit carries the passive corners.
+The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where the sparams bench gave 10.4 dB (sparams bench, tt). The nodal model had been checked against plain ngspice runs of each bit, and those carried twice the poly capacitance of every res_high_po. The kit's xschem symbol writes m=1 on each resistor instance, and plain ngspice then replaces the m=0.5 of the model's two poly capacitors. The sign-off runs set ngbehavior=hsa, under which the model's own value holds. Every scratch run now uses the same ngspice settings as the sign-off, and the nodal model carries the model's capacitance. With that, the model and the bench agree within 0.05 dB of RMS amplitude error and 0.1 dB of return loss at tt. The sizes kept in the schematics were fitted on FET tables taken before that change. Rerun on the sign-off's settings, design/fit.py moves no size by more than 15 %, and its sizes do worse at ss_hot on the sparams bench (0.24 against 0.21 dB RMS amplitude error, 10.8 against 11.1 dB return loss), because the fit holds every resistor at its nominal corner. The sizes of section 1.8 replace them.
 
 1.6 The P1dB sweep cannot reach compression
 -------------------------------------------
 
 The stepped-power transient reaches +19 dBm with only 0.52 dB of compression from RFC to TX and 0.69 dB from RX to RFC (p1db bench, tt), and with at most 0.71 dB at ff_hot and ff_cold. At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. At ss_hot and ss_cold the run already stops near +18 dBm, on a time step too small at the source of a driver FET (p1db bench in the CI run). The stacks and the gate and body resistors hold the switch linear past the range that the simulation can follow, so the figure has no 1 dB point and the row stays open with that reason.
+
+1.7 The resistor banks of the T bits could not be drawn small
+--------------------------------------------------------------
+
+Each series arm of the 2, 1 and 0.5 dB bits was a bank of 40 to 43 res_high_po strips of 5.73 by 0.525 um in series with an always-on FET. Drawn, such a bank is about 254 um wide, and each of its four nodes needs a collector as long, about 20 fF a node and metal resistance that a capacitance-only extraction never shows. The bank was there only to make about 2.5 ohm. The series arm of a T bit is now the always-on FET alone, sized for the whole R1, which draws as one compact device and tracks the bypass FET across corners by construction.
+
+1.8 The fit held the passives at their nominal corner
+------------------------------------------------------
+
+res_high_po moves by +16.5 % at ss_hot and -15.6 % at ff_cold against tt (a 5.73 by 2 um unit), and cap_mim_m3_1 by +13.6 % and -12.7 %, while nfet_01v8 on-resistance moves by +37 % and -31 % (ngspice on the kit's corner models, design/fet_table.py). The first fit held every resistor and capacitor at tt, so it promised 0.10 dB of RMS amplitude error at ss_hot where the sparams bench gave 0.21 dB. The tables now carry the passives' scale at each corner, and the fit runs over the five sign-off corners and the two crossings that pull transistors and passives furthest apart (ss at 95 C with res and cap low, ff at -40 C with res and cap high). It also carries the floorplan's wire loads and the new T-bit arms. The refit gives 0.039 dB at tt and at most 0.095 dB over the five corners, with at least 12.5 dB of return loss (sparams bench at every corner, commit c88c5d3).
+
+1.9 Two phase-correction capacitors were smaller than the kit can draw
+----------------------------------------------------------------------
+
+The fit gave Cc sides of 1.90 um (bit_t1) and 1.97 um (bit_t0p5), and the kit's Magic MIM generator draws no side under 2.00 um, so LVS would have seen 10.8 % and 3.1 % more capacitance than the schematic. The fit's lower bound is now the 2.00 um square (9.2 fF). In the refit bit_t2 sits on that bound, and bit_t1 and bit_t0p5 moved to 79 and 69 fF as their shunt arms changed.
+
+2 Crossings
+===========
+
+The shortest bench of each block was run once at the crossings of process, supply, temperature and passives, with ``make crossings`` (configuration crossings/crossings.toml) on commit c88c5d3. ss at 1.62 V and -40 C is the sign-off corner ss_cold already. The table below gives the figures of the schematic, with the estimated wire loads, over 3.3 to 3.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RMS amp. (dB)
+     - RMS phase (deg)
+     - Loss (dB)
+     - Return loss (dB)
+     - Isolation (dB)
+     - Function (dB)
+     - Static power (uW)
+   * - ff, 1.62 V, 95 C, passives low
+     - 0.091
+     - 1.18
+     - 4.64
+     - 12.8
+     - 35.4
+     - 0.069
+     - 4.18
+   * - ss, 1.62 V, 95 C, passives low
+     - 0.110
+     - 1.90
+     - 4.77
+     - 14.0
+     - 35.1
+     - 0.049
+     - 0.065
+   * - ff, 1.98 V, -40 C, passives high
+     - 0.132
+     - 1.63
+     - 3.06
+     - 13.1
+     - 41.2
+     - 0.061
+     - 0.006
+   * - tt, 1.8 V, 27 C, passives high
+     - 0.077
+     - 0.89
+     - 3.72
+     - 13.8
+     - 38.0
+     - 0.043
+     - 0.020
+   * - tt, 1.8 V, 27 C, passives low
+     - 0.063
+     - 1.26
+     - 3.87
+     - 15.5
+     - 38.0
+     - 0.055
+     - 0.019
+
+Every row of the specification holds at every crossing. Static power is specified at tt, 1.8 V and 27 C alone. At ff and 95 C the drivers' leakage gives 4.2 uW at 1.62 V and 10.4 uW at 1.98 V (power bench at ff_hot, same commit), recorded here for users of those corners. The smallest systematic step is 0.21 dB, between two states at ff, 1.62 V and 95 C, so the step stays positive with margin before mismatch.
