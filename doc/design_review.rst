@@ -5,7 +5,7 @@
 1 Design review
 ===============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the requirements and the plan alone. A second reading of the plan later added two cases on extraction (R-1 and R-2). The table below holds every finding, the fix taken and the test or run that covers it. A row whose part is not built yet names the entry of the pending list that holds it open.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the requirements and the plan alone. A second reading of the plan later added two cases on extraction (R-1 and R-2). The design as built was reviewed once more before the corners closed and the core was drawn, from the specification, the plan, the netlists and the files of a full five-corner run, which added DR-10 to DR-15. The table below holds every finding, the fix taken and the test or run that covers it. A row whose part is not built yet names the entry of the pending list that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -71,3 +71,33 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - serious
      - Not built yet. A configuration of kind analog will run the sparams bench with atten_core extracted and the SPDT as schematic, and will judge those rows.
      - Pending entry minstep-layout.
+   * - DR-10
+     - Magic's sky130A technology extracts no p-well to deep n-well junction, so the 27 pw2dn diodes fail LVS, and dropping them takes the line's junction capacitance from 0.83 to 0.37 pF, which leaves 7.8 dB of return loss at ff_cold.
+     - serious
+     - The diodes and wire loads carry lvs_ignore, so the LVS netlist (build/lvs) has neither. The extracted netlist that the rows simulate gets a pw2dn on each isolated body net, sized from the drawn well.
+     - Pending entry minstep-layout until the core is drawn.
+   * - DR-11
+     - The R1 banks of the T bits (40 to 43 strips, about 254 um wide) draw long collectors, about 240 fF in all and metal resistance that moves the RMS amplitude error from 0.21 to 0.44 dB.
+     - serious
+     - The series arm of a T bit is the always-on FET alone. Wire loads from a floorplan of the core are in the leaf schematics and atten_core, and every size was refitted with them.
+     - Rows rms_amplitude_error and return_loss (sparams bench, every corner) and the crossing runs in the design notes.
+   * - DR-12
+     - The Cc of bit_t1 (1.90 um) and bit_t0p5 (1.97 um) are smaller than the kit's MIM generator draws, 10.8 % and 3.1 % off in LVS.
+     - serious
+     - The fit's lower bound of Cc is the 2.00 um square. No Cc is now under it.
+     - Row rms_phase_error (sparams bench). LVS of the drawn core (pending).
+   * - DR-13
+     - The P1dB script prints no figure unless the gain falls 1 dB, and at ss_hot ngspice stops at +18 dBm, so the row can never close.
+     - serious
+     - The sweep ends at the highest level that every corner simulates, and where no 1 dB point lies in it the script prints that level as a lower bound, with the compression reached there.
+     - Row input_p1db (p1db bench, every corner) and the script's tests.
+   * - DR-14
+     - The settling bench toggles d4 alone, so the 15 to 16 carry and any overshoot of the gain are not measured.
+     - minor
+     - The bench also changes state 15 to 16 and back, and prints the largest excursion above the final value.
+     - Stretch row settling and the script's tests.
+   * - DR-15
+     - The schematics were written by a Python writer that overwrote any edit, with each resistor bank as up to 43 instances.
+     - minor
+     - The writer and its rebuilt check are gone. The committed .sch files are the sources, and each bank is one instance array, which keeps a mismatch draw per unit.
+     - Row monotonic (mismatch bench, 20 samples).
