@@ -13,7 +13,7 @@ Minstep input P1dB, reference state
 .param tgap   = {68 / frf}
 .param pstart = -10
 .param ta     = 0
-.param tb     = {ta + 30 * tlevel + tgap}
+.param tb     = {ta + 28 * tlevel + tgap}
 
 * Peak EMF of a 50 ohm source with p dBm available
 .func vpk(p) {sqrt(8 * 50 * 1m * pwr(10, p / 10))}
@@ -42,12 +42,15 @@ Rd4     d4_src   d4     1k
 Rtxen   txen_src tx_en  1k
 
 * ------------------------------------------------------------------------------
-* Stepped sources, -10 to +19 dBm in 1 dB levels of 46 cycles
+* Stepped sources, -10 to +17 dBm in 1 dB levels of 46 cycles
 * ------------------------------------------------------------------------------
 
-* The sweep stops at +19 dBm. Above it the series FETs' bodies swing beyond
-* vdd, and the time step collapsed at +20 dBm with trapezoidal, Gear and
-* xmu = 0.4 integration alike.
+* The sweep stops at +17 dBm, the highest level that every corner runs
+* through in both directions. At ss_hot the time step collapses within the
+* +18 dBm level, at the source of a driver FET. At tt and ff it collapses at
+* +20 dBm, where the series FETs' bodies swing beyond vdd, with trapezoidal,
+* Gear and xmu = 0.4 integration alike. Where no 1 dB point lies in the sweep,
+* the script gives +17 dBm as a lower bound.
 
 * Each level adds a tone in phase with the ones below it in the stack, so the
 * EMF steps by 1 dB at a zero crossing. The last source of each stack
@@ -80,9 +83,7 @@ Vpa24  pa24     pa25     sin(0 {vpk(pstart + 24) - vpk(pstart + 23)} {frf} {ta +
 Vpa25  pa25     pa26     sin(0 {vpk(pstart + 25) - vpk(pstart + 24)} {frf} {ta + 25 * tlevel})
 Vpa26  pa26     pa27     sin(0 {vpk(pstart + 26) - vpk(pstart + 25)} {frf} {ta + 26 * tlevel})
 Vpa27  pa27     pa28     sin(0 {vpk(pstart + 27) - vpk(pstart + 26)} {frf} {ta + 27 * tlevel})
-Vpa28  pa28     pa29     sin(0 {vpk(pstart + 28) - vpk(pstart + 27)} {frf} {ta + 28 * tlevel})
-Vpa29  pa29     pa30     sin(0 {vpk(pstart + 29) - vpk(pstart + 28)} {frf} {ta + 29 * tlevel})
-Vpa30  pa30     0        sin(0 {-vpk(pstart + 29)}                   {frf} {ta + 30 * tlevel})
+Vpa28  pa28     0        sin(0 {-vpk(pstart + 27)}                   {frf} {ta + 28 * tlevel})
 
 Vpb00  rx_src   pb01     sin(0 {vpk(pstart)}                         {frf} {tb})
 Vpb01  pb01     pb02     sin(0 {vpk(pstart + 1) - vpk(pstart + 0)}   {frf} {tb + 1 * tlevel})
@@ -112,9 +113,7 @@ Vpb24  pb24     pb25     sin(0 {vpk(pstart + 24) - vpk(pstart + 23)} {frf} {tb +
 Vpb25  pb25     pb26     sin(0 {vpk(pstart + 25) - vpk(pstart + 24)} {frf} {tb + 25 * tlevel})
 Vpb26  pb26     pb27     sin(0 {vpk(pstart + 26) - vpk(pstart + 25)} {frf} {tb + 26 * tlevel})
 Vpb27  pb27     pb28     sin(0 {vpk(pstart + 27) - vpk(pstart + 26)} {frf} {tb + 27 * tlevel})
-Vpb28  pb28     pb29     sin(0 {vpk(pstart + 28) - vpk(pstart + 27)} {frf} {tb + 28 * tlevel})
-Vpb29  pb29     pb30     sin(0 {vpk(pstart + 29) - vpk(pstart + 28)} {frf} {tb + 29 * tlevel})
-Vpb30  pb30     0        sin(0 {-vpk(pstart + 29)}                   {frf} {tb + 30 * tlevel})
+Vpb28  pb28     0        sin(0 {-vpk(pstart + 27)}                   {frf} {tb + 28 * tlevel})
 
 * ------------------------------------------------------------------------------
 * RF ports
@@ -132,8 +131,8 @@ xdut rfc tx rx d0 d1 d2 d3 d4 tx_en vdd vss minstep
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Two sweeps of 30 levels of 46 cycles, and 68 cycles between them
-tran 5p 808n 0 5p
+* Two sweeps of 28 levels of 46 cycles, and 68 cycles between them
+tran 5p 756n 0 5p
 wrdata p1db.txt v(rfc_src) v(tx) v(rx_src) v(rfc)
 .endc
 

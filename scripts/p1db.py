@@ -9,7 +9,7 @@ import sys
 from waveform import BenchError, amplitude, report
 
 RF_HZ = 3.5e9
-LEVELS = 30
+LEVELS = 28
 START_DBM = -10.0
 STEP_DB = 1.0
 LEVEL_CYCLES = 46
@@ -66,27 +66,46 @@ def input_p1db(points):
 
 
 def figures(table):
-    """{name: value}: small-signal gain and input P1dB of each direction, and the lower P1dB."""
+    """{name: value}: gain, compression at the top level and input P1dB of each direction.
+
+    p1db_dbm is the lower 1 dB point of the two directions, with p1db_bound = 0.
+    A direction that never falls 1 dB within the sweep has its point above the
+    top level. Where neither direction falls 1 dB, p1db_dbm is only a lower
+    bound, the top level itself, and p1db_bound = 1. compression_db is the
+    larger compression reached at the top level.
+    """
     values = {}
-    short = []
-    for direction in DIRECTIONS:
-        points = sweep(table, direction)
-        values[f"gain_{direction}_db"] = points[0][1]
-        point = input_p1db(points)
-        if point is None:
-            most = max(points[0][1] - gain for _, gain in points)
-            short.append(f"{direction} fell {most:.2f} dB at most, up to {points[-1][0]:+.1f} dBm")
-        else:
+    points = {direction: sweep(table, direction) for direction in DIRECTIONS}
+    for direction, levels in points.items():
+        values[f"gain_{direction}_db"] = levels[0][1]
+    for direction, levels in points.items():
+        values[f"compression_{direction}_db"] = levels[0][1] - levels[-1][1]
+    values["compression_db"] = max(values[f"compression_{direction}_db"] for direction in DIRECTIONS)
+
+    found = {direction: input_p1db(levels) for direction, levels in points.items()}
+    for direction, point in found.items():
+        if point is not None:
             values[f"p1db_{direction}_dbm"] = point
-    if short:
-        raise BenchError(f"the gain never fell {COMPRESSION_DB:g} dB: " + "; ".join(short)
-                         + "; extend the sweep to higher power")
-    values["p1db_dbm"] = min(values[f"p1db_{direction}_dbm"] for direction in DIRECTIONS)
+    if any(point is not None for point in found.values()):
+        values["p1db_dbm"] = min(point for point in found.values() if point is not None)
+        values["p1db_bound"] = 0
+    else:
+        values["p1db_dbm"] = min(levels[-1][0] for levels in points.values())
+        values["p1db_bound"] = 1
     return values
 
 
+def notes(values):
+    """Lines printed after the figures, outside the 'name = number' form."""
+    if values["p1db_bound"]:
+        return [f"note: p1db_dbm is a lower bound, the top level of the sweep, where the gain fell "
+                f"{values['compression_db']:.2f} dB at most (less than {COMPRESSION_DB:g} dB)"]
+    return []
+
+
 def main(argv=None):
-    return report("p1db.py", "Input P1dB of the stepped-power transient", DATA_FILE, COLUMNS, figures, argv)
+    return report("p1db.py", "Input P1dB of the stepped-power transient", DATA_FILE, COLUMNS, figures, argv,
+                  notes)
 
 
 if __name__ == "__main__":

@@ -83,8 +83,12 @@ def amplitude(time, wave, start, cycles, freq):
     return 2 * abs(np.mean(samples * np.exp(-2j * np.pi * freq * grid)))
 
 
-def report(script, description, data_file, columns, figures, argv=None):
-    """Command line of a post script: read the run folder's dump, print its figures."""
+def report(script, description, data_file, columns, figures, argv=None, notes=None):
+    """Command line of a post script: read the run folder's dump, print its figures.
+
+    notes, where given, turns the figures into lines printed after them, which
+    must not take the form 'name = number'.
+    """
     parser = argparse.ArgumentParser(prog=script, description=description)
     parser.add_argument("folder", help="run folder holding " + data_file)
     args = parser.parse_args(argv)
@@ -95,4 +99,6 @@ def report(script, description, data_file, columns, figures, argv=None):
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for line in notes(values) if notes else []:
+        print(line)
     return 0

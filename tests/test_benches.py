@@ -49,12 +49,18 @@ def run_cli(script, folder):
 
 
 def printed(stdout):
-    """{name: value} of the 'name = number' lines."""
+    """{name: value} of the 'name = number' lines. Any other line but a note fails."""
     values = {}
     for line in stdout.splitlines():
+        if line.startswith("note: "):
+            continue
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
+
+
+def notes(stdout):
+    return [line for line in stdout.splitlines() if line.startswith("note: ")]
 
 
 def emf(dbm):
@@ -249,14 +255,15 @@ def compressed_gain(power, knee, slope, gain_db):
     return gain_db - slope * max(0.0, power - knee)
 
 
-def p1db_table(rfc_tx=(4.0, 0.3, -2.8), rx_rfc=(6.0, 0.45, -3.1), step_db=1.0):
+def p1db_table(rfc_tx=(4.0, 0.3, -2.8), rx_rfc=(6.0, 0.45, -3.1), step_db=1.0, stop=None):
     """Stepped tones in both directions with piecewise-linear compression.
 
     The knee lies on a level, so the interpolation between levels is exact
     and the 1 dB point is knee + 1 / slope.
     """
     level_s = p1db.LEVEL_CYCLES / RF_HZ
-    stop = (2 * p1db.LEVELS * p1db.LEVEL_CYCLES + p1db.GAP_CYCLES) / RF_HZ
+    if stop is None:
+        stop = (2 * p1db.LEVELS * p1db.LEVEL_CYCLES + p1db.GAP_CYCLES) / RF_HZ
     time = np.arange(0, stop + 1e-15, 1 / (64 * RF_HZ))
     phase = np.sin(2 * np.pi * RF_HZ * time)
     columns = {name: np.zeros_like(time) for name in p1db.COLUMNS}
@@ -272,6 +279,9 @@ def p1db_table(rfc_tx=(4.0, 0.3, -2.8), rx_rfc=(6.0, 0.45, -3.1), step_db=1.0):
     return time, columns
 
 
+TOP_DBM = 17.0
+
+
 def test_p1db_known_points(tmp_path):
     time, columns = p1db_table()
     table = waveform.read_table(write_table(tmp_path / "p1db.txt", time, columns), p1db.COLUMNS)
@@ -279,8 +289,12 @@ def test_p1db_known_points(tmp_path):
     assert values["p1db_rfc_tx_dbm"] == pytest.approx(4.0 + 1 / 0.3, abs=0.02)
     assert values["p1db_rx_rfc_dbm"] == pytest.approx(6.0 + 1 / 0.45, abs=0.02)
     assert values["p1db_dbm"] == pytest.approx(4.0 + 1 / 0.3, abs=0.02)
+    assert values["p1db_bound"] == 0
     assert values["gain_rfc_tx_db"] == pytest.approx(-2.8, abs=0.01)
     assert values["gain_rx_rfc_db"] == pytest.approx(-3.1, abs=0.01)
+    assert values["compression_rfc_tx_db"] == pytest.approx(0.3 * (TOP_DBM - 4.0), abs=0.01)
+    assert values["compression_rx_rfc_db"] == pytest.approx(0.45 * (TOP_DBM - 6.0), abs=0.01)
+    assert values["compression_db"] == pytest.approx(0.45 * (TOP_DBM - 6.0), abs=0.01)
 
 
 def test_p1db_lower_direction_other_order(tmp_path):
@@ -292,14 +306,62 @@ def test_p1db_lower_direction_other_order(tmp_path):
     assert values["p1db_rfc_tx_dbm"] == pytest.approx(6.0 + 1 / 0.45, abs=0.02)
     assert values["p1db_rx_rfc_dbm"] == pytest.approx(4.0 + 1 / 0.3, abs=0.02)
     assert values["p1db_dbm"] == pytest.approx(4.0 + 1 / 0.3, abs=0.02)
+    assert values["p1db_bound"] == 0
+    assert notes(done.stdout) == []
 
 
-def test_p1db_never_compresses(tmp_path):
+def test_p1db_compresses_first_direction_only(tmp_path):
     time, columns = p1db_table(rx_rfc=(10.0, 0.05, -3.1))
     write_table(tmp_path / "p1db.txt", time, columns)
     done = run_cli("p1db", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values["p1db_rfc_tx_dbm"] == pytest.approx(4.0 + 1 / 0.3, abs=0.02)
+    assert "p1db_rx_rfc_dbm" not in values
+    assert values["p1db_dbm"] == pytest.approx(4.0 + 1 / 0.3, abs=0.02)
+    assert values["p1db_bound"] == 0
+    assert values["compression_rx_rfc_db"] == pytest.approx(0.05 * (TOP_DBM - 10.0), abs=0.005)
+
+
+def test_p1db_compresses_second_direction_only(tmp_path):
+    time, columns = p1db_table(rfc_tx=(10.0, 0.05, -2.8), rx_rfc=(6.0, 0.45, -3.1))
+    write_table(tmp_path / "p1db.txt", time, columns)
+    done = run_cli("p1db", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert "p1db_rfc_tx_dbm" not in values
+    assert values["p1db_rx_rfc_dbm"] == pytest.approx(6.0 + 1 / 0.45, abs=0.02)
+    assert values["p1db_dbm"] == pytest.approx(6.0 + 1 / 0.45, abs=0.02)
+    assert values["p1db_bound"] == 0
+    assert values["compression_rfc_tx_db"] == pytest.approx(0.05 * (TOP_DBM - 10.0), abs=0.005)
+    assert notes(done.stdout) == []
+
+
+def test_p1db_never_compresses(tmp_path):
+    time, columns = p1db_table(rfc_tx=(9.0, 0.04, -2.8), rx_rfc=(11.0, 0.09, -3.1))
+    write_table(tmp_path / "p1db.txt", time, columns)
+    done = run_cli("p1db", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert "p1db_rfc_tx_dbm" not in values and "p1db_rx_rfc_dbm" not in values
+    assert values["p1db_dbm"] == pytest.approx(TOP_DBM, abs=0.01)
+    assert values["p1db_bound"] == 1
+    assert values["compression_rfc_tx_db"] == pytest.approx(0.04 * (TOP_DBM - 9.0), abs=0.005)
+    assert values["compression_rx_rfc_db"] == pytest.approx(0.09 * (TOP_DBM - 11.0), abs=0.005)
+    assert values["compression_db"] == pytest.approx(0.09 * (TOP_DBM - 11.0), abs=0.005)
+    assert values["gain_rfc_tx_db"] == pytest.approx(-2.8, abs=0.01)
+    assert values["gain_rx_rfc_db"] == pytest.approx(-3.1, abs=0.01)
+    assert len(notes(done.stdout)) == 1 and "lower bound" in notes(done.stdout)[0]
+
+
+def test_p1db_run_cut_short(tmp_path):
+    """A run that stops in the second sweep, as ngspice does on a time step too small."""
+    stop = (1.5 * p1db.LEVELS * p1db.LEVEL_CYCLES + p1db.GAP_CYCLES) / RF_HZ
+    time, columns = p1db_table(rfc_tx=(9.0, 0.04, -2.8), rx_rfc=(11.0, 0.09, -3.1), stop=stop)
+    write_table(tmp_path / "p1db.txt", time, columns)
+    done = run_cli("p1db", tmp_path)
     assert done.returncode != 0
-    assert "rx_rfc" in done.stderr and "extend the sweep" in done.stderr
+    assert "outside the run" in done.stderr
     assert done.stdout == ""
 
 
