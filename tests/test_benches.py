@@ -449,24 +449,43 @@ def test_iip3_run_too_short(tmp_path):
 # settling.py
 # ------------------------------------------------------------------------------
 
-RISE_S, FALL_S, SWITCH_S, SETTLING_STOP_S = 10e-9, 60e-9, 110e-9, 140e-9
+STATE_EDGES_S = (10e-9, 60e-9, 110e-9, 160e-9)
+SWITCH_S, SETTLING_STOP_S = 210e-9, 240e-9
 DELAY_S = 0.3e-9
+RAMP_S = 0.5e-9
+HOLD_S = 0.6e-9
 PIN_MIDPOINT_S = 0.05e-9
-BAND = 10 ** (0.1 / 20)
+
+# Overshoot in dB and decay time of each state edge (0 to 16, 16 to 15,
+# 15 to 16, 16 to 0), the worst ones on different edges in the two sets
+WORST_FIRST = ((0.0, 2.0e-9), (0.6, 1.5e-9), (0.3, 3.0e-9), (0.2, 2.5e-9))
+WORST_LAST = ((0.15, 1.0e-9), (0.2, 1.0e-9), (0.5, 1.5e-9), (0.4, 4.0e-9))
 
 
-def approach(time, edge, start, final, tau):
-    """Amplitude stepping exponentially from start to final, DELAY_S after the
-    pin source's 50 % point."""
-    since = np.maximum(time - edge - PIN_MIDPOINT_S - DELAY_S, 0.0)
-    return final + (start - final) * np.exp(-since / tau)
+def state_db(state):
+    """Made-up RX gain of a state relative to state 0, exactly 0.5 dB a step."""
+    return -0.5 * state
 
 
-def analytic_settle(start, final, tau):
-    """Time from the pin's 50 % point until the exponential enters the 0.1 dB band for good."""
-    ratio = start / final
-    limit = BAND - 1 if ratio > 1 else 1 - 1 / BAND
-    return DELAY_S + tau * math.log(abs(ratio - 1) / limit)
+def excursion(time, edge, start_db, overshoot_db, tau):
+    """Gain in dB relative to its final value after a state edge.
+
+    DELAY_S after the pin's 50 % point the gain ramps in RAMP_S to its peak,
+    holds it for HOLD_S, longer than the one-cycle envelope window, and then
+    decays exponentially. A rising gain peaks overshoot_db above its final
+    value, a falling one overshoot_db above its starting value.
+    """
+    peak = overshoot_db if start_db < 0 else start_db + overshoot_db
+    since = time - edge - PIN_MIDPOINT_S - DELAY_S
+    ramp = start_db + (peak - start_db) * np.clip(since / RAMP_S, 0.0, 1.0)
+    decay = peak * np.exp(-np.maximum(since - RAMP_S - HOLD_S, 0.0) / tau)
+    return np.where(since < RAMP_S + HOLD_S, ramp, decay)
+
+
+def expected_settle(start_db, overshoot_db, tau):
+    """Time from the pin's 50 % point until the gain enters the 0.1 dB band for good."""
+    peak = overshoot_db if start_db < 0 else start_db + overshoot_db
+    return DELAY_S + RAMP_S + HOLD_S + tau * math.log(abs(peak) / 0.1)
 
 
 def gate(time, start, rising, tau):
@@ -476,16 +495,22 @@ def gate(time, start, rising, tau):
     return moved if rising else VDD - moved
 
 
-def settling_table(rise_tau=2.5e-9, fall_tau=3.5e-9, tx_start=0.2e-9, d4_edges=(RISE_S, FALL_S)):
-    time = np.arange(0, SETTLING_STOP_S, 1 / (64 * RF_HZ))
-    high, low = 0.07, 0.07 * 10 ** (-8 / 20)
-    amplitude = np.where(time < FALL_S, approach(time, RISE_S, high, low, rise_tau),
-                         approach(time, FALL_S, low, high, fall_tau))
+def settling_table(shapes=WORST_FIRST, states=settling.STATES, tx_start=0.2e-9, stop=SETTLING_STOP_S,
+                   gain_db=state_db):
+    time = np.arange(0, stop, 1 / (64 * RF_HZ))
+    level_db = np.full_like(time, gain_db(states[0]))
+    for edge, before, after, shape in zip(STATE_EDGES_S, states, states[1:], shapes):
+        after_edge = time >= edge
+        start_db = gain_db(before) - gain_db(after)
+        level_db[after_edge] = gain_db(after) + excursion(time[after_edge], edge, start_db, *shape)
+    amplitude = 0.07 * 10 ** (level_db / 20)
     rx_out = np.where(time < SWITCH_S + 0.5e-9, amplitude * np.sin(2 * np.pi * RF_HZ * time), 0.0)
-    columns = {
-        "v(rx)": rx_out,
-        "v(tx)": np.zeros_like(time),
-        "v(d4_src)": pin(time, d4_edges),
+    columns = {"v(rx)": rx_out, "v(tx)": np.zeros_like(time)}
+    for bit in range(5):
+        levels = [(0.0, VDD * ((states[0] >> bit) & 1))]
+        levels += [(edge, VDD * ((state >> bit) & 1)) for edge, state in zip(STATE_EDGES_S, states[1:])]
+        columns[f"v(d{bit}_src)"] = steps(time, levels)
+    columns |= {
         "v(txen_src)": pin(time, [SWITCH_S]),
         "com": np.zeros_like(time),
         "tx_gate1": gate(time, SWITCH_S + tx_start, True, 1e-9),
@@ -498,32 +523,45 @@ def settling_table(rise_tau=2.5e-9, fall_tau=3.5e-9, tx_start=0.2e-9, d4_edges=(
     return time, columns
 
 
+def expected_edges(shapes, states=settling.STATES):
+    """{edge name: (settling ns, overshoot dB)} of a made-up table."""
+    found = {}
+    for before, after, (overshoot_db, tau) in zip(states, states[1:], shapes):
+        start_db = state_db(before) - state_db(after)
+        found[f"{before}_{after}"] = (1e9 * expected_settle(start_db, overshoot_db, tau), overshoot_db)
+    return found
+
+
+def check_edges(values, shapes):
+    expected = expected_edges(shapes)
+    for name, (settled, overshoot) in expected.items():
+        assert values[f"settle_{name}_ns"] == pytest.approx(settled, abs=0.05)
+        assert values[f"overshoot_{name}_db"] == pytest.approx(overshoot, abs=0.005)
+    assert values["settle_ns"] == pytest.approx(max(s for s, _ in expected.values()), abs=0.05)
+    assert values["overshoot_db"] == pytest.approx(max(o for _, o in expected.values()), abs=0.005)
+
+
 def test_settling_known_envelope(tmp_path):
     time, columns = settling_table()
     table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
                                 settling.COLUMNS)
     values = settling.figures(table)
-    high, low = 0.07, 0.07 * 10 ** (-8 / 20)
-    rise = analytic_settle(high, low, 2.5e-9) * 1e9
-    fall = analytic_settle(low, high, 3.5e-9) * 1e9
-    assert values["settle_rise_ns"] == pytest.approx(rise, abs=0.05)
-    assert values["settle_fall_ns"] == pytest.approx(fall, abs=0.05)
-    assert values["settle_ns"] == pytest.approx(max(rise, fall), abs=0.05)
+    check_edges(values, WORST_FIRST)
+    # Worst settling on the first edge, worst overshoot on the second
+    assert values["settle_ns"] == pytest.approx(values["settle_0_16_ns"], abs=1e-9)
+    assert values["overshoot_db"] == pytest.approx(0.6, abs=0.005)
 
 
-def test_settling_worse_edge_other_order(tmp_path):
-    time, columns = settling_table(rise_tau=3.5e-9, fall_tau=2.0e-9)
+def test_settling_worst_edges_other_order(tmp_path):
+    time, columns = settling_table(shapes=WORST_LAST)
     write_table(tmp_path / "settling.txt", time, columns)
     done = run_cli("settling", tmp_path)
     assert done.returncode == 0, done.stderr
     values = printed(done.stdout)
-    high, low = 0.07, 0.07 * 10 ** (-8 / 20)
-    rise = analytic_settle(high, low, 3.5e-9) * 1e9
-    fall = analytic_settle(low, high, 2.0e-9) * 1e9
-    assert rise > fall
-    assert values["settle_rise_ns"] == pytest.approx(rise, abs=0.05)
-    assert values["settle_fall_ns"] == pytest.approx(fall, abs=0.05)
-    assert values["settle_ns"] == pytest.approx(rise, abs=0.05)
+    check_edges(values, WORST_LAST)
+    # Worst settling on the last edge, worst overshoot on the third
+    assert values["settle_ns"] == pytest.approx(values["settle_16_0_ns"], abs=1e-6)
+    assert values["overshoot_db"] == pytest.approx(0.5, abs=0.005)
 
 
 def test_settling_overlap(tmp_path):
@@ -545,16 +583,47 @@ def test_settling_break_before_make(tmp_path):
 
 
 def test_settling_not_settled(tmp_path):
-    time, columns = settling_table(rise_tau=20e-9)
+    shapes = ((0.0, 20e-9),) + WORST_FIRST[1:]
+    time, columns = settling_table(shapes=shapes)
     table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
                                 settling.COLUMNS)
     with pytest.raises(settling.BenchError, match="not settled"):
         settling.figures(table)
 
 
-def test_settling_one_edge(tmp_path):
-    time, columns = settling_table(d4_edges=(RISE_S,))
+def test_settling_stuck_pin(tmp_path):
+    """d2 never leaves 0, so the pins visit state 11 in place of 15."""
+    time, columns = settling_table()
+    columns["v(d2_src)"] = np.zeros_like(time)
     table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
                                 settling.COLUMNS)
-    with pytest.raises(settling.BenchError, match="expected a rise and then a fall"):
+    with pytest.raises(settling.BenchError, match="visit the states 0, 16, 11, 16, 0"):
         settling.figures(table)
+
+
+def test_settling_step_of_wrong_sign(tmp_path):
+    """States 15 and 16 with their gains swapped, as a bit wired backwards gives."""
+    time, columns = settling_table(gain_db=lambda state: {15: -8.0, 16: -7.5}.get(state, -0.5 * state))
+    table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
+                                settling.COLUMNS)
+    with pytest.raises(settling.BenchError, match="expected about"):
+        settling.figures(table)
+
+
+def test_settling_run_cut_short(tmp_path):
+    time, columns = settling_table(stop=190e-9)
+    write_table(tmp_path / "settling.txt", time, columns)
+    done = run_cli("settling", tmp_path)
+    assert done.returncode != 0
+    assert "tx_en never rises" in done.stderr
+    assert done.stdout == ""
+
+
+def test_settling_missing_pin(tmp_path):
+    time, columns = settling_table()
+    del columns["v(d3_src)"]
+    write_table(tmp_path / "settling.txt", time, columns)
+    done = run_cli("settling", tmp_path)
+    assert done.returncode != 0
+    assert "no column v(d3_src)" in done.stderr
+    assert done.stdout == ""
