@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# junctions.py   Adds the p-well junctions to an extracted netlist
+# ------------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+
+import klayout.db as db
+
+DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+WELL_OVER_DEEP_AF_UM2 = 120.0   # sky130A.tech: defaultoverlap pwell well dnwell dwell
+DEEP_NWELL = (64, 18)
+NWELL = (64, 20)
+LABELS = [(layer, purpose) for layer in range(67, 73) for purpose in (5, 20)]
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+class JunctionError(Exception):
+    """A layout or netlist that the junctions can't be added to."""
+
+
+# ------------------------------------------------------------------------------
+# Drawn wells
+# ------------------------------------------------------------------------------
+
+def isolated_wells(gds, cell_name):
+    """[(area um2, perimeter um, [label texts inside])] of every p-well hole in the deep n-well."""
+    layout = db.Layout()
+    layout.read(gds)
+    if not layout.has_cell(cell_name):
+        raise JunctionError(f"{gds} has no cell {cell_name}")
+    cell = layout.cell(cell_name)
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    holes = region(DEEP_NWELL) - region(NWELL)
+    texts = []
+    for layer in LABELS:
+        index = layout.find_layer(*layer)
+        if index is not None:
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    texts.append((shape.text.string, shape.text.trans.disp))
+    scale = layout.dbu
+    found = []
+    for hole in holes.each():
+        inside = sorted({text for text, point in texts if hole.inside(point)})
+        found.append((hole.area() * scale * scale, hole.perimeter() * scale, inside))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def farads(word):
+    match = NUMBER.match(word)
+    if not match or match[2].lower() not in SCALES:
+        raise JunctionError(f"cannot read the capacitance {word}")
+    return float(match[1]) * SCALES[match[2].lower()]
+
+
+def body_nets(lines):
+    """Bodies of the nfets, from lines 'X.. d g s b sky130_fd_pr__nfet_01v8 ...'."""
+    bodies = set()
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and words[5].lower().startswith("sky130_fd_pr__nfet"):
+            bodies.add(words[4])
+    return bodies
+
+
+def with_junctions(text, wells, supply):
+    lines = text.splitlines()
+    bodies = body_nets(lines)
+    sizes = {}
+    for area, perimeter, labels in wells:
+        named = [label for label in labels if label in bodies]
+        if len(named) != 1:
+            raise JunctionError(f"the p-well of {area:.2f} um2 holds {len(named)} labels of body nets "
+                                f"({' '.join(labels) or 'none'}); it needs exactly one")
+        if named[0] in sizes:
+            raise JunctionError(f"the body {named[0]} is labelled in two p-wells")
+        sizes[named[0]] = (area, perimeter)
+    if supply not in {word for line in lines for word in line.split()[1:3]}:
+        raise JunctionError(f"the netlist has no net {supply}")
+
+    # Magic's well capacitance is taken out of each body's capacitor to the supply
+    left = dict(sizes)
+    kept = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Cc" and supply in words[1:3]:
+            other = words[2] if words[1] == supply else words[1]
+            if other in left:
+                area = left.pop(other)[0]
+                rest = farads(words[3]) - WELL_OVER_DEEP_AF_UM2 * 1e-18 * area
+                if rest < -1e-18:
+                    raise JunctionError(f"{words[0]} holds {farads(words[3]) * 1e15:.3f} fF, under the "
+                                        f"{WELL_OVER_DEEP_AF_UM2 * area * 1e-3:.3f} fF of its well")
+                line = f"{words[0]} {words[1]} {words[2]} {max(rest, 0.0):.6g}"
+        kept.append(line)
+    if left:
+        raise JunctionError(f"no capacitor from {' '.join(sorted(left))} to {supply}: is the well drawn?")
+
+    ends = [n for n, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise JunctionError("the netlist must hold one subcircuit")
+    diodes = [f"XDJ{n} {body} {supply} {DIODE} area={area:.4g} perim={perimeter:.4g}"
+              for n, (body, (area, perimeter)) in enumerate(sorted(sizes.items()))]
+    return "\n".join(kept[:ends[0]] + diodes + kept[ends[0]:]) + "\n", sizes
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Put a pw2dn diode on each isolated body of an extracted cell.")
+    parser.add_argument("netlist", help="netlist written by 'signoff extract'")
+    parser.add_argument("gds", help="the cell's GDS")
+    parser.add_argument("cell")
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--supply", default="vdd", help="net of the deep n-well (default vdd)")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.netlist) as handle:
+            text = handle.read()
+        wells = isolated_wells(args.gds, args.cell)
+        result, sizes = with_junctions(text, wells, args.supply)
+    except (OSError, JunctionError) as error:
+        print(f"junctions.py: {error}", file=sys.stderr)
+        return 1
+    first, _, rest = result.partition("\n")
+    with open(args.output, "w") as handle:
+        handle.write(f"{first}, with its p-well junctions\n{rest}")
+    for body, (area, perimeter) in sorted(sizes.items()):
+        print(f"{body} area_um2 = {area:.3f} perim_um = {perimeter:.3f} "
+              f"magic_fF = {WELL_OVER_DEEP_AF_UM2 * area * 1e-3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
