@@ -1,0 +1,615 @@
+# ------------------------------------------------------------------------------
+# atten_core.tcl   Magic layout of the attenuator bits
+# ------------------------------------------------------------------------------
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build"}]
+
+# ------------------------------------------------------------------------------
+# Sizes of bit_pi8
+# ------------------------------------------------------------------------------
+
+# FETs: width, fingers, gate resistor length, body resistor length (um)
+set pi8(series)     {194.4 39 11.5 41.0}
+set pi8(track)      {31.8   6 74.8 75.0}
+set pi8(shunt)      {27.5   6 86.7 87.0}
+
+# banks of res_high_po 5.73 units: count, unit length (um)
+set pi8(r1)         {3 1.185}
+set pi8(r2)         {2 2.3}
+
+# phase-correction MIM side (um)
+set pi8(cc)         6.49
+
+# ------------------------------------------------------------------------------
+# Layout constants
+# ------------------------------------------------------------------------------
+
+# Longest straight piece of a gate or body resistor; longer ones are folded in series
+set max_segment     9.0
+
+# n-well ring around each isolated p-well
+set tap_to_nwell    0.34
+set ring_inside     1.10
+set ring_outside    0.40
+
+# pitches as the generators draw them (nfet_01v8 at L = 0.15, res_high_po 0.35 and 5.73)
+set finger_pitch    0.48
+set segment_pitch   0.83
+set unit_pitch      6.21
+
+set chain_gap       1.50
+set space           1.00
+set deep_space      6.30
+set line_width      4.00
+set rail_width      2.00
+
+# ------------------------------------------------------------------------------
+# Drawing in a frame: offset and mirror about x
+# ------------------------------------------------------------------------------
+
+set frame_x 0.0
+set frame_y 0.0
+set frame_m 1
+
+proc frame {x y {mirror 1}} {
+    set ::frame_x $x
+    set ::frame_y $y
+    set ::frame_m $mirror
+}
+
+proc fx {x} { return [expr {$::frame_x + $::frame_m * $x}] }
+proc fy {y} { return [expr {$::frame_y + $y}] }
+proc at {x y} { return [list [fx $x] [fy $y]] }
+
+proc snap5 {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc fbox {x1 y1 x2 y2} {
+    set a [fx $x1]
+    set b [fx $x2]
+    if {$a > $b} { lassign [list $b $a] a b }
+    box values [snap5 $a]um [snap5 [fy $y1]]um [snap5 $b]um [snap5 [fy $y2]]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    fbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Metals from lower to upper over one box, with vias between them
+proc stack {lower upper x1 y1 x2 y2} {
+    set metals {m1 m2 m3 m4 m5}
+    set vias   {via1 via2 via3 via4}
+    set first  [lsearch $metals $lower]
+    set last   [lsearch $metals $upper]
+    for {set k $first} {$k <= $last} {incr k} {
+        rect [lindex $metals $k] $x1 $y1 $x2 $y2
+    }
+    # vias sit inside the metals; via4 needs the most room, for met5's enclosure
+    for {set k $first} {$k < $last} {incr k} {
+        set inset [expr {$k == 3 ? 0.12 : 0.06}]
+        rect [lindex $vias $k] [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    fbox $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Every generated cell is symmetric about its origin, so a mirrored frame flips it in place
+proc place {cell x y} {
+    box values [snap5 [fx $x]]um [snap5 [fy $y]]um [snap5 [fx $x]]um [snap5 [fy $y]]um
+    getcell $cell child 0 0
+    if {$::frame_m < 0} { sideways }
+}
+
+# Substrate tap along a strip of contacts, with met1 over it
+proc ptap {x1 y1 x2 y2} {
+    fbox $x1 $y1 $x2 $y2
+    sky130::subconn_draw
+    fbox $x1 $y1 $x2 $y2
+    sky130::mcon_draw
+}
+
+# ------------------------------------------------------------------------------
+# Device cells from the kit's generators, drawn at their origin
+# ------------------------------------------------------------------------------
+
+proc new_cell {name} {
+    if {[lsearch [cellname list allcells] $name] >= 0} { return 0 }
+    load $name
+    return 1
+}
+
+proc done_cell {name} {
+    save $name
+    load $::drawing
+}
+
+proc nfet_cell {width fingers} {
+    set name [string map {. p} nfet_${width}_$fingers]
+    if {[new_cell $name]} {
+        # the body is reached through a met1 strip along the guard ring's lower side
+        sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+            [list w [snap5 [expr {double($width) / $fingers}]] l 0.15 nf $fingers guard 1 viagb 100]]
+        done_cell $name
+    }
+    return $name
+}
+
+proc res_cell {width length units} {
+    set name [string map {. p} rhp_${width}_${length}_$units]
+    if {[new_cell $name]} {
+        set kind [string map {. p} [format %.2f $width]]
+        sky130::sky130_fd_pr__res_high_po_${kind}_draw [dict merge \
+            [sky130::sky130_fd_pr__res_high_po_${kind}_defaults] [list w $width l $length nx $units guard 0]]
+        done_cell $name
+    }
+    return $name
+}
+
+proc mim_cell {side} {
+    set name [string map {. p} mim_$side]
+    if {[new_cell $name]} {
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [list w $side l $side nx 1 ny 1]]
+        done_cell $name
+    }
+    return $name
+}
+
+# ------------------------------------------------------------------------------
+# RF switch: FET in its own p-well in deep n-well, with its gate and body resistors
+# ------------------------------------------------------------------------------
+
+# Sizes of one folded resistor: segment count and length
+proc folded {length} {
+    set count [expr {int(ceil($length / $::max_segment - 1e-9))}]
+    return [list $count [snap5 [expr {double($length) / $count}]]]
+}
+
+# Every dimension of a switch, about the FET's centre, before it is drawn
+proc plan {sizes} {
+    lassign $sizes width fingers gate_length body_length
+    set p [dict create fingers $fingers width $width]
+    dict set p half_w  [expr {[snap5 [expr {double($width) / $fingers}]] / 2.0}]
+    dict set p first   [expr {-($fingers / 2.0) * $::finger_pitch}]
+    dict set p guard_x [expr {$fingers / 2.0 * $::finger_pitch + 0.655}]
+    dict set p guard_y [expr {[dict get $p half_w] + 0.87}]
+    dict set p hole_x  [expr {[dict get $p guard_x] + $::tap_to_nwell}]
+    dict set p hole_y  [expr {[dict get $p guard_y] + $::tap_to_nwell}]
+    dict set p dnw_x   [expr {[dict get $p hole_x] + $::ring_inside}]
+    dict set p dnw_y   [expr {[dict get $p hole_y] + $::ring_inside}]
+    dict set p edge_x  [expr {[dict get $p dnw_x] + $::ring_outside}]
+    dict set p edge_y  [expr {[dict get $p dnw_y] + $::ring_outside}]
+    dict set p band_in  0.20
+    dict set p band_out [expr {[dict get $p half_w] - 0.10}]
+    dict set p band_mid [expr {([dict get $p band_in] + [dict get $p band_out]) / 2.0}]
+    dict set p gate [folded $gate_length]
+    dict set p body [folded $body_length]
+    set reach [dict get $p edge_y]
+    foreach part {gate body} {
+        lassign [dict get $p $part] count piece
+        dict set p ${part}_span [expr {[dict get $p edge_x] + $::chain_gap + ($count - 1) * $::segment_pitch + 0.635}]
+        set reach [expr {max($reach, $piece / 2.0 + 2.1)}]
+    }
+    dict set p reach_y $reach
+    return $p
+}
+
+# Resistor folded in series, segment 0 at x = start and the others going in direction.
+# The first terminal is segment 0's lower end. Returns the far terminal's pad centre.
+proc chain {count piece start direction} {
+    place [res_cell 0.35 $piece $count] [expr {$start + $direction * ($count - 1) * $::segment_pitch / 2.0}] 0
+    set low  [expr {$piece / 2.0 + 1.75}]
+    set high [expr {$piece / 2.0 + 2.05}]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set x1 [expr {$start + $direction * $k * $::segment_pitch}]
+        set x2 [expr {$x1 + $direction * $::segment_pitch}]
+        if {$k % 2 == 0} {
+            rect m1 [expr {$x1 - 0.125}] $low [expr {$x2 + 0.125}] $high
+        } else {
+            rect m1 [expr {$x1 - 0.125}] -$high [expr {$x2 + 0.125}] -$low
+        }
+    }
+    set x [expr {$start + $direction * ($count - 1) * $::segment_pitch}]
+    set y [expr {($count % 2 == 1) ? ($piece / 2.0 + 1.0) : -($piece / 2.0 + 1.0)}]
+    return [list $x $y]
+}
+
+# Drawn in the current frame with the FET at (0, 0). Band a joins the even diffusion
+# stripes and leaves at -x, band b the odd ones and leaves at +x, each on met2 to met4
+# and ending in a met5 pad over the n-well ring. The gate resistor lies at -x, the body
+# resistor at +x. Returns the pads' centres in absolute um.
+proc rf_fet {sizes body_name} {
+    set p [plan $sizes]
+    dict with p {}
+
+    place [nfet_cell $width $fingers] 0 0
+
+    # gate rows, joined over the left side of the guard ring
+    set row [expr {$half_w + 0.275}]
+    set bar [expr {-$guard_x - 0.025}]
+    rect m1 $bar [expr {$row - 0.115}] [expr {-$first + 0.14}] [expr {$row + 0.115}]
+    rect m1 $bar [expr {-$row - 0.115}] [expr {-$first + 0.14}] [expr {-$row + 0.115}]
+    rect m1 $bar [expr {-$row - 0.115}] [expr {$bar + 0.3}] [expr {$row + 0.115}]
+
+    # diffusion stripes to their bands
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$first + $k * $::finger_pitch}]
+        if {$k % 2 == 0} {
+            rect via1 [expr {$x - 0.13}] [expr {$band_in + 0.1}] [expr {$x + 0.13}] [expr {$band_out - 0.1}]
+        } else {
+            rect via1 [expr {$x - 0.13}] [expr {-$band_out + 0.1}] [expr {$x + 0.13}] [expr {-$band_in - 0.1}]
+        }
+    }
+    foreach layer {m2 m3 m4} {
+        rect $layer -$edge_x $band_in [expr {-$first + 0.2}] $band_out
+        rect $layer [expr {$first - 0.2}] -$band_out $edge_x -$band_in
+    }
+    foreach via {via2 via3} {
+        rect $via [expr {$first - 0.13}] [expr {$band_in + 0.05}] [expr {-$first + 0.13}] [expr {$band_out - 0.05}]
+        rect $via [expr {$first - 0.13}] [expr {-$band_out + 0.05}] [expr {-$first + 0.13}] [expr {-$band_in - 0.05}]
+    }
+    rect m5 -$edge_x [expr {$band_mid - 0.8}] [expr {-$edge_x + 1.6}] [expr {$band_mid + 0.8}]
+    rect via4 [expr {-$edge_x + 0.21}] [expr {$band_mid - 0.59}] [expr {-$edge_x + 1.39}] [expr {$band_mid + 0.59}]
+    rect m5 [expr {$edge_x - 1.6}] [expr {-$band_mid - 0.8}] $edge_x [expr {-$band_mid + 0.8}]
+    rect via4 [expr {$edge_x - 1.39}] [expr {-$band_mid - 0.59}] [expr {$edge_x - 0.21}] [expr {-$band_mid + 0.59}]
+
+    # n-tap ring in the middle of the n-well ring, on met1 along its top side.
+    # The generator fills the whole ring with its well, so the wells are painted after it.
+    set tap_x [expr {$hole_x + $::ring_inside / 2.0}]
+    set tap_y [expr {$hole_y + $::ring_inside / 2.0}]
+    fbox 0 0 0 0
+    sky130::guard_ring [expr {2.0 * $tap_x}] [expr {2.0 * $tap_y}] [dict merge $sky130::ruleset \
+        {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_surround 0 viagt 100}]
+    rect dnwell -$dnw_x -$dnw_y $dnw_x $dnw_y
+    rect nwell -$edge_x -$edge_y $edge_x $edge_y
+    fbox -$hole_x -$hole_y $hole_x $hole_y
+    erase nwell
+    paint pwell
+
+    # gate resistor: from the gate bar out along y = 0, then down to its first end
+    lassign $gate count piece
+    set gate_end [chain $count $piece [expr {-$edge_x - $::chain_gap}] -1]
+    set foot [expr {$piece / 2.0 + 1.75}]
+    rect m1 [expr {-$edge_x - 0.55}] -0.15 [expr {$bar + 0.3}] 0.15
+    rect m1 [expr {-$edge_x - 0.55}] [expr {-$foot - 0.3}] [expr {-$edge_x - 0.25}] 0.15
+    rect m1 [expr {-$edge_x - $::chain_gap - 0.125}] [expr {-$foot - 0.3}] [expr {-$edge_x - 0.25}] -$foot
+
+    # body resistor: from the strip along the guard ring's lower side
+    lassign $body count piece
+    set body_end [chain $count $piece [expr {$edge_x + $::chain_gap}] 1]
+    set foot [expr {$piece / 2.0 + 1.75}]
+    set strip [expr {-($guard_y - 0.085)}]
+    rect m1 [expr {$guard_x - 0.3}] [expr {$strip - 0.115}] [expr {$edge_x + 0.55}] [expr {$strip + 0.115}]
+    rect m1 [expr {$edge_x + 0.25}] [expr {-$foot - 0.3}] [expr {$edge_x + 0.55}] [expr {$strip + 0.115}]
+    rect m1 [expr {$edge_x + 0.25}] [expr {-$foot - 0.3}] [expr {$edge_x + $::chain_gap + 0.125}] -$foot
+
+    # the body is named inside its own well, where scripts/junctions.py finds it
+    tag $body_name m1 -0.5 [expr {$strip - 0.115}] 0.5 [expr {$strip + 0.115}]
+
+    return [dict create \
+        a       [at [expr {-$edge_x + 0.8}] $band_mid] \
+        b       [at [expr {$edge_x - 0.8}] -$band_mid] \
+        control [at {*}$gate_end] \
+        ground  [at {*}$body_end] \
+        vdd     [at 0 $tap_y] \
+        vdd_x   [expr {$tap_x - 0.11}]]
+}
+
+# ------------------------------------------------------------------------------
+# Resistor bank and capacitor
+# ------------------------------------------------------------------------------
+
+# Units of res_high_po 5.73 side by side at the frame's origin, their upper and lower
+# pads strapped from met1 to met4. Returns the straps' boxes in absolute um.
+proc bank {units length} {
+    place [res_cell 5.73 $length $units] 0 0
+    set half [expr {($units - 1) * $::unit_pitch / 2.0}]
+    set inner [expr {$length / 2.0 + 0.05}]
+    set outer [expr {$length / 2.0 + 1.95}]
+    for {set k 0} {$k < $units} {incr k} {
+        set x [expr {-$half + $k * $::unit_pitch}]
+        foreach {y1 y2} [list $inner $outer -$outer -$inner] {
+            foreach via {via1 via2 via3} {
+                rect $via [expr {$x - 2.7}] [expr {$y1 + 0.05}] [expr {$x + 2.7}] [expr {$y2 - 0.05}]
+            }
+        }
+    }
+    foreach layer {m2 m3 m4} {
+        rect $layer [expr {-$half - 2.845}] $inner [expr {$half + 2.845}] $outer
+        rect $layer [expr {-$half - 2.845}] -$outer [expr {$half + 2.845}] -$inner
+    }
+    set a [fx [expr {-$half - 2.845}]]
+    set b [fx [expr {$half + 2.845}]]
+    set left [expr {min($a, $b)}]
+    set right [expr {max($a, $b)}]
+    return [dict create \
+        top    [list $left [fy $inner] $right [fy $outer]] \
+        bottom [list $left [fy -$outer] $right [fy -$inner]]]
+}
+
+# The generator puts the bottom plate's met4 strip at +x; a mirrored frame flips it.
+# Returns the top plate's met4 and the bottom plate's met4 strip in absolute um.
+proc mim {side} {
+    place [mim_cell $side] 0 0
+    set half [expr {($side + 1.86) / 2.0}]
+    set top [list [fx [expr {-$half + 0.395}]] [fy [expr {-$side / 2.0 + 0.195}]] \
+                  [fx [expr {-$half + $side + 0.005}]] [fy [expr {$side / 2.0 - 0.195}]]]
+    set strip [list [fx [expr {$half - 0.5}]] [fy [expr {-$side / 2.0 - 0.14}]] \
+                    [fx [expr {$half - 0.02}]] [fy [expr {$side / 2.0 + 0.14}]]]
+    return [dict create top [ordered $top] strip [ordered $strip]]
+}
+
+proc ordered {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+# ------------------------------------------------------------------------------
+# Absolute drawing
+# ------------------------------------------------------------------------------
+
+proc arect {layer x1 y1 x2 y2} {
+    frame 0 0
+    rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+proc astack {lower upper x1 y1 x2 y2} {
+    frame 0 0
+    stack $lower $upper [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+proc apin {name layer x1 y1 x2 y2} {
+    frame 0 0
+    pin $name $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+# met1 pad at a folded resistor's far end, taken up to met2 or met3
+proc tap_up {point upper} {
+    lassign $point x y
+    arect m1 [expr {$x - 0.16}] [expr {$y - 0.45}] [expr {$x + 0.16}] [expr {$y + 0.45}]
+    arect via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    arect m2 [expr {$x - 0.25}] [expr {$y - 0.45}] [expr {$x + 0.25}] [expr {$y + 0.45}]
+    if {$upper eq "m3"} {
+        arect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        arect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# met5 pad of a switch band
+proc pad_box {point} {
+    lassign $point x y
+    return [list [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]]
+}
+
+# ------------------------------------------------------------------------------
+# Pi bit: bypass Ms, series arm R1 and Mt above it, a shunt arm at each end
+# ------------------------------------------------------------------------------
+
+# The line runs on met5 through Ms. The series arm lies above it, with R1 at the
+# in side and Mt at the out side. Each shunt arm hangs below its end of the line:
+# R2 beside Cc, then the two stacked FETs, the lower one mirrored so that their
+# middle node is one straight met5 strap. Controls and supplies run on met2 and met3.
+proc pi_bit {name sizes} {
+    upvar #0 $sizes size
+    global space deep_space line_width rail_width unit_pitch
+    set ::drawing $name
+    load $name
+
+    set ms [plan $size(series)]
+    set mt [plan $size(track)]
+    set sh [plan $size(shunt)]
+    lassign $size(r1) r1_units r1_length
+    lassign $size(r2) r2_units r2_length
+    set cc $size(cc)
+
+    # ----- placement -----
+    set deep_ms [expr {[dict get $ms edge_y] - $::ring_outside}]
+    set deep_mt [expr {[dict get $mt edge_y] - $::ring_outside}]
+    set deep_sh [expr {[dict get $sh edge_y] - $::ring_outside}]
+
+    set track_y [expr {max($deep_ms + $deep_space + $deep_mt, [dict get $ms reach_y] + $space + [dict get $mt reach_y])}]
+    set track_x [expr {[dict get $ms edge_x] - [dict get $mt edge_x]}]
+    set r1_half [expr {($r1_units - 1) * $unit_pitch / 2.0 + 3.065}]
+    set r1_x [expr {$track_x - [dict get $mt gate_span] - $space - $r1_half}]
+
+    set r2_half [expr {($r2_units - 1) * $unit_pitch / 2.0 + 3.065}]
+    set cc_half [expr {($cc + 1.86) / 2.0}]
+    set arm_half [expr {max($r2_length / 2.0 + 2.285, $cc / 2.0 + 0.2)}]
+    set arm_y [expr {-([dict get $ms reach_y] + $space + $arm_half)}]
+    set cc_x [expr {$space / 2.0 + $cc_half}]
+    set r2_x [expr {$cc_x + $cc_half + $space + $r2_half}]
+
+    set upper_y [expr {-max(-$arm_y + $arm_half + $space + [dict get $sh reach_y], $deep_ms + $deep_space + $deep_sh)}]
+    set lower_y [expr {$upper_y - max(2.0 * [dict get $sh reach_y] + $space, 2.0 * $deep_sh + $deep_space)}]
+    set stack_x [expr {$space + [dict get $sh body_span]}]
+
+    # ----- devices -----
+    frame 0 0
+    set s [rf_fet $size(series) series_body]
+    frame $track_x $track_y
+    set t [rf_fet $size(track) track_body]
+    frame $r1_x $track_y
+    set r1 [bank $r1_units $r1_length]
+
+    # in side arm (mirror 1) at -x, out side arm (mirror -1) at +x
+    foreach side {in out} m {1 -1} {
+        frame [expr {-$m * $r2_x}] $arm_y $m
+        set r2($side) [bank $r2_units $r2_length]
+        frame [expr {-$m * $cc_x}] $arm_y $m
+        set c($side) [mim $cc]
+        frame [expr {-$m * $stack_x}] $upper_y $m
+        set upper($side) [rf_fet $size(shunt) shunt_${side}1_body]
+        frame [expr {-$m * $stack_x}] $lower_y [expr {-$m}]
+        set lower($side) [rf_fet $size(shunt) shunt_${side}2_body]
+    }
+
+    # ----- outline -----
+    set west [expr {min($r1_x - $r1_half, -$stack_x - [dict get $sh gate_span], -$r2_x - $r2_half) - 3.0}]
+    set east [expr {-$west}]
+    set rail_top [expr {$lower_y - [dict get $sh reach_y] - $space}]
+    set att_y [expr {$rail_top - 0.6}]
+    set vss_y [expr {$att_y - 0.6 - $space}]
+
+    # ----- line -----
+    lassign [dict get $s a] ax ay
+    lassign [dict get $s b] bx by
+    set half_line [expr {$line_width / 2.0}]
+    arect m5 $west [expr {$ay - $half_line}] [expr {$ax + 0.8}] [expr {$ay + $half_line}]
+    arect m5 [expr {$bx - 0.8}] [expr {$by - $half_line}] $east [expr {$by + $half_line}]
+    apin in  m5 $west [expr {$ay - $half_line}] [expr {$west + 1.6}] [expr {$ay + $half_line}]
+    apin out m5 [expr {$east - 1.6}] [expr {$by - $half_line}] $east [expr {$by + $half_line}]
+
+    # Mt's out end straight down to Ms's
+    lassign [dict get $t b] tx ty
+    arect m5 [expr {$bx - 0.8}] [expr {$by - 0.8}] [expr {$bx + 0.8}] [expr {$ty + 0.8}]
+
+    # R1: lower strap to the line at its far end, upper strap to Mt
+    lassign [dict get $r1 bottom] x1 y1 x2 y2
+    astack m4 m5 $x1 $y1 [expr {$x1 + 1.6}] $y2
+    arect m5 $x1 [expr {$ay + $half_line}] [expr {$x1 + 1.6}] $y2
+    lassign [dict get $r1 top] x1 y1 x2 y2
+    lassign [dict get $t a] tax tay
+    astack m4 m5 [expr {$x2 - 1.6}] $y1 $x2 $y2
+    arect m5 [expr {$x2 - 1.6}] [expr {min($y1, $tay - 0.8)}] [expr {$tax + 0.8}] [expr {max($y2, $tay + 0.8)}]
+
+    # shunt arms
+    foreach side {in out} m {1 -1} {
+        set line_y [expr {$side eq "in" ? $ay : $by}]
+        lassign [dict get $r2($side) top] x1 y1 x2 y2
+        lassign [dict get $c($side) top] cx1 cy1 cx2 cy2
+        # upper strap and Cc's top plate are one met4 piece, fed from the line
+        arect m4 [expr {min($x1, $cx1)}] $y1 [expr {max($x2, $cx2)}] $y2
+        set mid [expr {($x1 + $x2) / 2.0}]
+        astack m4 m5 [expr {$mid - 0.8}] $y1 [expr {$mid + 0.8}] $y2
+        arect m5 [expr {$mid - 0.8}] $y1 [expr {$mid + 0.8}] [expr {$line_y - $half_line}]
+
+        # lower strap, Cc's bottom plate and the upper FET's band a form the arm node
+        lassign [dict get $r2($side) bottom] x1 y1 x2 y2
+        lassign [dict get $c($side) strip] sx1 sy1 sx2 sy2
+        set below [expr {$sy1 - 0.85}]
+        arect m4 [expr {min($x1, $sx1)}] $below [expr {max($x2, $sx2)}] [expr {$sy1 - 0.25}]
+        arect m4 $sx1 $below $sx2 [expr {$sy1 + 1.0}]
+        arect m4 $x1 $below $x2 $y2
+        lassign [dict get $upper($side) a] ux uy
+        astack m4 m5 [expr {$ux - 0.8}] $y1 [expr {$ux + 0.8}] $y2
+        arect m5 [expr {$ux - 0.8}] [expr {$uy - 0.8}] [expr {$ux + 0.8}] $y2
+
+        # middle node
+        lassign [dict get $upper($side) b] ux uy
+        lassign [dict get $lower($side) a] lx ly
+        arect m5 [expr {$ux - 0.8}] [expr {$ly - 0.8}] [expr {$ux + 0.8}] [expr {$uy + 0.8}]
+
+        # source of the lower FET to the vss rail
+        lassign [dict get $lower($side) b] lx ly
+        arect m5 [expr {$lx - 0.8}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 0.8}] [expr {$ly + 0.8}]
+    }
+
+    # ----- vss rail: substrate taps and met1 to met5 -----
+    set rail_low [expr {$vss_y - $rail_width / 2.0}]
+    set rail_high [expr {$vss_y + $rail_width / 2.0}]
+    astack m1 m5 $west $rail_low $east $rail_high
+    ptap $west [expr {$rail_low - 0.6}] $east [expr {$rail_low - 0.43}]
+    arect m1 $west [expr {$rail_low - 0.7}] $east $rail_low
+
+    # att rail above it on met2
+    apin att m2 [expr {$west + 1.0}] [expr {$att_y - 0.25}] [expr {$east - 1.0}] [expr {$att_y + 0.25}]
+
+    # ----- gate and body resistor ends -----
+    set column_vdd [expr {$west + 0.5}]
+    set column_vss [expr {$east - 0.5}]
+    set column_att [expr {$west + 1.6}]
+
+    # Ms gate to the att_b port on met3
+    set point [dict get $s control]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 $west [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+    apin att_b m3 $west [expr {$y - 0.25}] [expr {$west + 0.6}] [expr {$y + 0.25}]
+
+    # bodies of Ms and Mt down the east column on met3
+    foreach point [list [dict get $s ground] [dict get $t ground]] {
+        tap_up $point m3
+        lassign $point x y
+        arect m3 $x [expr {$y - 0.25}] [expr {$column_vss + 0.25}] [expr {$y + 0.25}]
+    }
+    arect m3 [expr {$column_vss - 0.25}] $rail_low [expr {$column_vss + 0.25}] [expr {[lindex [dict get $t ground] 1] + 0.25}]
+    apin vss m3 [expr {$column_vss - 0.25}] [expr {$rail_high + 1.0}] [expr {$column_vss + 0.25}] [expr {$rail_high + 2.0}]
+
+    # Mt's gate to vdd
+    set point [dict get $t control]
+    tap_up $point m2
+    lassign $point x y
+    arect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [lindex [dict get $t vdd] 1]
+
+    # shunt bodies: the upper pair meets in the middle, the lower ones drop on met3
+    foreach side {in out} {
+        set point [dict get $upper($side) ground]
+        tap_up $point m2
+        lassign $point x y
+        arect m2 0 [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+        set point [dict get $lower($side) ground]
+        tap_up $point m3
+        lassign $point x y
+        arect m3 [expr {$x - 0.3}] $rail_low [expr {$x + 0.3}] $y
+    }
+    set y [lindex [dict get $upper(in) ground] 1]
+    astack m2 m3 -0.3 [expr {$y - 0.3}] 0.3 [expr {$y + 0.3}]
+    arect m3 -0.25 $rail_low 0.25 [expr {$y + 0.25}]
+
+    # shunt gates: the upper ones along the sides on met3, the lower ones straight down
+    foreach side {in out} m {1 -1} {
+        set point [dict get $upper($side) control]
+        tap_up $point m3
+        lassign $point x y
+        set column [expr {-$m * (-$column_att)}]
+        arect m3 $column [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+        arect m3 [expr {$column - 0.25}] [expr {$att_y - 0.25}] [expr {$column + 0.25}] [expr {$y + 0.25}]
+        astack m2 m3 [expr {$column - 0.25}] [expr {$att_y - 0.25}] [expr {$column + 0.25}] [expr {$att_y + 0.25}]
+        set point [dict get $lower($side) control]
+        tap_up $point m2
+        lassign $point x y
+        arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
+    }
+
+    # ----- vdd: every n-tap ring along a west column on met2 -----
+    set top_vdd 0
+    foreach fet [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] {
+        lassign [dict get $fet vdd] x y
+        set reach [dict get $fet vdd_x]
+        astack m1 m2 [expr {$x - $reach}] [expr {$y - 0.115}] [expr {$x + $reach}] [expr {$y + 0.115}]
+        arect m2 $column_vdd [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+        set top_vdd [expr {max($top_vdd, $y)}]
+    }
+    set low_vdd [expr {[lindex [dict get $lower(in) vdd] 1]}]
+    apin vdd m2 [expr {$column_vdd - 0.3}] [expr {$low_vdd - 0.25}] [expr {$column_vdd + 0.3}] [expr {$top_vdd + 0.25}]
+
+    select top cell
+    puts "BIT $name [box width] x [box height]"
+    save $name
+    gds write ../gds/$name.gds
+}
+
+# ------------------------------------------------------------------------------
+# Bits
+# ------------------------------------------------------------------------------
+
+drc off
+snap internal
+file mkdir $out/mag $out/gds
+cd $out/mag
+
+# Magic would load an old cell of the same name and draw over it
+foreach old [glob -nocomplain *.mag] { file delete $old }
+
+pi_bit bit_pi8 pi8
+
+quit -noprompt
