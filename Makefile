@@ -11,7 +11,11 @@ CORNER   ?= tt
 CELLS    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 spdt driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup schematics netlist test sim signoff fit clean
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+DRAWN    := bit_pi8
+
+.PHONY: all setup schematics netlist test sim signoff fit layout study clean
 
 all: signoff
 
@@ -49,6 +53,30 @@ build/xschem/%.spice: xschem/%.sch
 	@! grep -i 'error\|not found' build/xschem/$*.log || { rm -f $@; exit 1; }
 
 netlist: schematics $(NETLISTS)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# Magic exits 0 after a failed Tcl command, so the log must name every bit drawn.
+build/gds/%.gds: mag/atten_core.tcl
+	@mkdir -p build/mag build/gds
+	$(MAGIC) mag/atten_core.tcl > build/mag/atten_core.log 2>&1
+	@for bit in $(DRAWN); do grep -q "^BIT $$bit " build/mag/atten_core.log \
+	    || { cat build/mag/atten_core.log; rm -f build/gds/$$bit.gds; exit 1; }; done
+
+# The drawn cells' LVS netlists: the junction diodes and wire loads have no drawn counterpart.
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	sed -E '/parasitic__diode_pw2dn/d; /^C[0-9]+ /d' $< > $@
+
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+# One switch FET alone, for the study of its well junction
+study:
+	@mkdir -p build/study/mag build/study/gds
+	LAYOUT_OUT=build/study $(MAGIC) mag/switch_study.tcl > build/study/magic.log 2>&1
+	@test -s build/study/gds/switch_study.gds || { cat build/study/magic.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

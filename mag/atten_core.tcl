@@ -43,6 +43,9 @@ set deep_space      6.30
 set line_width      4.00
 set rail_width      2.00
 
+# met4 to met5 joins are this long, which holds three via4 cuts
+set via4_run        4.62
+
 # ------------------------------------------------------------------------------
 # Drawing in a frame: offset and mirror about x
 # ------------------------------------------------------------------------------
@@ -257,10 +260,14 @@ proc rf_fet {sizes body_name} {
         rect $via [expr {$first - 0.13}] [expr {$band_in + 0.05}] [expr {-$first + 0.13}] [expr {$band_out - 0.05}]
         rect $via [expr {$first - 0.13}] [expr {-$band_out + 0.05}] [expr {-$first + 0.13}] [expr {-$band_in - 0.05}]
     }
-    rect m5 -$edge_x [expr {$band_mid - 0.8}] [expr {-$edge_x + 1.6}] [expr {$band_mid + 0.8}]
-    rect via4 [expr {-$edge_x + 0.21}] [expr {$band_mid - 0.59}] [expr {-$edge_x + 1.39}] [expr {$band_mid + 0.59}]
-    rect m5 [expr {$edge_x - 1.6}] [expr {-$band_mid - 0.8}] $edge_x [expr {-$band_mid + 0.8}]
-    rect via4 [expr {$edge_x - 1.39}] [expr {-$band_mid - 0.59}] [expr {$edge_x - 0.21}] [expr {-$band_mid + 0.59}]
+    # each band's met5 pad reaches out over the resistors to hold three via4 cuts
+    set outer [expr {$edge_x + $::via4_run - 1.6}]
+    rect m4 -$outer $band_in -$edge_x $band_out
+    rect m5 -$outer [expr {$band_mid - 0.8}] [expr {-$edge_x + 1.6}] [expr {$band_mid + 0.8}]
+    rect via4 [expr {-$outer + 0.12}] [expr {$band_mid - 0.59}] [expr {-$edge_x + 1.48}] [expr {$band_mid + 0.59}]
+    rect m4 $edge_x -$band_out $outer -$band_in
+    rect m5 [expr {$edge_x - 1.6}] [expr {-$band_mid - 0.8}] $outer [expr {-$band_mid + 0.8}]
+    rect via4 [expr {$edge_x - 1.48}] [expr {-$band_mid - 0.59}] [expr {$outer - 0.12}] [expr {-$band_mid + 0.59}]
 
     # n-tap ring in the middle of the n-well ring, on met1 along its top side.
     # The generator fills the whole ring with its well, so the wells are painted after it.
@@ -470,16 +477,16 @@ proc pi_bit {name sizes} {
 
     # Mt's out end straight down to Ms's
     lassign [dict get $t b] tx ty
-    arect m5 [expr {$bx - 0.8}] [expr {$by - 0.8}] [expr {$bx + 0.8}] [expr {$ty + 0.8}]
+    arect m5 [expr {$bx - 2.2}] [expr {$by - 0.8}] [expr {$bx + 0.8}] [expr {$ty + 0.8}]
 
     # R1: lower strap to the line at its far end, upper strap to Mt
     lassign [dict get $r1 bottom] x1 y1 x2 y2
-    astack m4 m5 $x1 $y1 [expr {$x1 + 1.6}] $y2
-    arect m5 $x1 [expr {$ay + $half_line}] [expr {$x1 + 1.6}] $y2
+    astack m4 m5 $x1 $y1 [expr {$x1 + $::via4_run}] $y2
+    arect m5 $x1 [expr {$ay + $half_line}] [expr {$x1 + $::via4_run}] $y2
     lassign [dict get $r1 top] x1 y1 x2 y2
     lassign [dict get $t a] tax tay
-    astack m4 m5 [expr {$x2 - 1.6}] $y1 $x2 $y2
-    arect m5 [expr {$x2 - 1.6}] [expr {min($y1, $tay - 0.8)}] [expr {$tax + 0.8}] [expr {max($y2, $tay + 0.8)}]
+    astack m4 m5 [expr {$x2 - $::via4_run}] $y1 $x2 $y2
+    arect m5 [expr {$x2 - $::via4_run}] [expr {min($y1, $tay - 0.8)}] [expr {$tax + 0.8}] [expr {max($y2, $tay + 0.8)}]
 
     # shunt arms
     foreach side {in out} m {1 -1} {
@@ -489,8 +496,9 @@ proc pi_bit {name sizes} {
         # upper strap and Cc's top plate are one met4 piece, fed from the line
         arect m4 [expr {min($x1, $cx1)}] $y1 [expr {max($x2, $cx2)}] $y2
         set mid [expr {($x1 + $x2) / 2.0}]
-        astack m4 m5 [expr {$mid - 0.8}] $y1 [expr {$mid + 0.8}] $y2
-        arect m5 [expr {$mid - 0.8}] $y1 [expr {$mid + 0.8}] [expr {$line_y - $half_line}]
+        set run [expr {$::via4_run / 2.0}]
+        astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
+        arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] [expr {$line_y - $half_line}]
 
         # lower strap, Cc's bottom plate and the upper FET's band a form the arm node
         lassign [dict get $r2($side) bottom] x1 y1 x2 y2
@@ -500,17 +508,17 @@ proc pi_bit {name sizes} {
         arect m4 $sx1 $below $sx2 [expr {$sy1 + 1.0}]
         arect m4 $x1 $below $x2 $y2
         lassign [dict get $upper($side) a] ux uy
-        astack m4 m5 [expr {$ux - 0.8}] $y1 [expr {$ux + 0.8}] $y2
-        arect m5 [expr {$ux - 0.8}] [expr {$uy - 0.8}] [expr {$ux + 0.8}] $y2
+        astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
+        arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
 
         # middle node
         lassign [dict get $upper($side) b] ux uy
         lassign [dict get $lower($side) a] lx ly
-        arect m5 [expr {$ux - 0.8}] [expr {$ly - 0.8}] [expr {$ux + 0.8}] [expr {$uy + 0.8}]
+        arect m5 [expr {$ux - 1.5}] [expr {$ly - 0.8}] [expr {$ux + 1.5}] [expr {$uy + 0.8}]
 
         # source of the lower FET to the vss rail
         lassign [dict get $lower($side) b] lx ly
-        arect m5 [expr {$lx - 0.8}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 0.8}] [expr {$ly + 0.8}]
+        arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
     }
 
     # ----- vss rail: substrate taps and met1 to met5 -----
@@ -585,7 +593,8 @@ proc pi_bit {name sizes} {
     foreach fet [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] {
         lassign [dict get $fet vdd] x y
         set reach [dict get $fet vdd_x]
-        astack m1 m2 [expr {$x - $reach}] [expr {$y - 0.115}] [expr {$x + $reach}] [expr {$y + 0.115}]
+        # the strip is only 0.23 tall, so met1 is widened to take via1
+        astack m1 m2 [expr {$x - $reach}] [expr {$y - 0.25}] [expr {$x + $reach}] [expr {$y + 0.25}]
         arect m2 $column_vdd [expr {$y - 0.25}] $x [expr {$y + 0.25}]
         set top_vdd [expr {max($top_vdd, $y)}]
     }

@@ -47,6 +47,9 @@ drc off
 snap internal
 cd $out/mag
 
+# Magic would load an old cell of the same name and draw over it
+foreach old [glob -nocomplain *.mag] { file delete $old }
+
 load switch_fet_core
 set fet [sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
     [list w [expr {$fet_width / $fet_fingers}] l 0.15 nf $fet_fingers guard 1 viagr 100]]]
