@@ -391,12 +391,6 @@ proc tap_up {point upper} {
     }
 }
 
-# met5 pad of a switch band
-proc pad_box {point} {
-    lassign $point x y
-    return [list [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]]
-}
-
 # ------------------------------------------------------------------------------
 # Pi bit: bypass Ms, series arm R1 and Mt above it, a shunt arm at each end
 # ------------------------------------------------------------------------------
@@ -418,7 +412,7 @@ proc pi_bit {name sizes} {
     lassign $size(r2) r2_units r2_length
     set cc $size(cc)
 
-    # ----- placement -----
+    # placement
     set deep_ms [expr {[dict get $ms edge_y] - $::ring_outside}]
     set deep_mt [expr {[dict get $mt edge_y] - $::ring_outside}]
     set deep_sh [expr {[dict get $sh edge_y] - $::ring_outside}]
@@ -439,7 +433,7 @@ proc pi_bit {name sizes} {
     set lower_y [expr {$upper_y - max(2.0 * [dict get $sh reach_y] + $space, 2.0 * $deep_sh + $deep_space)}]
     set stack_x [expr {$space + [dict get $sh body_span]}]
 
-    # ----- devices -----
+    # devices
     frame 0 0
     set s [rf_fet $size(series) series_body]
     frame $track_x $track_y
@@ -459,14 +453,14 @@ proc pi_bit {name sizes} {
         set lower($side) [rf_fet $size(shunt) shunt_${side}2_body]
     }
 
-    # ----- outline -----
+    # outline
     set west [expr {min($r1_x - $r1_half, -$stack_x - [dict get $sh gate_span], -$r2_x - $r2_half) - 3.0}]
     set east [expr {-$west}]
     set rail_top [expr {$lower_y - [dict get $sh reach_y] - $space}]
     set att_y [expr {$rail_top - 0.6}]
     set vss_y [expr {$att_y - 0.6 - $space}]
 
-    # ----- line -----
+    # line
     lassign [dict get $s a] ax ay
     lassign [dict get $s b] bx by
     set half_line [expr {$line_width / 2.0}]
@@ -521,7 +515,7 @@ proc pi_bit {name sizes} {
         arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
     }
 
-    # ----- vss rail: substrate taps and met1 to met5 -----
+    # vss rail: substrate taps and met1 to met5
     set rail_low [expr {$vss_y - $rail_width / 2.0}]
     set rail_high [expr {$vss_y + $rail_width / 2.0}]
     astack m1 m5 $west $rail_low $east $rail_high
@@ -531,7 +525,7 @@ proc pi_bit {name sizes} {
     # att rail above it on met2
     apin att m2 [expr {$west + 1.0}] [expr {$att_y - 0.25}] [expr {$east - 1.0}] [expr {$att_y + 0.25}]
 
-    # ----- gate and body resistor ends -----
+    # gate and body resistor ends
     set column_vdd [expr {$west + 0.5}]
     set column_vss [expr {$east - 0.5}]
     set column_att [expr {$west + 1.6}]
@@ -588,7 +582,7 @@ proc pi_bit {name sizes} {
         arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
     }
 
-    # ----- vdd: every n-tap ring along a west column on met2 -----
+    # vdd: every n-tap ring along a west column on met2
     set top_vdd 0
     foreach fet [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] {
         lassign [dict get $fet vdd] x y

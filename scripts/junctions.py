@@ -75,7 +75,18 @@ def body_nets(lines):
     return bodies
 
 
-def with_junctions(text, wells, supply):
+def schematic_diodes(path):
+    """{body net: diode instance name} of the pw2dn diodes in a schematic netlist."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 3 and words[0][0] in "Xx" and words[3].lower() == DIODE:
+                found[words[1]] = words[0]
+    return found
+
+
+def with_junctions(text, wells, supply, names=None):
     lines = text.splitlines()
     bodies = body_nets(lines)
     sizes = {}
@@ -111,8 +122,13 @@ def with_junctions(text, wells, supply):
     ends = [n for n, line in enumerate(kept) if line.lower().startswith(".ends")]
     if len(ends) != 1:
         raise JunctionError("the netlist must hold one subcircuit")
-    diodes = [f"XDJ{n} {body} {supply} {DIODE} area={area:.4g} perim={perimeter:.4g}"
-              for n, (body, (area, perimeter)) in enumerate(sorted(sizes.items()))]
+    # The schematic's names keep the benches' altermod lines pointing at the diodes
+    if names is not None and set(names) != set(sizes):
+        raise JunctionError(f"the schematic has diodes on {' '.join(sorted(names)) or 'no net'}, "
+                            f"the layout wells on {' '.join(sorted(sizes))}")
+    names = names or {body: f"XDJ{n}" for n, body in enumerate(sorted(sizes))}
+    diodes = [f"{names[body]} {body} {supply} {DIODE} area={area:.4g} perim={perimeter:.4g}"
+              for body, (area, perimeter) in sorted(sizes.items())]
     return "\n".join(kept[:ends[0]] + diodes + kept[ends[0]:]) + "\n", sizes
 
 
@@ -127,21 +143,35 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--supply", default="vdd", help="net of the deep n-well (default vdd)")
+    parser.add_argument("--schematic", help="netlist with the diodes, whose names and sizes are taken and compared")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
             text = handle.read()
         wells = isolated_wells(args.gds, args.cell)
-        result, sizes = with_junctions(text, wells, args.supply)
+        names = schematic_diodes(args.schematic) if args.schematic else None
+        result, sizes = with_junctions(text, wells, args.supply, names)
     except (OSError, JunctionError) as error:
         print(f"junctions.py: {error}", file=sys.stderr)
         return 1
     first, _, rest = result.partition("\n")
     with open(args.output, "w") as handle:
         handle.write(f"{first}, with its p-well junctions\n{rest}")
+    drawn_in = {}
+    if args.schematic:
+        with open(args.schematic) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) > 3 and words[3].lower() == DIODE:
+                    values = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+                    drawn_in[words[1]] = (float(values["area"]), float(values["perim"]))
     for body, (area, perimeter) in sorted(sizes.items()):
-        print(f"{body} area_um2 = {area:.3f} perim_um = {perimeter:.3f} "
-              f"magic_fF = {WELL_OVER_DEEP_AF_UM2 * area * 1e-3:.3f}")
+        line = (f"{body} area_um2 = {area:.3f} perim_um = {perimeter:.3f} "
+                f"magic_fF = {WELL_OVER_DEEP_AF_UM2 * area * 1e-3:.3f}")
+        if body in drawn_in:
+            wanted = drawn_in[body]
+            line += f" schematic {wanted[0]:g} {wanted[1]:g} ({100 * (area / wanted[0] - 1):+.1f} %, {100 * (perimeter / wanted[1] - 1):+.1f} %)"
+        print(line)
     return 0
 
 

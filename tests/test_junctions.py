@@ -98,3 +98,11 @@ def test_command_line_writes_the_netlist(tmp_path):
     text = target.read_text()
     assert text.startswith("* cell, extracted by Magic, with its p-well junctions\n")
     assert "XDJ0 body vdd" in text
+
+
+def test_diodes_take_the_schematic_names(tmp_path):
+    wells = junctions.isolated_wells(write_gds(tmp_path / "a.gds", [("body", 0, -1.5)]), "cell")
+    text, _ = junctions.with_junctions(NETLIST, wells, "vdd", {"body": "XD7"})
+    assert any(line.startswith("XD7 body vdd ") for line in text.splitlines())
+    with pytest.raises(junctions.JunctionError, match="the schematic has diodes on"):
+        junctions.with_junctions(NETLIST, wells, "vdd", {"other": "XD1"})

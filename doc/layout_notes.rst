@@ -1,0 +1,90 @@
+.. ----------------------------------------------------------------------------
+.. layout_notes.rst   Drawn bits, well junctions and wiring resistance
+.. ----------------------------------------------------------------------------
+
+1 Layout notes
+==============
+
+The bits are drawn by mag/atten_core.tcl, a Magic script that places the kit's generated devices and paints the wells, straps and routes between them (``make layout`` writes build/mag and build/gds, and build/lvs holds each drawn cell's LVS netlist). Every RF FET sits in its own p-well, which is ringed by n-well over deep n-well and tied to vdd through an n-tap ring. Its gate resistor lies folded in series at one side and its body resistor at the other. The line runs on met5, each FET's bands are stacked from met2 to met4, and every met4 to met5 join holds three via4 cuts.
+
+1.1 Well junctions
+------------------
+
+Magic's sky130A technology extracts no p-well to deep n-well junction. It only puts 120 aF/um2 (defaultoverlap pwell dnwell) from each isolated p-well to the deep n-well net, over the whole hole in the n-well ring. The LVS netlist of a drawn cell therefore holds no pw2dn diode (build/lvs strips them and the wire loads from the xschem netlist), and scripts/junctions.py makes the netlist for simulation from Magic's. It finds each hole of the n-well ring in the deep n-well, names its body net from the label that the layout puts on the body strip inside it, and adds a pw2dn diode from that body to vdd with the hole's area and perimeter. The 120 aF/um2 of the hole is taken out of the body's capacitor to vdd, so the well is counted once. The script fails when a hole holds no body label, and when that capacitor is smaller than the well's share, which is what a deep n-well left floating gives.
+
+The following table gives the switch FET of the study (mag/switch_study.tcl, nfet_01v8 W = 120 um, 24 fingers) as extracted.
+
+=================================  ======================  ===========================
+Quantity                           Value                   Source
+=================================  ======================  ===========================
+p-well hole                        13.51 x 7.42 um         drawn
+pw2dn area and perimeter           100.24 um2, 41.86 um    scripts/junctions.py
+Magic's body to vdd capacitance    14.09 fF                signoff extract
+of which the well overlap          12.03 fF                120 aF/um2 x 100.24 um2
+left after the diode is added      2.06 fF                 scripts/junctions.py
+=================================  ======================  ===========================
+
+The well overlap was confirmed by widening the hole by 2 um each way, which raised the body's capacitance by 5.52 fF against 5.50 fF from 120 aF/um2.
+
+1.2 What sign-off accepts
+-------------------------
+
+signoff judges a cell of kind analog on Magic's extraction or on the project's own netlist given as ``extracted``, and either must match the cell's schematic. The diode cannot be in both. The next table lists the cases tried on the study FET.
+
+==============================  ==================================  ==============================================================================
+Schematic                       Simulated netlist                   Outcome
+==============================  ==================================  ==============================================================================
+without diode                   Magic's                             drc, lvs and pex pass, and the junction is missing
+with diode                      Magic's                             lvs fails: 0 in the layout, 1 in the schematic
+without diode                   ``extracted``, with the diode       pex fails: not an extraction of this cell, 1 in the layout, 0 in the schematic
+with diode                      ``extracted``, with the diode       pex passes, lvs fails as above
+without diode                   ``extracted``, own D model          pex fails: DJ0 is no kit device, resistor or capacitor
+==============================  ==================================  ==============================================================================
+
+A configuration of kind models takes ``netlist = "..."`` on a ``[[cell]]`` and includes that file as it is, with no comparison, and kind analog refuses the key. netgen with the kit's setup (sky130A_setup.tcl) neither knows nor ignores the pw2dn subcircuit: it makes a placeholder cell and reports 3 devices against 4 and 6 nets against 7.
+
+1.3 bit_pi8 as drawn
+--------------------
+
+bit_pi8 is clean in KLayout's and Magic's rules and matches its schematic less the diodes and the two wire loads (27 devices, 6 ports). The following table gives its figures from signoff.
+
+=========================================  ===========================
+Figure                                     Value
+=========================================  ===========================
+area                                       4444 um2 (62.4 x 70.7 um)
+wiring capacitance (bit_pi8.wiring_fF)     463.3 fF
+of it, in to out                           43.2 fF
+of it, in and out to every other net       77.8 fF, 78.5 fF
+of it, vdd to vss                          100.7 fF
+=========================================  ===========================
+
+The drawn wells are smaller than the schematic's diodes assume, as the next table shows, so the schematic should take the drawn sizes at the next fit.
+
+==================  ===================  ===================
+Body                Drawn area, perim    Schematic
+==================  ===================  ===================
+series_body         153.5 um2, 56.2 um   180.9 um2, 58.9 um
+track_body          37.6 um2, 25.2 um    51.8 um2, 29.5 um
+shunt bodies        34.1 um2, 23.8 um    47.7 um2, 28.1 um
+==================  ===================  ===================
+
+1.4 Wiring resistance
+---------------------
+
+The branch resistances below come from Magic's resistance extraction of bit_pi8 (signoff extract with ``parasitics = "rc"``), solved by scripts/branch_resistance.py between a port and the terminals of a device group, each set shorted. Metal and via alone were taken from the same extraction with the diffusion and the contacts to diffusion and poly set to 1 milliohm in a copy of the technology file, because the kit's device models already hold their contacts (185 ohm per licon on n+ diffusion in the technology file). Sheet and via values are the technology file's (met1 and met2 125, met3 and met4 47, met5 29 milliohm per square, via4 0.38 ohm a cut).
+
+=================  ==========  =================  ========================
+Piece              Net         Metal and via      With licon and diffusion
+=================  ==========  =================  ========================
+in port to Ms      in          0.64 ohm           1.45 ohm
+Ms to out port     out         0.68 ohm           1.48 ohm
+in port to R1      in          1.21 ohm           1.24 ohm
+R1 to Mt           r1_end      2.13 ohm           5.94 ohm
+Mt to out port     out         1.36 ohm           6.11 ohm
+in port to R2      in          1.62 ohm           1.65 ohm
+R2 to upper Mp     arm         1.43 ohm           5.87 ohm
+upper to lower Mp  mid         2.35 ohm           12.18 ohm
+lower Mp to vss    vss         2.34 ohm           7.82 ohm
+=================  ==========  =================  ========================
+
+The Ms branch thus carries 1.32 ohm of metal and via from port to port, the series arm 4.69 ohm and each shunt arm 7.74 ohm. The ports lie at the bit's edges, so about 0.15 ohm a side of each figure is the met5 line inside the bit.
