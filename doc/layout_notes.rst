@@ -5,7 +5,7 @@
 1 Layout notes
 ==============
 
-The bits are drawn by mag/atten_core.tcl, a Magic script that places the kit's generated devices and paints the wells, straps and routes between them (``make layout`` writes build/mag and build/gds, and build/lvs holds each drawn cell's LVS netlist). Every RF FET sits in its own p-well, which is ringed by n-well over deep n-well and tied to vdd through an n-tap ring. Its gate resistor lies folded in series at one side and its body resistor at the other. The line runs on met5, each FET's bands are stacked from met2 to met4, and every met4 to met5 join holds three via4 cuts.
+The bits are drawn by mag/atten_core.tcl, a Magic script that places the kit's generated devices and paints the wells, straps and routes between them (``make layout`` writes build/mag and build/gds, and build/lvs holds each drawn cell's LVS netlist). Every RF FET sits in its own p-well, which is ringed by n-well over deep n-well and tied to vdd through an n-tap ring. Its gate resistor lies folded in series at one side and its body resistor at the other. The line runs on met5, each FET's bands are stacked from met2 to met4, and every met4 to met5 join holds three via4 cuts. Each n-tap ring rises to a met2 line above its switch, and those lines meet in a vdd column at the west edge.
 
 1.1 Well junctions
 ------------------
@@ -51,11 +51,11 @@ bit_pi8 is clean in KLayout's and Magic's rules and matches its schematic less t
 =========================================  ===========================
 Figure                                     Value
 =========================================  ===========================
-area                                       4444 um2 (62.4 x 70.7 um)
-wiring capacitance (bit_pi8.wiring_fF)     463.3 fF
+area                                       4479.5 um2 (62.7 x 71.5 um)
+wiring capacitance (bit_pi8.wiring_fF)     466.0 fF
 of it, in to out                           43.2 fF
-of it, in and out to every other net       77.8 fF, 78.5 fF
-of it, vdd to vss                          100.7 fF
+of it, in and out to every other net       77.7 fF, 78.5 fF
+of it, vdd to vss                          102.8 fF
 =========================================  ===========================
 
 The drawn wells are smaller than the schematic's diodes assume, as the next table shows, so the schematic should take the drawn sizes at the next fit.

@@ -308,7 +308,8 @@ proc rf_fet {sizes body_name} {
         control [at {*}$gate_end] \
         ground  [at {*}$body_end] \
         vdd     [at 0 $tap_y] \
-        vdd_x   [expr {$tap_x - 0.11}]]
+        vdd_x   [expr {$tap_x - 0.11}] \
+        above   [fy [expr {[dict get $p reach_y] + $::space / 2.0}]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -487,10 +488,18 @@ proc pi_bit {name sizes} {
         set line_y [expr {$side eq "in" ? $ay : $by}]
         lassign [dict get $r2($side) top] x1 y1 x2 y2
         lassign [dict get $c($side) top] cx1 cy1 cx2 cy2
-        # upper strap and Cc's top plate are one met4 piece, fed from the line
-        arect m4 [expr {min($x1, $cx1)}] $y1 [expr {max($x2, $cx2)}] $y2
-        set mid [expr {($x1 + $x2) / 2.0}]
         set run [expr {$::via4_run / 2.0}]
+
+        # the drop to the line stays outside Ms, where the line ends
+        set mid [expr {($x1 + $x2) / 2.0}]
+        if {$side eq "in"} {
+            set mid [expr {min($mid, $ax + 0.8 - $run)}]
+        } else {
+            set mid [expr {max($mid, $bx - 0.8 + $run)}]
+        }
+
+        # upper strap and Cc's top plate are one met4 piece, fed from the line
+        arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
         astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
         arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] [expr {$line_y - $half_line}]
 
@@ -550,7 +559,7 @@ proc pi_bit {name sizes} {
     set point [dict get $t control]
     tap_up $point m2
     lassign $point x y
-    arect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [lindex [dict get $t vdd] 1]
+    arect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {[dict get $t above] + 0.25}]
 
     # shunt bodies: the upper pair meets in the middle, the lower ones drop on met3
     foreach side {in out} {
@@ -582,17 +591,21 @@ proc pi_bit {name sizes} {
         arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
     }
 
-    # vdd: every n-tap ring along a west column on met2
-    set top_vdd 0
+    # vdd: every n-tap ring up to a met2 line above its switch, then to a west column.
+    # Going above keeps clear of the resistor ends that rise to met2 beside the ring.
+    set top_vdd -1e9
+    set low_vdd 1e9
     foreach fet [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] {
         lassign [dict get $fet vdd] x y
         set reach [dict get $fet vdd_x]
+        set above [dict get $fet above]
         # the strip is only 0.23 tall, so met1 is widened to take via1
         astack m1 m2 [expr {$x - $reach}] [expr {$y - 0.25}] [expr {$x + $reach}] [expr {$y + 0.25}]
-        arect m2 $column_vdd [expr {$y - 0.25}] $x [expr {$y + 0.25}]
-        set top_vdd [expr {max($top_vdd, $y)}]
+        arect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$above + 0.25}]
+        arect m2 $column_vdd [expr {$above - 0.25}] [expr {$x + 0.25}] [expr {$above + 0.25}]
+        set top_vdd [expr {max($top_vdd, $above)}]
+        set low_vdd [expr {min($low_vdd, $above)}]
     }
-    set low_vdd [expr {[lindex [dict get $lower(in) vdd] 1]}]
     apin vdd m2 [expr {$column_vdd - 0.3}] [expr {$low_vdd - 0.25}] [expr {$column_vdd + 0.3}] [expr {$top_vdd + 0.25}]
 
     select top cell
