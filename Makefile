@@ -49,7 +49,18 @@ endef
 $(eval $(call netlist_rule,xschem,0))
 $(eval $(call netlist_rule,lvs,1))
 
-netlist: $(NETLISTS)
+# atten_core with its leaves in one file, as a drawn cell's schematic must be.
+# The drawing has no ideal wire loads, so the LVS copy drops cw1 to cw4.
+BITS := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5
+
+build/xschem/atten_core.spice: spice/atten_core.spice $(BITS:%=build/xschem/%.spice) build/xschem/driver.spice
+	cat $(BITS:%=build/xschem/%.spice) build/xschem/driver.spice spice/atten_core.spice > $@
+
+build/lvs/atten_core.spice: spice/atten_core.spice $(BITS:%=build/lvs/%.spice) build/lvs/driver.spice
+	cat $(BITS:%=build/lvs/%.spice) build/lvs/driver.spice > $@
+	grep -v '^cw[0-9] ' spice/atten_core.spice >> $@
+
+netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice
 
 # ------------------------------------------------------------------------------
 # Layout

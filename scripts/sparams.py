@@ -15,6 +15,7 @@ import skrf
 STEP_DB = 0.5                   # ideal attenuation step
 FREQ_TOL_HZ = 1.0               # a file's frequency matches the grid within this
 MODES = ("tx", "rx")
+KNOWN_MODES = MODES + ("core",)   # core: the attenuator core alone, RFC to COM
 BAND_GRID_HZ = tuple(3.3e9 + 50e6 * i for i in range(11))
 FIGURES = ("rms_amp_db", "rms_phase_deg", "il_db", "rl_db",
            "min_step_db", "step_15_16_db")
@@ -260,10 +261,10 @@ def parse_freqs(text):
 
 
 def parse_modes(text):
-    """A comma-separated list of tx and rx."""
+    """A comma-separated list of tx, rx and core."""
     modes = tuple(text.split(","))
-    if not modes or any(m not in MODES for m in modes) or len(set(modes)) != len(modes):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a list of distinct modes from tx,rx")
+    if not modes or any(m not in KNOWN_MODES for m in modes) or len(set(modes)) != len(modes):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of distinct modes from tx,rx,core")
     return modes
 
 
@@ -283,7 +284,7 @@ def main(argv=None):
     parser = _Parser(prog="sparams.py",
                      description="Figures of the S-parameter bench from Touchstone files")
     parser.add_argument("folder", metavar="DIR",
-                        help="folder of tx_NN.s2p and rx_NN.s2p files")
+                        help="folder of MODE_NN.s2p files (tx, rx or core)")
     parser.add_argument("--freqs", type=parse_freqs, default=BAND_GRID_HZ,
                         help="frequency grid in Hz, comma-separated "
                              "(default 3.3 to 3.8 GHz in 50 MHz steps)")

@@ -379,3 +379,20 @@ def test_negative_step_in_one_state(tmp_path, mode, i):
     assert values["min_step_db"] == pytest.approx(-0.2, abs=1e-6)
     assert values["rms_amp_db"] == pytest.approx(0.7 / np.sqrt(32), abs=1e-6)
     assert values["rms_phase_deg"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_core_files_alone(tmp_path):
+    """The core bench writes core_NN.s2p, read as one mode."""
+    folder = write_set(tmp_path, BAND, ideal, modes=("core",))
+    run = run_cli(folder, "--modes", "core")
+    assert (run.returncode, run.stderr) == (0, "")
+    values = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(values["il_db"]) == pytest.approx(2.0, abs=1e-6)
+    assert float(values["rms_amp_db"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_unknown_mode_fails(tmp_path):
+    folder = write_set(tmp_path, BAND, ideal, modes=("core",))
+    run = run_cli(folder, "--modes", "core,spdt")
+    assert run.returncode != 0
+    assert "not a list of distinct modes" in run.stderr
