@@ -35,7 +35,7 @@ The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where 
 1.6 The P1dB sweep cannot reach compression
 -------------------------------------------
 
-The stepped-power transient reaches +19 dBm with only 0.52 dB of compression from RFC to TX and 0.69 dB from RX to RFC (p1db bench, tt), and with at most 0.71 dB at ff_hot and ff_cold. At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. At ss_hot and ss_cold the run already stops near +18 dBm, on a time step too small at the source of a driver FET (p1db bench in the CI run). The stacks and the gate and body resistors hold the switch linear past the range that the simulation can follow, so the figure has no 1 dB point and the row stays open with that reason.
+The stepped-power transient first ran to +19 dBm, and no corner compressed by 1 dB (at most 0.71 dB at ff_hot and ff_cold), so the script printed no figure. At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. At ss_hot the run stops inside the +18 dBm level, on the source of a driver FET (xdut.xcore.xdrv3.xm2), while ss_cold runs through +18 dBm. The sweep now ends at +17 dBm, the highest level that every corner simulates in both directions. Where no 1 dB point lies in it, the script prints +17 dBm as a lower bound (p1db_bound = 1, with a note line saying so), together with the compression reached there. On the refitted design every corner gives the bound, with at most 0.64 dB of compression from RX to RFC and 0.42 dB from RFC to TX, both at ss_hot (p1db bench at every corner, commit c88c5d3 with the bench of commit 9057688).
 
 1.7 The resistor banks of the T bits could not be drawn small
 --------------------------------------------------------------
@@ -51,6 +51,11 @@ res_high_po moves by +16.5 % at ss_hot and -15.6 % at ff_cold against tt (a 5.73
 ----------------------------------------------------------------------
 
 The fit gave Cc sides of 1.90 um (bit_t1) and 1.97 um (bit_t0p5), and the kit's Magic MIM generator draws no side under 2.00 um, so LVS would have seen 10.8 % and 3.1 % more capacitance than the schematic. The fit's lower bound is now the 2.00 um square (9.2 fF). In the refit bit_t2 sits on that bound, and bit_t1 and bit_t0p5 moved to 79 and 69 fF as their shunt arms changed.
+
+1.10 The gain jumps on the major carry
+--------------------------------------
+
+The settling bench steps the RX state 0, 16, 15, 16, 0. On the change from 16 to 15 the gain rises up to 1.74 dB above the higher of its starting and final values for about 2 ns, and on 15 to 16 up to 1.32 dB (settling bench at every corner, commit c88c5d3 with the bench of commit 4030b95). A FET turns on when its gate passes Vth, after about 0.3 of its gate time constant, and turns off only after about 1.4, so on 16 to 15 the bypass of the 8 dB bit closes before those of the four small bits open, and the path briefly holds almost no attenuation. Settling to 0.1 dB still takes at most 9.75 ns, within the 20 ns of the stretch row, and no row of the specification limits the excursion. It is stated here for users who step the gain while RF is on. A driver that turns the bypass FETs on more slowly would remove it at the cost of settling time.
 
 2 Crossings
 ===========
