@@ -60,7 +60,12 @@ build/lvs/atten_core.spice: spice/atten_core.spice $(BITS:%=build/lvs/%.spice) b
 	cat $(BITS:%=build/lvs/%.spice) build/lvs/driver.spice > $@
 	grep -v '^cw[0-9] ' spice/atten_core.spice >> $@
 
-netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice
+# The transient benches set the series resistance of every well diode that the
+# sign-off simulates, found by walking the hierarchy of its netlists.
+build/diode_series.inc: signoff/minstep.toml scripts/diode_series.py $(NETLISTS) $(wildcard spice/*.spice)
+	$(PYTHON) scripts/diode_series.py signoff/minstep.toml $@
+
+netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice build/diode_series.inc
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -5,7 +5,7 @@ Minstep two-tone IIP3, reference state, RFC to TX
 
 .include ../spice/minstep.spice
 
-.include diode_series.inc
+.include ../build/diode_series.inc
 
 .param ptone = 0
 .func vpk(p) {sqrt(8 * 50 * 1m * pwr(10, p / 10))}

@@ -5,7 +5,7 @@ Minstep input P1dB, reference state
 
 .include ../spice/minstep.spice
 
-.include diode_series.inc
+.include ../build/diode_series.inc
 
 
 .param frf    = 3.5g

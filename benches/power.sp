@@ -5,7 +5,7 @@ Minstep static supply power
 
 .include ../spice/minstep.spice
 
-.include diode_series.inc
+.include ../build/diode_series.inc
 
 * Supply
 Vdd     vdd     0       {vdd}

@@ -5,7 +5,7 @@ Minstep settling after a state-pin edge, and T/R overlap
 
 .include ../spice/minstep.spice
 
-.include diode_series.inc
+.include ../build/diode_series.inc
 
 .param prf_dbm = -10
 .param vrf     = {sqrt(8 * 50 * 1m * pwr(10, prf_dbm / 10))}
