@@ -31,26 +31,27 @@ The RF ports must be AC coupled outside, because the shunt inductors hold the RF
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` in the CI run of commit 08f97af (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C; ff at 1.98 V, -40 and 95 C) on the schematic, over 3.3 to 3.8 GHz. The rows marked extracted in the specification still await the drawn core, so their figures here come from the schematic.
+The table below is from `signoff run signoff/minstep.toml` on commit 254f6dd (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz, on the schematic with wire loads estimated from a floorplan of the core. The four rows that the specification takes extracted still come from the schematic, because the attenuator core is not drawn whole yet (one bit, bit_pi8, is drawn and matches its schematic, see doc/layout_notes.rst).
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| RMS phase error, 32 states | at most 3 deg | 1.44 deg | ff_hot | met, schematic |
-| RMS amplitude error, 32 states | at most 0.4 dB | 0.214 dB | ss_hot | met, schematic |
-| Reference-state insertion loss | at most 8 dB | 4.44 dB | ss_hot | met, schematic |
-| Return loss, every state | at least 10 dB | 11.06 dB | ss_hot | met, schematic |
+| RMS phase error, 32 states | at most 3 deg | 1.09 deg | ff_cold | met, schematic |
+| RMS amplitude error, 32 states | at most 0.4 dB | 0.095 dB | ff_cold | met, schematic |
+| Reference-state insertion loss | at most 8 dB | 4.66 dB | ss_hot | met, schematic |
+| Return loss, every state | at least 10 dB | 12.54 dB | ss_hot | met, schematic |
 | Isolation of the off SPDT arm | at least 25 dB | 35.1 dB | ss_hot | met, schematic |
-| Input P1dB, reference state | at least +5 dBm | none | every corner | open: at most 0.71 dB of compression at +19 dBm (tt, ff), and the ss runs stop near +18 dBm |
+| Input P1dB, reference state | at least +5 dBm | above +17 dBm | every corner | met, schematic; a lower bound, the top of the sweep, with at most 0.64 dB of compression there (ss_hot) |
 | Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.019 uW | tt | met, schematic |
-| Smallest step under mismatch, 20 samples | above 0 dB | 0.372 dB | tt | met, schematic |
-| Whole circuit in transient, tt | at most 0.4 dB | 0.017 dB | tt | met, schematic |
-| Whole circuit in transient, every corner | at most 0.4 dB | 0.118 dB | ss_hot | met, schematic |
+| Smallest step under mismatch, 20 samples | above 0 dB | 0.448 dB | tt | met, schematic |
+| Whole circuit in transient, tt | at most 0.4 dB | 0.015 dB | tt | met, schematic |
+| Whole circuit in transient, every corner | at most 0.4 dB | 0.070 dB | ff_cold | met, schematic |
 | Model against transistors | at most 0.2 dB | none | | open: the model is not built yet |
-| IIP3 (stretch) | at least +15 dBm | +32.0 dBm | ss_hot | met, schematic |
-| Settling (stretch) | at most 20 ns | 9.98 ns | ss_hot | met, schematic |
-| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.445 dB | tt | met, schematic |
+| IIP3 (stretch) | at least +15 dBm | +30.4 dBm | ss_hot | met, schematic |
+| Settling (stretch) | at most 20 ns | 9.75 ns | ss_hot | met, schematic |
+| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.500 dB | tt | met, schematic |
+| Core alone, RMS amplitude error (atten_core) | at most 0.4 dB | 0.190 dB | ss_hot | open until drawn; schematic, `signoff run signoff/atten_core.toml` on the same commit |
 
-At tt the reference-state loss is 3.36 dB, the RMS amplitude error 0.05 dB and the RMS phase error 0.54 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge (settling bench, every corner). The last full CI run took 314 s of wall time on 8 cores.
+At tt the reference-state loss is 3.79 dB, the RMS amplitude error 0.039 dB and the RMS phase error 0.53 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 1.74 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, as recorded in doc/design_notes.rst.
 
 ## 3 Use
 
