@@ -16,7 +16,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 DRAWN    := bit_pi8
 
-.PHONY: all setup netlist test sim signoff fit crossings layout study clean
+.PHONY: all setup netlist test sim signoff fit crossings branch-run layout study clean
 
 all: signoff
 
@@ -121,9 +121,28 @@ CROSSING_BENCHES := sparams isolation power function
 crossings: setup netlist
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 \
+	    signoff sim runs/crossings.toml $$bench --corner $$corner 2>&1 \
 	        | tee build/crossings/$$bench.$$corner.log | grep "^$$bench " || exit 1; \
 	done; done
+
+
+# ------------------------------------------------------------------------------
+# Wiring resistance of the drawn bits
+# ------------------------------------------------------------------------------
+
+# Extracts each drawn bit with resistance, puts every branch's wiring into its
+# simulation netlist, and runs the sparams bench at tt and ss_hot. Outside CI;
+# the figures are recorded in doc/design_notes.rst.
+branch-run: setup netlist layout
+	@mkdir -p build/branch
+	cp build/xschem/spdt.spice build/xschem/driver.spice build/branch/
+	signoff extract runs/branch_extract.toml $(BITS)
+	for bit in $(BITS); do \
+	    $(PYTHON) scripts/branch_resistance.py build/extracted/$$bit.spice build/xschem/$$bit.spice \
+	        -o build/branch/$$bit.spice > build/branch/$$bit.txt || exit 1; cat build/branch/$$bit.txt; done
+	for corner in tt ss_hot; do \
+	    signoff sim runs/branch_sparams.toml sparams --corner $$corner 2>&1 \
+	        | tee build/branch/sparams.$$corner.log | grep "^sparams " || exit 1; done
 
 clean:
 	rm -rf build

@@ -60,7 +60,7 @@ The settling bench steps the RX state 0, 16, 15, 16, 0. On the change from 16 to
 2 Crossings
 ===========
 
-The shortest bench of each block was run once at the crossings of process, supply, temperature and passives, with ``make crossings`` (configuration crossings/crossings.toml) on commit c88c5d3. ss at 1.62 V and -40 C is the sign-off corner ss_cold already. The table below gives the figures of the schematic, with the estimated wire loads, over 3.3 to 3.8 GHz.
+The shortest bench of each block was run once at the crossings of process, supply, temperature and passives, with ``make crossings`` (configuration runs/crossings.toml) on commit c88c5d3. ss at 1.62 V and -40 C is the sign-off corner ss_cold already. The table below gives the figures of the schematic, with the estimated wire loads, over 3.3 to 3.8 GHz.
 
 .. list-table::
    :header-rows: 1

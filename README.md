@@ -64,7 +64,7 @@ Two commands set up a fresh machine and run the work. Both install the Python pa
 | `make` | netlists the schematics with xschem and runs `signoff run signoff/minstep.toml` (the main job) |
 | `make test` | runs the product tests of the measurement scripts with pytest |
 
-One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .ci/run, which calls `make test` and then `signoff run` on every configuration in signoff/. Two more targets serve the design and are not part of CI. `make fit` prints fitted sizes from the nodal model, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (crossings/crossings.toml).
+One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .ci/run, which calls `make test` and then `signoff run` on every configuration in signoff/. Two more targets serve the design and are not part of CI. `make fit` prints fitted sizes from the nodal model, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (runs/crossings.toml).
 
 Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing.
 
@@ -74,7 +74,7 @@ Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with
 |---|---|
 | xschem/ | leaf schematics (bits, SPDT, driver), edited in xschem |
 | design/ | the sizes, the floorplan's wire loads, the nodal model of the chain and the fit (`make fit`) |
-| crossings/ | the configuration of the crossing runs, outside CI |
+| runs/ | configurations of the design runs outside CI (crossings, branch resistance) |
 | spice/ | hand-written levels above the leaves (atten_core, minstep) and the inductor model ind_q15 |
 | benches/ | ngspice decks of the sign-off benches |
 | scripts/ | measurement scripts that turn bench output into figures |
