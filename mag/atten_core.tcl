@@ -9,16 +9,16 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build"}]
 # ------------------------------------------------------------------------------
 
 # FETs: width, fingers, gate resistor length, body resistor length (um)
-set pi8(series)     {194.4 39 11.5 41.0}
-set pi8(track)      {31.8   6 74.8 75.0}
-set pi8(shunt)      {27.5   6 86.7 87.0}
+set pi8(series)     {100.0 20 23.2 41.0}
+set pi8(track)      {31.2   6 76.3 77.0}
+set pi8(shunt)      {39.6   8 59.9 60.0}
 
 # banks of res_high_po 5.73 units: count, unit length (um)
-set pi8(r1)         {3 1.185}
-set pi8(r2)         {2 2.3}
+set pi8(r1)         {3 1.197}
+set pi8(r2)         {2 2.377}
 
 # phase-correction MIM side (um)
-set pi8(cc)         6.49
+set pi8(cc)         5.05
 
 # ------------------------------------------------------------------------------
 # Layout constants
@@ -146,7 +146,10 @@ proc nfet_cell {width fingers} {
     return $name
 }
 
+# Lengths are kept on a 0.01 um grid, because the pads of a length between grid
+# steps leave the strap vias off their met1 by half a step
 proc res_cell {width length units} {
+    set length [format %.2f $length]
     set name [string map {. p} rhp_${width}_${length}_$units]
     if {[new_cell $name]} {
         set kind [string map {. p} [format %.2f $width]]
@@ -191,9 +194,10 @@ proc plan {sizes} {
     dict set p dnw_y   [expr {[dict get $p hole_y] + $::ring_inside}]
     dict set p edge_x  [expr {[dict get $p dnw_x] + $::ring_outside}]
     dict set p edge_y  [expr {[dict get $p dnw_y] + $::ring_outside}]
-    dict set p band_in  0.20
+    # bands kept 1.2 um apart to cut the coupling from drain to source
+    dict set p band_in  0.60
     dict set p band_out [expr {[dict get $p half_w] - 0.10}]
-    dict set p band_mid [expr {([dict get $p band_in] + [dict get $p band_out]) / 2.0}]
+    dict set p band_mid 1.60
     dict set p gate [folded $gate_length]
     dict set p body [folded $body_length]
     set reach [dict get $p edge_y]
@@ -243,13 +247,15 @@ proc rf_fet {sizes body_name} {
     rect m1 $bar [expr {-$row - 0.115}] [expr {-$first + 0.14}] [expr {-$row + 0.115}]
     rect m1 $bar [expr {-$row - 0.115}] [expr {$bar + 0.3}] [expr {$row + 0.115}]
 
-    # diffusion stripes to their bands
+    # diffusion stripes to their bands. The via1 bars start 0.3 um from the middle
+    # whatever the bands do, because other ends fall between the generator's
+    # contacts, where its met1 is too narrow for them.
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$first + $k * $::finger_pitch}]
         if {$k % 2 == 0} {
-            rect via1 [expr {$x - 0.13}] [expr {$band_in + 0.1}] [expr {$x + 0.13}] [expr {$band_out - 0.1}]
+            rect via1 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$band_out - 0.1}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {-$band_out + 0.1}] [expr {$x + 0.13}] [expr {-$band_in - 0.1}]
+            rect via1 [expr {$x - 0.13}] [expr {-$band_out + 0.1}] [expr {$x + 0.13}] -0.3
         }
     }
     foreach layer {m2 m3 m4} {
@@ -260,14 +266,12 @@ proc rf_fet {sizes body_name} {
         rect $via [expr {$first - 0.13}] [expr {$band_in + 0.05}] [expr {-$first + 0.13}] [expr {$band_out - 0.05}]
         rect $via [expr {$first - 0.13}] [expr {-$band_out + 0.05}] [expr {-$first + 0.13}] [expr {-$band_in - 0.05}]
     }
-    # each band's met5 pad reaches out over the resistors to hold three via4 cuts
-    set outer [expr {$edge_x + $::via4_run - 1.6}]
-    rect m4 -$outer $band_in -$edge_x $band_out
-    rect m5 -$outer [expr {$band_mid - 0.8}] [expr {-$edge_x + 1.6}] [expr {$band_mid + 0.8}]
-    rect via4 [expr {-$outer + 0.12}] [expr {$band_mid - 0.59}] [expr {-$edge_x + 1.48}] [expr {$band_mid + 0.59}]
-    rect m4 $edge_x -$band_out $outer -$band_in
-    rect m5 [expr {$edge_x - 1.6}] [expr {-$band_mid - 0.8}] $outer [expr {-$band_mid + 0.8}]
-    rect via4 [expr {$edge_x - 1.48}] [expr {-$band_mid - 0.59}] [expr {$outer - 0.12}] [expr {-$band_mid + 0.59}]
+    # met5 over each band for its whole length, with via4 all along, so the line
+    # current drops straight into the fingers and the two strips keep 1.6 um apart
+    rect m5 -$edge_x [expr {$band_mid - 0.8}] [expr {-$first + 0.2}] [expr {$band_mid + 0.8}]
+    rect via4 [expr {-$edge_x + 0.12}] [expr {$band_mid - 0.59}] [expr {-$first + 0.08}] [expr {$band_mid + 0.59}]
+    rect m5 [expr {$first - 0.2}] [expr {-$band_mid - 0.8}] $edge_x [expr {-$band_mid + 0.8}]
+    rect via4 [expr {$first - 0.08}] [expr {-$band_mid - 0.59}] [expr {$edge_x - 0.12}] [expr {-$band_mid + 0.59}]
 
     # n-tap ring in the middle of the n-well ring, on met1 along its top side.
     # The generator fills the whole ring with its well, so the wells are painted after it.
@@ -319,6 +323,7 @@ proc rf_fet {sizes body_name} {
 # Units of res_high_po 5.73 side by side at the frame's origin, their upper and lower
 # pads strapped from met1 to met4. Returns the straps' boxes in absolute um.
 proc bank {units length} {
+    set length [format %.2f $length]
     place [res_cell 5.73 $length $units] 0 0
     set half [expr {($units - 1) * $::unit_pitch / 2.0}]
     set inner [expr {$length / 2.0 + 0.05}]
@@ -378,6 +383,13 @@ proc astack {lower upper x1 y1 x2 y2} {
 proc apin {name layer x1 y1 x2 y2} {
     frame 0 0
     pin $name $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+# The line's outer edge lines up with the FET's met5 strip, so that the line stays
+# 1.6 um from the strip of the other side. Returns both ends' low and high y.
+proc line_ends {ay by} {
+    return [list [expr {$ay - 0.8}] [expr {$ay - 0.8 + $::line_width}] \
+                 [expr {$by + 0.8 - $::line_width}] [expr {$by + 0.8}]]
 }
 
 # met1 pad at a folded resistor's far end, taken up to met2 or met3
@@ -464,20 +476,20 @@ proc pi_bit {name sizes} {
     # line
     lassign [dict get $s a] ax ay
     lassign [dict get $s b] bx by
-    set half_line [expr {$line_width / 2.0}]
-    arect m5 $west [expr {$ay - $half_line}] [expr {$ax + 0.8}] [expr {$ay + $half_line}]
-    arect m5 [expr {$bx - 0.8}] [expr {$by - $half_line}] $east [expr {$by + $half_line}]
-    apin in  m5 $west [expr {$ay - $half_line}] [expr {$west + 1.6}] [expr {$ay + $half_line}]
-    apin out m5 [expr {$east - 1.6}] [expr {$by - $half_line}] $east [expr {$by + $half_line}]
+    lassign [line_ends $ay $by] in_low in_high out_low out_high
+    arect m5 $west $in_low [expr {$ax + 0.8}] $in_high
+    arect m5 [expr {$bx - 0.8}] $out_low $east $out_high
+    apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
+    apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
 
-    # Mt's out end straight down to Ms's
+    # Mt's out end straight down to Ms's, clear of the in side's strips
     lassign [dict get $t b] tx ty
-    arect m5 [expr {$bx - 2.2}] [expr {$by - 0.8}] [expr {$bx + 0.8}] [expr {$ty + 0.8}]
+    arect m5 [expr {$bx + 0.15}] [expr {$by - 0.8}] [expr {$bx + 2.4}] [expr {$ty + 0.8}]
 
     # R1: lower strap to the line at its far end, upper strap to Mt
     lassign [dict get $r1 bottom] x1 y1 x2 y2
     astack m4 m5 $x1 $y1 [expr {$x1 + $::via4_run}] $y2
-    arect m5 $x1 [expr {$ay + $half_line}] [expr {$x1 + $::via4_run}] $y2
+    arect m5 $x1 $in_high [expr {$x1 + $::via4_run}] $y2
     lassign [dict get $r1 top] x1 y1 x2 y2
     lassign [dict get $t a] tax tay
     astack m4 m5 [expr {$x2 - $::via4_run}] $y1 $x2 $y2
@@ -485,23 +497,23 @@ proc pi_bit {name sizes} {
 
     # shunt arms
     foreach side {in out} m {1 -1} {
-        set line_y [expr {$side eq "in" ? $ay : $by}]
+        set line_y [expr {$side eq "in" ? $in_low : $out_low}]
         lassign [dict get $r2($side) top] x1 y1 x2 y2
         lassign [dict get $c($side) top] cx1 cy1 cx2 cy2
         set run [expr {$::via4_run / 2.0}]
 
-        # the drop to the line stays outside Ms, where the line ends
+        # the drop to the line keeps 1.6 um from the met5 strip of Ms's other side
         set mid [expr {($x1 + $x2) / 2.0}]
         if {$side eq "in"} {
-            set mid [expr {min($mid, $ax + 0.8 - $run)}]
+            set mid [expr {min($mid, $ax - 0.15 - $run)}]
         } else {
-            set mid [expr {max($mid, $bx - 0.8 + $run)}]
+            set mid [expr {max($mid, $bx + 0.15 + $run)}]
         }
 
         # upper strap and Cc's top plate are one met4 piece, fed from the line
         arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
         astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
-        arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] [expr {$line_y - $half_line}]
+        arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $line_y
 
         # lower strap, Cc's bottom plate and the upper FET's band a form the arm node
         lassign [dict get $r2($side) bottom] x1 y1 x2 y2
