@@ -14,7 +14,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-DRAWN    := bit_pi8
+DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5
 
 .PHONY: all setup netlist test sim signoff fit crossings layout study clean
 

@@ -5,20 +5,43 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build"}]
 
 # ------------------------------------------------------------------------------
-# Sizes of bit_pi8
+# Bit sizes, as in the schematics
 # ------------------------------------------------------------------------------
 
 # FETs: width, fingers, gate resistor length, body resistor length (um)
-set pi8(series)     {100.0 20 23.2 41.0}
-set pi8(track)      {31.2   6 76.3 77.0}
-set pi8(shunt)      {39.6   8 59.9 60.0}
-
-# banks of res_high_po 5.73 units: count, unit length (um)
+# R1 and R2 banks of res_high_po: unit count, unit length, unit width (um)
+# Cc: MIM side (um)
+set pi8(series)     {100.0  20  23.2   41.0}
+set pi8(track)      { 31.2   6  76.3   77.0}
+set pi8(shunt)      { 39.6   8  59.9   60.0}
 set pi8(r1)         {3 1.197}
 set pi8(r2)         {2 2.377}
-
-# phase-correction MIM side (um)
 set pi8(cc)         5.05
+
+set pi4(series)     {131.0  26  17.5   41.0}
+set pi4(track)      { 65.0  13  36.2   41.0}
+set pi4(shunt)      { 20.0   4 119.5  120.0}
+set pi4(r1)         {5 0.654}
+set pi4(r2)         {2 5.65}
+set pi4(cc)         2.92
+
+set t2(series)      {175.9  35  12.8   41.0}
+set t2(track)       {193.2  39  11.6   41.0}
+set t2(shunt)       { 20.0   4 119.5  120.0}
+set t2(r2)          {2 1.056 5.73}
+set t2(cc)          2.00
+
+set t1(series)      {102.2  20  22.7   41.0}
+set t1(track)       {301.1  60   7.1   41.0}
+set t1(shunt)       { 20.0   4 119.5  120.0}
+set t1(r2)          {2 6.049 5.73}
+set t1(cc)          6.13
+
+set t0p5(series)    {195.2  39  11.5   41.0}
+set t0p5(track)     {400.8  80   5.1   41.0}
+set t0p5(shunt)     {600.0 120   3.1   41.0}
+set t0p5(r2)        {1 2.701 2.85}
+set t0p5(cc)        5.70
 
 # ------------------------------------------------------------------------------
 # Layout constants
@@ -42,6 +65,7 @@ set space           1.00
 set deep_space      6.30
 set line_width      4.00
 set rail_width      2.00
+set margin          2.20
 
 # met4 to met5 joins are this long, which holds three via4 cuts
 set via4_run        4.62
@@ -124,6 +148,9 @@ proc ptap {x1 y1 x2 y2} {
 # Device cells from the kit's generators, drawn at their origin
 # ------------------------------------------------------------------------------
 
+# Each bit owns its device cells. A cell shared with a bit written before is
+# not written whole into the next bit's GDS, where its resistors extract as
+# res_generic_po.
 proc new_cell {name} {
     if {[lsearch [cellname list allcells] $name] >= 0} { return 0 }
     load $name
@@ -136,7 +163,7 @@ proc done_cell {name} {
 }
 
 proc nfet_cell {width fingers} {
-    set name [string map {. p} nfet_${width}_$fingers]
+    set name [string map {. p} ${::drawing}_nfet_${width}_$fingers]
     if {[new_cell $name]} {
         # the body is reached through a met1 strip along the guard ring's lower side
         sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
@@ -150,7 +177,7 @@ proc nfet_cell {width fingers} {
 # steps leave the strap vias off their met1 by half a step
 proc res_cell {width length units} {
     set length [format %.2f $length]
-    set name [string map {. p} rhp_${width}_${length}_$units]
+    set name [string map {. p} ${::drawing}_rhp_${width}_${length}_$units]
     if {[new_cell $name]} {
         set kind [string map {. p} [format %.2f $width]]
         sky130::sky130_fd_pr__res_high_po_${kind}_draw [dict merge \
@@ -161,7 +188,7 @@ proc res_cell {width length units} {
 }
 
 proc mim_cell {side} {
-    set name [string map {. p} mim_$side]
+    set name [string map {. p} ${::drawing}_mim_$side]
     if {[new_cell $name]} {
         sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
             [list w $side l $side nx 1 ny 1]]
@@ -320,28 +347,31 @@ proc rf_fet {sizes body_name} {
 # Resistor bank and capacitor
 # ------------------------------------------------------------------------------
 
-# Units of res_high_po 5.73 side by side at the frame's origin, their upper and lower
+# Units of res_high_po side by side at the frame's origin, their upper and lower
 # pads strapped from met1 to met4. Returns the straps' boxes in absolute um.
-proc bank {units length} {
+proc bank {units length {width 5.73}} {
     set length [format %.2f $length]
-    place [res_cell 5.73 $length $units] 0 0
-    set half [expr {($units - 1) * $::unit_pitch / 2.0}]
+    place [res_cell $width $length $units] 0 0
+    set pitch [expr {$width + 0.48}]
+    set half [expr {($units - 1) * $pitch / 2.0}]
+    set pad [expr {$width / 2.0 - 0.165}]
+    set edge [expr {$width / 2.0 - 0.02}]
     set inner [expr {$length / 2.0 + 0.05}]
     set outer [expr {$length / 2.0 + 1.95}]
     for {set k 0} {$k < $units} {incr k} {
-        set x [expr {-$half + $k * $::unit_pitch}]
+        set x [expr {-$half + $k * $pitch}]
         foreach {y1 y2} [list $inner $outer -$outer -$inner] {
             foreach via {via1 via2 via3} {
-                rect $via [expr {$x - 2.7}] [expr {$y1 + 0.05}] [expr {$x + 2.7}] [expr {$y2 - 0.05}]
+                rect $via [expr {$x - $pad}] [expr {$y1 + 0.05}] [expr {$x + $pad}] [expr {$y2 - 0.05}]
             }
         }
     }
     foreach layer {m2 m3 m4} {
-        rect $layer [expr {-$half - 2.845}] $inner [expr {$half + 2.845}] $outer
-        rect $layer [expr {-$half - 2.845}] -$outer [expr {$half + 2.845}] -$inner
+        rect $layer [expr {-$half - $edge}] $inner [expr {$half + $edge}] $outer
+        rect $layer [expr {-$half - $edge}] -$outer [expr {$half + $edge}] -$inner
     }
-    set a [fx [expr {-$half - 2.845}]]
-    set b [fx [expr {$half + 2.845}]]
+    set a [fx [expr {-$half - $edge}]]
+    set b [fx [expr {$half + $edge}]]
     set left [expr {min($a, $b)}]
     set right [expr {max($a, $b)}]
     return [dict create \
@@ -402,6 +432,19 @@ proc tap_up {point upper} {
         arect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         arect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
+}
+
+# vss rail of substrate taps and met1 to met5, att rail above it on met2.
+# Above met1 the vss rail leaves the west margin free, where the driver's lines
+# and vdd come up into the bit.
+proc rails {west east vss_y att_y} {
+    set low [expr {$vss_y - $::rail_width / 2.0}]
+    set high [expr {$vss_y + $::rail_width / 2.0}]
+    arect m1 $west [expr {$low - 0.7}] $east $high
+    astack m1 m5 [expr {$west + $::margin}] $low $east $high
+    ptap $west [expr {$low - 0.6}] $east [expr {$low - 0.43}]
+    apin att m2 [expr {$west + 1.0}] [expr {$att_y - 0.25}] [expr {$east - 1.0}] [expr {$att_y + 0.25}]
+    return [list $low $high]
 }
 
 # ------------------------------------------------------------------------------
@@ -493,7 +536,8 @@ proc pi_bit {name sizes} {
     lassign [dict get $r1 top] x1 y1 x2 y2
     lassign [dict get $t a] tax tay
     astack m4 m5 [expr {$x2 - $::via4_run}] $y1 $x2 $y2
-    arect m5 [expr {$x2 - $::via4_run}] [expr {min($y1, $tay - 0.8)}] [expr {$tax + 0.8}] [expr {max($y2, $tay + 0.8)}]
+    arect m5 [expr {$x2 - $::via4_run}] [expr {min($y1, $tay - 0.8)}] $x2 [expr {max($y2, $tay + 0.8)}]
+    arect m5 [expr {$x2 - $::via4_run}] [expr {$tay - 0.8}] [expr {$tax + 0.8}] [expr {$tay + 0.8}]
 
     # shunt arms
     foreach side {in out} m {1 -1} {
@@ -512,6 +556,8 @@ proc pi_bit {name sizes} {
 
         # upper strap and Cc's top plate are one met4 piece, fed from the line
         arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
+    arect m4 $cx1 $cy1 $cx2 $y2
+        arect m4 $cx1 $cy1 $cx2 $y2
         astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
         arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $line_y
 
@@ -536,15 +582,7 @@ proc pi_bit {name sizes} {
         arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
     }
 
-    # vss rail: substrate taps and met1 to met5
-    set rail_low [expr {$vss_y - $rail_width / 2.0}]
-    set rail_high [expr {$vss_y + $rail_width / 2.0}]
-    astack m1 m5 $west $rail_low $east $rail_high
-    ptap $west [expr {$rail_low - 0.6}] $east [expr {$rail_low - 0.43}]
-    arect m1 $west [expr {$rail_low - 0.7}] $east $rail_low
-
-    # att rail above it on met2
-    apin att m2 [expr {$west + 1.0}] [expr {$att_y - 0.25}] [expr {$east - 1.0}] [expr {$att_y + 0.25}]
+    lassign [rails $west $east $vss_y $att_y] rail_low rail_high
 
     # gate and body resistor ends
     set column_vdd [expr {$west + 0.5}]
@@ -603,27 +641,208 @@ proc pi_bit {name sizes} {
         arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
     }
 
-    # vdd: every n-tap ring up to a met2 line above its switch, then to a west column.
-    # Going above keeps clear of the resistor ends that rise to met2 beside the ring.
+    vdd_lines [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] $column_vdd
+    finish $name
+}
+
+# vdd: every n-tap ring up to a met2 line above its switch, then to a west column.
+# Going above keeps clear of the resistor ends that rise to met2 beside the ring.
+proc vdd_lines {fets column_vdd} {
     set top_vdd -1e9
     set low_vdd 1e9
-    foreach fet [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] {
+    foreach fet $fets {
         lassign [dict get $fet vdd] x y
         set reach [dict get $fet vdd_x]
         set above [dict get $fet above]
         # the strip is only 0.23 tall, so met1 is widened to take via1
         astack m1 m2 [expr {$x - $reach}] [expr {$y - 0.25}] [expr {$x + $reach}] [expr {$y + 0.25}]
         arect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$above + 0.25}]
-        arect m2 $column_vdd [expr {$above - 0.25}] [expr {$x + 0.25}] [expr {$above + 0.25}]
+        arect m2 [expr {min($column_vdd, $x)}] [expr {$above - 0.25}] [expr {max($column_vdd, $x) + 0.25}] [expr {$above + 0.25}]
         set top_vdd [expr {max($top_vdd, $above)}]
         set low_vdd [expr {min($low_vdd, $above)}]
     }
     apin vdd m2 [expr {$column_vdd - 0.3}] [expr {$low_vdd - 0.25}] [expr {$column_vdd + 0.3}] [expr {$top_vdd + 0.25}]
+}
 
+proc finish {name} {
     select top cell
     puts "BIT $name [box width] x [box height]"
     save $name
     gds write ../gds/$name.gds
+}
+
+# ------------------------------------------------------------------------------
+# T bit: bypass Ms, series arm of two always-on FETs, one shunt arm from mid
+# ------------------------------------------------------------------------------
+
+# The line runs on met5 through Ms. The series arm lies below it, Mt_in at -x and
+# Mt_out mirrored at +x, so that both gate resistors are outside and mid is one
+# straight met5 strap between their inner bands. The shunt arm hangs below mid,
+# drawn as a pi bit's in side arm.
+proc t_bit {name sizes} {
+    upvar #0 $sizes size
+    global space deep_space line_width rail_width
+    set ::drawing $name
+    load $name
+
+    set ms [plan $size(series)]
+    set mt [plan $size(track)]
+    set sh [plan $size(shunt)]
+    lassign $size(r2) r2_units r2_length r2_width
+    set cc $size(cc)
+    set r2_pitch [expr {$r2_width + 0.48}]
+
+    # placement
+    set deep_ms [expr {[dict get $ms edge_y] - $::ring_outside}]
+    set deep_mt [expr {[dict get $mt edge_y] - $::ring_outside}]
+    set deep_sh [expr {[dict get $sh edge_y] - $::ring_outside}]
+
+    set track_y [expr {-max($deep_ms + $deep_space + $deep_mt, [dict get $ms reach_y] + $space + [dict get $mt reach_y])}]
+    set track_x [expr {max([dict get $mt body_span] + $space / 2.0, [dict get $mt dnw_x] + $deep_space / 2.0)}]
+
+    set r2_half [expr {($r2_units - 1) * $r2_pitch / 2.0 + $r2_width / 2.0 + 0.2}]
+    set cc_half [expr {($cc + 1.86) / 2.0}]
+    set arm_half [expr {max($r2_length / 2.0 + 2.285, $cc / 2.0 + 0.2)}]
+    set mid_low [expr {$track_y - 0.8 - $line_width}]
+    set arm_y [expr {min($mid_low, $track_y - [dict get $mt reach_y]) - $space - $arm_half}]
+    set cc_x [expr {$space / 2.0 + $cc_half}]
+    set r2_x [expr {$cc_x + $cc_half + $space + $r2_half}]
+
+    set upper_y [expr {min($arm_y - $arm_half - $space - [dict get $sh reach_y], $track_y - $deep_mt - $deep_space - $deep_sh)}]
+    set lower_y [expr {$upper_y - max(2.0 * [dict get $sh reach_y] + $space, 2.0 * $deep_sh + $deep_space)}]
+    set stack_x [expr {$space + [dict get $sh body_span]}]
+    set arm_x [expr {$stack_x + ([dict get $sh gate_span] - [dict get $sh body_span]) / 2.0}]
+
+    # devices
+    frame 0 0
+    set s [rf_fet $size(series) series_body]
+    frame -$track_x $track_y
+    set ti [rf_fet $size(track) track_in_body]
+    frame $track_x $track_y -1
+    set to [rf_fet $size(track) track_out_body]
+    frame [expr {$arm_x - $r2_x}] $arm_y
+    set r2 [bank $r2_units $r2_length $r2_width]
+    frame [expr {$arm_x - $cc_x}] $arm_y
+    set c [mim $cc]
+    frame [expr {$arm_x - $stack_x}] $upper_y
+    set upper [rf_fet $size(shunt) shunt1_body]
+    frame [expr {$arm_x - $stack_x}] $lower_y -1
+    set lower [rf_fet $size(shunt) shunt2_body]
+
+    # outline
+    set reach [expr {max($track_x + [dict get $mt gate_span], [dict get $ms gate_span], [dict get $ms body_span], \
+        -$arm_x + $r2_x + $r2_half, -$arm_x + $stack_x + max([dict get $sh gate_span], [dict get $sh body_span]), \
+        $arm_x - $stack_x + [dict get $sh body_span])}]
+    set west [expr {-$reach - 3.0}]
+    set east [expr {$reach + 3.0}]
+    set rail_top [expr {$lower_y - [dict get $sh reach_y] - $space}]
+    set att_y [expr {$rail_top - 0.6}]
+    set vss_y [expr {$att_y - 0.6 - $space}]
+
+    # line through Ms
+    lassign [dict get $s a] ax ay
+    lassign [dict get $s b] bx by
+    lassign [line_ends $ay $by] in_low in_high out_low out_high
+    arect m5 $west $in_low [expr {$ax + 0.8}] $in_high
+    arect m5 [expr {$bx - 0.8}] $out_low $east $out_high
+    apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
+    apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
+
+    # series arm: down from each end of the line, and mid between the inner bands
+    lassign [dict get $ti a] x y
+    arect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 2.2}] $in_high
+    lassign [dict get $to a] x y
+    arect m5 [expr {$x - 2.2}] [expr {$y - 0.8}] [expr {$x + 0.8}] $out_high
+    lassign [dict get $ti b] x1 y
+    lassign [dict get $to b] x2 y
+    arect m5 [expr {$x1 - 0.8}] $mid_low [expr {$x2 + 0.8}] [expr {$y + 0.8}]
+
+    # shunt arm: upper strap and Cc's top plate fed from mid
+    set run [expr {$::via4_run / 2.0}]
+    lassign [dict get $r2 top] x1 y1 x2 y2
+    lassign [dict get $c top] cx1 cy1 cx2 cy2
+    set mid [expr {($x1 + $x2) / 2.0}]
+    arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
+    arect m4 $cx1 $cy1 $cx2 $y2
+    astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
+    arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $mid_low
+
+    # lower strap, Cc's bottom plate and the upper FET's band a form the arm node
+    lassign [dict get $r2 bottom] x1 y1 x2 y2
+    lassign [dict get $c strip] sx1 sy1 sx2 sy2
+    set below [expr {$sy1 - 0.85}]
+    arect m4 [expr {min($x1, $sx1)}] $below [expr {max($x2, $sx2)}] [expr {$sy1 - 0.25}]
+    arect m4 $sx1 $below $sx2 [expr {$sy1 + 1.0}]
+    arect m4 $x1 $below $x2 $y2
+    lassign [dict get $upper a] ux uy
+    astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
+    arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
+
+    # stack middle, and the lower FET's source to the vss rail
+    lassign [dict get $upper b] ux uy
+    lassign [dict get $lower a] lx ly
+    arect m5 [expr {$ux - 1.5}] [expr {$ly - 0.8}] [expr {$ux + 1.5}] [expr {$uy + 0.8}]
+    lassign [dict get $lower b] lx ly
+    arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
+
+    lassign [rails $west $east $vss_y $att_y] rail_low rail_high
+
+    set column_vdd [expr {$west + 0.5}]
+    set column_vss [expr {$east - 0.5}]
+    set column_att [expr {$west + 1.6}]
+
+    # Ms gate to the att_b port on met3
+    set point [dict get $s control]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 $west [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+    apin att_b m3 $west [expr {$y - 0.25}] [expr {$west + 0.6}] [expr {$y + 0.25}]
+
+    # bodies of Ms and both Mt to the east column on met3; the Mt ends share a row
+    foreach fet [list $s $ti $to] {
+        tap_up [dict get $fet ground] m3
+    }
+    lassign [dict get $s ground] x y
+    arect m3 $x [expr {$y - 0.25}] [expr {$column_vss + 0.25}] [expr {$y + 0.25}]
+    lassign [dict get $ti ground] x y
+    arect m3 $x [expr {$y - 0.25}] [expr {$column_vss + 0.25}] [expr {$y + 0.25}]
+    arect m3 [expr {$column_vss - 0.25}] $rail_low [expr {$column_vss + 0.25}] [expr {[lindex [dict get $s ground] 1] + 0.25}]
+    apin vss m3 [expr {$column_vss - 0.25}] [expr {$rail_high + 1.0}] [expr {$column_vss + 0.25}] [expr {$rail_high + 2.0}]
+
+    # Mt gates to vdd
+    foreach fet [list $ti $to] {
+        set point [dict get $fet control]
+        tap_up $point m2
+        lassign $point x y
+        arect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {[dict get $fet above] + 0.25}]
+    }
+
+    # shunt bodies: the upper one drops on met3 beside the stack, the lower one below its end
+    set point [dict get $upper ground]
+    tap_up $point m2
+    lassign $point x y
+    arect m2 $x [expr {$y - 0.25}] $arm_x [expr {$y + 0.25}]
+    astack m2 m3 [expr {$arm_x - 0.3}] [expr {$y - 0.3}] [expr {$arm_x + 0.3}] [expr {$y + 0.3}]
+    arect m3 [expr {$arm_x - 0.25}] $rail_low [expr {$arm_x + 0.25}] [expr {$y + 0.25}]
+    set point [dict get $lower ground]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 [expr {$x - 0.3}] $rail_low [expr {$x + 0.3}] $y
+
+    # shunt gates: the upper one along the west side on met3, the lower one straight down
+    set point [dict get $upper control]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 $column_att [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    arect m3 [expr {$column_att - 0.25}] [expr {$att_y - 0.25}] [expr {$column_att + 0.25}] [expr {$y + 0.25}]
+    astack m2 m3 [expr {$column_att - 0.25}] [expr {$att_y - 0.25}] [expr {$column_att + 0.25}] [expr {$att_y + 0.25}]
+    set point [dict get $lower control]
+    tap_up $point m2
+    lassign $point x y
+    arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
+
+    vdd_lines [list $s $ti $to $upper $lower] $column_vdd
+    finish $name
 }
 
 # ------------------------------------------------------------------------------
@@ -639,5 +858,9 @@ cd $out/mag
 foreach old [glob -nocomplain *.mag] { file delete $old }
 
 pi_bit bit_pi8 pi8
+pi_bit bit_pi4 pi4
+t_bit bit_t2 t2
+t_bit bit_t1 t1
+t_bit bit_t0p5 t0p5
 
 quit -noprompt
