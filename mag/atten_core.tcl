@@ -569,6 +569,7 @@ proc pi_bit {name sizes} {
         arect m4 $sx1 $below $sx2 [expr {$sy1 + 1.0}]
         arect m4 $x1 $below $x2 $y2
         lassign [dict get $upper($side) a] ux uy
+        arect m4 [expr {min($x1, $ux - $run)}] $y1 [expr {max($x2, $ux + $run)}] $y2
         astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
         arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
 
@@ -697,7 +698,8 @@ proc t_bit {name sizes} {
     set deep_mt [expr {[dict get $mt edge_y] - $::ring_outside}]
     set deep_sh [expr {[dict get $sh edge_y] - $::ring_outside}]
 
-    set track_y [expr {-max($deep_ms + $deep_space + $deep_mt, [dict get $ms reach_y] + $space + [dict get $mt reach_y])}]
+    # 0.02 um over the deep n-well spacing, which the 5 nm snap can eat
+    set track_y [expr {-max($deep_ms + $deep_space + 0.02 + $deep_mt, [dict get $ms reach_y] + $space + [dict get $mt reach_y])}]
     set track_x [expr {max([dict get $mt body_span] + $space / 2.0, [dict get $mt dnw_x] + $deep_space / 2.0)}]
 
     set r2_half [expr {($r2_units - 1) * $r2_pitch / 2.0 + $r2_width / 2.0 + 0.2}]
@@ -775,6 +777,7 @@ proc t_bit {name sizes} {
     arect m4 $sx1 $below $sx2 [expr {$sy1 + 1.0}]
     arect m4 $x1 $below $x2 $y2
     lassign [dict get $upper a] ux uy
+    arect m4 [expr {min($x1, $ux - $run)}] $y1 [expr {max($x2, $ux + $run)}] $y2
     astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
     arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
 
@@ -814,7 +817,10 @@ proc t_bit {name sizes} {
         set point [dict get $fet control]
         tap_up $point m2
         lassign $point x y
-        arect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {[dict get $fet above] + 0.25}]
+        set above [dict get $fet above]
+        set centre [lindex [dict get $fet vdd] 0]
+        arect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$above + 0.25}]
+        arect m2 [expr {min($x, $centre) - 0.25}] [expr {$above - 0.25}] [expr {max($x, $centre) + 0.25}] [expr {$above + 0.25}]
     }
 
     # shunt bodies: the upper one drops on met3 beside the stack, the lower one below its end
