@@ -88,3 +88,31 @@ lower Mp to vss    vss         2.34 ohm           7.82 ohm
 =================  ==========  =================  ========================
 
 The Ms branch thus carries 1.32 ohm of metal and via from port to port, the series arm 4.69 ohm and each shunt arm 7.74 ohm. The ports lie at the bit's edges, so about 0.15 ohm a side of each figure is the met5 line inside the bit.
+
+1.5 Bits at the current sizes
+-----------------------------
+
+bit_pi8, bit_pi4 and bit_t2 are clean in both rule decks and match their LVS netlists. bit_t1 matches and has one rpm.1a width error in its shunt arm, and bit_t0p5 still has open nets in its shunt arm and met5 spacing errors beside its series arm. The gate drivers and the atten_core top cell are not drawn yet.
+
+Every switch now carries met5 over each band for the band's whole length, with via4 all along, and the bands stand 1.2 um apart. The line's outer edge lines up with the met5 strip of its own side, so that the line stays 1.6 um from the strip of the other side. The next table gives the wiring capacitance of the line ports from signoff's extraction.
+
+==========  ============================  ==========
+Bit         in, out to other nets (fF)    in to out
+==========  ============================  ==========
+bit_pi8     30.9, 29.2                    21.8 fF
+bit_pi4     38.5, 38.6                    28.5 fF
+bit_t2      68.3, 67.2                    37.5 fF
+==========  ============================  ==========
+
+About 0.15 fF per um of Ms width (15.4 fF for W = 100 um) lies between the generator's own li and met1 stripes, so in to out cannot fall below that with these cells.
+
+1.6 Traps
+---------
+
+A device cell shared between bits is not written whole into the GDS of the second bit, and its resistors then extract as res_generic_po. Each bit therefore owns its device cells (the cell name starts with the bit's name).
+
+A via1 bar on a diffusion stripe must start 0.3 um from the FET's middle. Other ends fall between the generator's contacts, where its met1 is too narrow, and give via.5a errors.
+
+res_high_po lengths are kept on a 0.01 um grid, because the pads of a length between grid steps leave the strap vias off their met1.
+
+Centre distances set to the 6.3 um deep n-well spacing can lose 5 nm to the snap, so the T bit adds 0.02 um.
