@@ -62,7 +62,8 @@ set unit_pitch      6.21
 
 set chain_gap       1.50
 set space           1.00
-set deep_space      6.30
+# 6.3 um deep n-well spacing and 0.02 um that the 5 nm snap can eat
+set deep_space      6.32
 set line_width      4.00
 set rail_width      2.00
 set margin          2.20
@@ -79,8 +80,8 @@ set frame_y 0.0
 set frame_m 1
 
 proc frame {x y {mirror 1}} {
-    set ::frame_x $x
-    set ::frame_y $y
+    set ::frame_x [snap5 $x]
+    set ::frame_y [snap5 $y]
     set ::frame_m $mirror
 }
 
@@ -231,7 +232,7 @@ proc plan {sizes} {
     foreach part {gate body} {
         lassign [dict get $p $part] count piece
         dict set p ${part}_span [expr {[dict get $p edge_x] + $::chain_gap + ($count - 1) * $::segment_pitch + 0.635}]
-        set reach [expr {max($reach, $piece / 2.0 + 2.1)}]
+        set reach [expr {max($reach, $piece / 2.0 + 2.3)}]
     }
     dict set p reach_y $reach
     return $p
@@ -698,8 +699,7 @@ proc t_bit {name sizes} {
     set deep_mt [expr {[dict get $mt edge_y] - $::ring_outside}]
     set deep_sh [expr {[dict get $sh edge_y] - $::ring_outside}]
 
-    # 0.02 um over the deep n-well spacing, which the 5 nm snap can eat
-    set track_y [expr {-max($deep_ms + $deep_space + 0.02 + $deep_mt, [dict get $ms reach_y] + $space + [dict get $mt reach_y])}]
+    set track_y [expr {-max($deep_ms + $deep_space + $deep_mt, [dict get $ms reach_y] + $space + [dict get $mt reach_y])}]
     set track_x [expr {max([dict get $mt body_span] + $space / 2.0, [dict get $mt dnw_x] + $deep_space / 2.0)}]
 
     set r2_half [expr {($r2_units - 1) * $r2_pitch / 2.0 + $r2_width / 2.0 + 0.2}]
@@ -750,20 +750,23 @@ proc t_bit {name sizes} {
     apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
     apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
 
-    # series arm: down from each end of the line, and mid between the inner bands
+    # series arm: down from each end of the line, and mid between the inner bands.
+    # A wide Mt pushes the shunt arm out past its inner band, so mid is widened
+    # over the arm's feed.
+    set run [expr {$::via4_run / 2.0}]
+    lassign [dict get $r2 top] x1 y1 x2 y2
+    set mid [expr {($x1 + $x2) / 2.0}]
     lassign [dict get $ti a] x y
     arect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 2.2}] $in_high
     lassign [dict get $to a] x y
     arect m5 [expr {$x - 2.2}] [expr {$y - 0.8}] [expr {$x + 0.8}] $out_high
     lassign [dict get $ti b] x1 y
     lassign [dict get $to b] x2 y
-    arect m5 [expr {$x1 - 0.8}] $mid_low [expr {$x2 + 0.8}] [expr {$y + 0.8}]
+    arect m5 [expr {min($x1 - 0.8, $mid - $run)}] $mid_low [expr {max($x2 + 0.8, $mid + $run)}] [expr {$y + 0.8}]
 
     # shunt arm: upper strap and Cc's top plate fed from mid
-    set run [expr {$::via4_run / 2.0}]
     lassign [dict get $r2 top] x1 y1 x2 y2
     lassign [dict get $c top] cx1 cy1 cx2 cy2
-    set mid [expr {($x1 + $x2) / 2.0}]
     arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
     arect m4 $cx1 $cy1 $cx2 $y2
     astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
