@@ -14,7 +14,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5
+DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver
 
 .PHONY: all setup netlist test sim signoff fit crossings layout study clean
 
@@ -66,12 +66,13 @@ netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice
 # Layout
 # ------------------------------------------------------------------------------
 
-# Magic exits 0 after a failed Tcl command, so the log must name every bit drawn.
-build/gds/%.gds: mag/atten_core.tcl
+# One Magic run draws every cell. Magic exits 0 after a failed Tcl command, so
+# the log must name every drawn cell and its GDS must exist.
+$(DRAWN:%=build/gds/%.gds) &: mag/atten_core.tcl
 	@mkdir -p build/mag build/gds
 	$(MAGIC) mag/atten_core.tcl > build/mag/atten_core.log 2>&1
-	@for bit in $(DRAWN); do grep -q "^BIT $$bit " build/mag/atten_core.log \
-	    || { cat build/mag/atten_core.log; rm -f build/gds/$$bit.gds; exit 1; }; done
+	@for cell in $(DRAWN); do grep -q "^CELL $$cell " build/mag/atten_core.log && test -s build/gds/$$cell.gds \
+	    || { cat build/mag/atten_core.log; echo "$$cell was not drawn"; rm -f $(DRAWN:%=build/gds/%.gds); exit 1; }; done
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
 

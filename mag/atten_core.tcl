@@ -585,6 +585,7 @@ proc pi_bit {name sizes} {
     }
 
     lassign [rails $west $east $vss_y $att_y] rail_low rail_high
+    set ::edges($name) [list $west $east $rail_low $rail_high]
 
     # gate and body resistor ends
     set column_vdd [expr {$west + 0.5}]
@@ -668,7 +669,8 @@ proc vdd_lines {fets column_vdd} {
 
 proc finish {name} {
     select top cell
-    puts "BIT $name [box width] x [box height]"
+    set ::outline($name) [lmap value [box values] {magic::i2u $value}]
+    puts "CELL $name [box width] x [box height]"
     save $name
     gds write ../gds/$name.gds
 }
@@ -792,6 +794,7 @@ proc t_bit {name sizes} {
     arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
 
     lassign [rails $west $east $vss_y $att_y] rail_low rail_high
+    set ::edges($name) [list $west $east $rail_low $rail_high]
 
     set column_vdd [expr {$west + 0.5}]
     set column_vss [expr {$east - 0.5}]
@@ -855,6 +858,174 @@ proc t_bit {name sizes} {
 }
 
 # ------------------------------------------------------------------------------
+# Gate driver: two inverters, att_b from in and att from att_b
+# ------------------------------------------------------------------------------
+
+set driver(pfet)    {18.0 4}
+set driver(nfet)    { 6.0 2}
+set driver(width)   9.0
+
+# Rows from the driver's lower left corner (um)
+set driver(nfet_y)  3.2
+set driver(pfet_y)  8.2
+set driver(vdd_y)   11.2
+set driver(att_y)   12.7
+set driver(top)     13.0
+
+# Riser columns, as the bits' west margin takes them: (x1, x2) from the bit's west edge
+set riser(att_b)    {0.00 0.60}
+set riser(vdd)      {0.20 0.80}
+set riser(att)      {1.35 1.85}
+
+proc mos_cell {type width fingers} {
+    set name [string map {. p} ${::drawing}_${type}_${width}_$fingers]
+    if {[new_cell $name]} {
+        sky130::sky130_fd_pr__${type}_01v8_draw [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
+            [list w [snap5 [expr {double($width) / $fingers}]] l 0.15 nf $fingers guard 0]]
+        done_cell $name
+    }
+    return $name
+}
+
+proc via1_at {x y} {
+    arect m1 [expr {$x - 0.165}] [expr {$y - 0.13}] [expr {$x + 0.165}] [expr {$y + 0.13}]
+    arect m2 [expr {$x - 0.165}] [expr {$y - 0.13}] [expr {$x + 0.165}] [expr {$y + 0.13}]
+    arect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    arect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    arect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    arect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# n-well tap along a strip, with met1 over it
+proc ntap {x1 y1 x2 y2} {
+    frame 0 0
+    fbox $x1 $y1 $x2 $y2
+    paint nsc
+    fbox [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    paint li
+    fbox [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
+    paint nsd
+    fbox $x1 $y1 $x2 $y2
+    sky130::mcon_draw
+}
+
+# One inverter centred at x. Every gate finger is contacted at one end only, the
+# ends alternating, so both rows of gate pads are joined by a met1 bar at -x.
+# Sources and drains leave on met2 through via1 bars that start 0.3 um from the
+# FET's middle, as in the switches. Returns the output column's x.
+proc inverter {x} {
+    global driver
+    set ny $driver(nfet_y)
+    set py $driver(pfet_y)
+    lassign $driver(nfet) nfet_width nfet_fingers
+    lassign $driver(pfet) pfet_width pfet_fingers
+    set nhalf [expr {$nfet_width / $nfet_fingers / 2.0}]
+    set phalf [expr {$pfet_width / $pfet_fingers / 2.0}]
+    frame $x $ny
+    place [mos_cell nfet $nfet_width $nfet_fingers] 0 0
+    frame $x $py
+    place [mos_cell pfet $pfet_width $pfet_fingers] 0 0
+    frame 0 0
+
+    # gates
+    set bar [expr {$x - 1.6}]
+    arect m1 $bar [expr {$ny - $nhalf - 0.39}] [expr {$x - 0.095}] [expr {$ny - $nhalf - 0.16}]
+    arect m1 $bar [expr {$py - $phalf - 0.435}] [expr {$x + 0.385}] [expr {$py - $phalf - 0.205}]
+    arect m1 $bar [expr {$py + $phalf + 0.205}] [expr {$x + 0.865}] [expr {$py + $phalf + 0.435}]
+    arect m1 $bar [expr {$ny - $nhalf - 0.39}] [expr {$bar + 0.25}] [expr {$py + $phalf + 0.435}]
+    arect m1 [expr {$x + 0.095}] [expr {$ny + $nhalf + 0.16}] [expr {$x + 0.385}] [expr {$py - $phalf - 0.205}]
+
+    # nfet: sources down to vss, drain up
+    set first [expr {-$nfet_fingers / 2.0 * $::finger_pitch}]
+    for {set k 0} {$k <= $nfet_fingers} {incr k} {
+        set stripe [expr {$x + $first + $k * $::finger_pitch}]
+        if {$k % 2 == 0} {
+            arect via1 [expr {$stripe - 0.13}] [expr {$ny - $nhalf + 0.2}] [expr {$stripe + 0.13}] [expr {$ny - 0.3}]
+        } else {
+            arect via1 [expr {$stripe - 0.13}] [expr {$ny + 0.3}] [expr {$stripe + 0.13}] [expr {$ny + $nhalf - 0.2}]
+        }
+    }
+    set reach [expr {-$first + 0.17}]
+    arect m2 [expr {$x - $reach}] 0.2 [expr {$x + $reach}] [expr {$ny - 0.3}]
+    arect via1 [expr {$x - 0.5}] 0.25 [expr {$x + 0.5}] 0.75
+
+    # pfet: drains down, sources up to vdd
+    set first [expr {-$pfet_fingers / 2.0 * $::finger_pitch}]
+    for {set k 0} {$k <= $pfet_fingers} {incr k} {
+        set stripe [expr {$x + $first + $k * $::finger_pitch}]
+        if {$k % 2 == 0} {
+            arect via1 [expr {$stripe - 0.13}] [expr {$py + 0.3}] [expr {$stripe + 0.13}] [expr {$py + $phalf - 0.2}]
+        } else {
+            arect via1 [expr {$stripe - 0.13}] [expr {$py - $phalf + 0.2}] [expr {$stripe + 0.13}] [expr {$py - 0.3}]
+        }
+    }
+    set reach [expr {-$first + 0.17}]
+    arect m2 [expr {$x - $reach}] [expr {$py + 0.3}] [expr {$x + $reach}] [expr {$driver(vdd_y) + 0.8}]
+    arect via1 [expr {$x - 0.5}] [expr {$driver(vdd_y) + 0.25}] [expr {$x + 0.5}] [expr {$driver(vdd_y) + 0.75}]
+    set reach [expr {-$first - $::finger_pitch + 0.17}]
+    arect m2 [expr {$x - $reach}] [expr {$py - $phalf + 0.1}] [expr {$x + $reach}] [expr {$py - 0.3}]
+
+    # output column from drain to drain
+    arect m2 [expr {$x - 0.25}] [expr {$ny + 0.3}] [expr {$x + 0.25}] [expr {$py - 0.3}]
+    return $x
+}
+
+proc driver_cell {name} {
+    global driver riser
+    set ::drawing $name
+    load $name
+    set width $driver(width)
+    set mid [expr {$driver(nfet_y) + 1.8}]
+
+    # rails: vss with substrate taps, vdd with n-well taps
+    arect m1 0 0 $width 1.0
+    ptap 0.6 0.33 [expr {$width - 0.6}] 0.67
+    set vdd_y $driver(vdd_y)
+    arect m1 0 $vdd_y $width [expr {$vdd_y + 1.0}]
+    ntap 0.6 [expr {$vdd_y + 0.33}] [expr {$width - 0.6}] [expr {$vdd_y + 0.67}]
+    arect nwell 0.2 [expr {$driver(nfet_y) + 1.84}] [expr {$width - 0.2}] [expr {$vdd_y + 1.2}]
+
+    set first [inverter 3.0]
+    set second [inverter 6.8]
+
+    # att_b: to the second inverter's gates, and west to its riser on met3
+    arect m2 $first [expr {$mid - 0.15}] [expr {$second - 1.475}] [expr {$mid + 0.15}]
+    via1_at [expr {$second - 1.475}] $mid
+    via2_at $first $mid
+    lassign $riser(att_b) x1 x2
+    arect m3 $x1 [expr {$mid - 0.3}] $first [expr {$mid + 0.3}]
+    arect m3 $x1 [expr {$mid - 0.3}] $x2 $driver(top)
+
+    # att: up over the second inverter and west to its riser on met3
+    via2_at $second $mid
+    lassign $riser(att) x1 x2
+    arect m3 [expr {$second - 0.3}] $mid [expr {$second + 0.3}] [expr {$driver(att_y) + 0.25}]
+    arect m3 $x1 [expr {$driver(att_y) - 0.25}] [expr {$second + 0.3}] [expr {$driver(att_y) + 0.25}]
+    arect m3 $x1 [expr {$driver(att_y) - 0.25}] $x2 $driver(top)
+
+    # vdd riser from the rail
+    lassign $riser(vdd) x1 x2
+    astack m1 m2 $x1 [expr {$vdd_y + 0.2}] $x2 [expr {$vdd_y + 0.8}]
+    arect m2 $x1 [expr {$vdd_y + 0.2}] $x2 $driver(top)
+
+    # in: the first inverter's gates, west on met2
+    set bar [expr {$first - 1.475}]
+    via1_at $bar $driver(nfet_y)
+    arect m2 0.9 [expr {$driver(nfet_y) - 0.25}] $bar [expr {$driver(nfet_y) + 0.25}]
+
+    set top $driver(top)
+    apin in    m2 0.9 [expr {$driver(nfet_y) - 0.25}] 1.5 [expr {$driver(nfet_y) + 0.25}]
+    apin att_b m3 [lindex $riser(att_b) 0] [expr {$top - 0.5}] [lindex $riser(att_b) 1] $top
+    apin att   m3 [lindex $riser(att) 0] [expr {$top - 0.5}] [lindex $riser(att) 1] $top
+    apin vdd   m2 [lindex $riser(vdd) 0] [expr {$top - 0.5}] [lindex $riser(vdd) 1] $top
+    apin vss   m1 0 0 1.0 1.0
+    finish $name
+}
+
+# ------------------------------------------------------------------------------
 # Bits
 # ------------------------------------------------------------------------------
 
@@ -871,5 +1042,6 @@ pi_bit bit_pi4 pi4
 t_bit bit_t2 t2
 t_bit bit_t1 t1
 t_bit bit_t0p5 t0p5
+driver_cell driver
 
 quit -noprompt
