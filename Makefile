@@ -14,7 +14,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver
+DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver atten_core
 
 .PHONY: all setup netlist test sim signoff fit crossings layout study clean
 
@@ -71,7 +71,7 @@ netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice
 $(DRAWN:%=build/gds/%.gds) &: mag/atten_core.tcl
 	@mkdir -p build/mag build/gds
 	$(MAGIC) mag/atten_core.tcl > build/mag/atten_core.log 2>&1
-	@for cell in $(DRAWN); do grep -q "^CELL $$cell " build/mag/atten_core.log && test -s build/gds/$$cell.gds \
+	@for cell in $(DRAWN); do grep -qx "GDS $$cell" build/mag/atten_core.log && test -s build/gds/$$cell.gds \
 	    || { cat build/mag/atten_core.log; echo "$$cell was not drawn"; rm -f $(DRAWN:%=build/gds/%.gds); exit 1; }; done
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)

@@ -585,7 +585,7 @@ proc pi_bit {name sizes} {
     }
 
     lassign [rails $west $east $vss_y $att_y] rail_low rail_high
-    set ::edges($name) [list $west $east $rail_low $rail_high]
+    set ::edges($name) [list $west $east $rail_low $rail_high $att_y [lindex [dict get $s control] 1]]
 
     # gate and body resistor ends
     set column_vdd [expr {$west + 0.5}]
@@ -664,6 +664,7 @@ proc vdd_lines {fets column_vdd} {
         set top_vdd [expr {max($top_vdd, $above)}]
         set low_vdd [expr {min($low_vdd, $above)}]
     }
+    set ::vdd_low($::drawing) $low_vdd
     apin vdd m2 [expr {$column_vdd - 0.3}] [expr {$low_vdd - 0.25}] [expr {$column_vdd + 0.3}] [expr {$top_vdd + 0.25}]
 }
 
@@ -672,7 +673,18 @@ proc finish {name} {
     set ::outline($name) [lmap value [box values] {magic::i2u $value}]
     puts "CELL $name [box width] x [box height]"
     save $name
-    gds write ../gds/$name.gds
+    lappend ::drawn $name
+}
+
+# A cell that Magic has once written comes out of its next GDS without its
+# resistor layers, so each GDS is written by a fresh Magic from the saved cells.
+proc write_gds {} {
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set rc [file join $kit sky130A libs.tech magic sky130A.magicrc]
+    foreach name $::drawn {
+        exec magic -dnull -noconsole -rcfile $rc << "drc off\nload $name\ngds write ../gds/$name.gds\nquit -noprompt\n" > $name.gds.log 2>@1
+        puts "GDS $name"
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -794,7 +806,7 @@ proc t_bit {name sizes} {
     arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
 
     lassign [rails $west $east $vss_y $att_y] rail_low rail_high
-    set ::edges($name) [list $west $east $rail_low $rail_high]
+    set ::edges($name) [list $west $east $rail_low $rail_high $att_y [lindex [dict get $s control] 1]]
 
     set column_vdd [expr {$west + 0.5}]
     set column_vss [expr {$east - 0.5}]
@@ -1026,6 +1038,95 @@ proc driver_cell {name} {
 }
 
 # ------------------------------------------------------------------------------
+# atten_core: bits along the met5 line, each with its driver below it
+# ------------------------------------------------------------------------------
+
+# bit, instance, control, in the order RFC to COM
+set chain {
+    bit_t0p5  xb0p5  d0
+    bit_pi4   xb4    d3
+    bit_t1    xb1    d1
+    bit_pi8   xb8    d4
+    bit_t2    xb2    d2
+}
+set bit_gap     2.0
+set driver_gap  1.5
+set strap_width 6.0
+
+proc use {cell id x y} {
+    frame 0 0
+    box values [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
+    getcell $cell child 0 0
+    identify $id
+}
+
+proc core {name} {
+    global chain bit_gap driver_gap strap_width driver riser
+    set ::drawing $name
+    load $name
+
+    # bits side by side, Ms centres on y = 0, and the drivers in one row below
+    set cursor 0.0
+    set bottom 0.0
+    foreach {bit id control} $chain {
+        lassign $::edges($bit) west east
+        set offset($bit) [expr {$cursor - $west}]
+        set cursor [expr {$offset($bit) + $east + $bit_gap}]
+        set bottom [expr {min($bottom, [lindex $::outline($bit) 1])}]
+    }
+    set row [expr {$bottom - $driver_gap - $driver(top)}]
+    set first [lindex $chain 0]
+    set last [lindex $chain end-2]
+    set core_west [expr {$offset($first) + [lindex $::edges($first) 0]}]
+    set core_east [expr {$offset($last) + [lindex $::edges($last) 1]}]
+
+    # line ends, as in every bit
+    lassign [line_ends 1.6 -1.6] in_low in_high out_low out_high
+
+    set previous ""
+    foreach {bit id control} $chain {
+        lassign $::edges($bit) west east rail_low rail_high att_y att_b_y
+        set x $offset($bit)
+        set west [expr {$x + $west}]
+        set east [expr {$x + $east}]
+        use $bit $id $x 0
+        use driver [string map {xb xdrv} $id] $west $row
+
+        # driver lines up the west margin
+        set top [expr {$row + $driver(top) - 0.5}]
+        lassign $riser(att_b) x1 x2
+        arect m3 [expr {$west + $x1}] $top [expr {$west + $x2}] [expr {$att_b_y + 0.25}]
+        lassign $riser(att) x1 x2
+        arect m3 [expr {$west + $x1}] $top [expr {$west + $x2}] $att_y
+        lassign $riser(vdd) x1 x2
+        arect m2 [expr {$west + $x1}] $top [expr {$west + $x2}] $::vdd_low($bit)
+
+        # vss rail down to the bus
+        arect m5 [expr {$east - 1.0 - $strap_width}] [expr {$row - 1.0}] [expr {$east - 1.0}] [expr {$rail_low + 1.0}]
+
+        # line joined across the gap from the bit before
+        if {$previous ne ""} {
+            arect m5 [expr {$previous - 0.8}] $out_low [expr {$west + 0.8}] $in_high
+        }
+        set previous $east
+
+        apin $control m2 [expr {$west + 0.9}] [expr {$row + $driver(nfet_y) - 0.25}] [expr {$west + 1.5}] [expr {$row + $driver(nfet_y) + 0.25}]
+    }
+
+    # supplies: vss bus under the driver row on met1 to met5, vdd on the drivers' met1 rail
+    astack m1 m5 $core_west [expr {$row - 2.0}] $core_east [expr {$row - 0.3}]
+    arect m1 $core_west [expr {$row - 2.0}] $core_east [expr {$row + 0.5}]
+    set vdd_y [expr {$row + $driver(vdd_y)}]
+    arect m1 $core_west $vdd_y $core_east [expr {$vdd_y + 1.0}]
+
+    apin rfc m5 $core_west $in_low [expr {$core_west + 1.6}] $in_high
+    apin com m5 [expr {$core_east - 1.6}] $out_low $core_east $out_high
+    apin vdd m1 $core_west $vdd_y [expr {$core_west + 2.0}] [expr {$vdd_y + 1.0}]
+    apin vss m5 $core_west [expr {$row - 2.0}] [expr {$core_west + 2.0}] [expr {$row - 0.3}]
+    finish $name
+}
+
+# ------------------------------------------------------------------------------
 # Bits
 # ------------------------------------------------------------------------------
 
@@ -1043,5 +1144,7 @@ t_bit bit_t2 t2
 t_bit bit_t1 t1
 t_bit bit_t0p5 t0p5
 driver_cell driver
+core atten_core
+write_gds
 
 quit -noprompt
