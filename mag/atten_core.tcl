@@ -1090,7 +1090,7 @@ proc core {name} {
         set west [expr {$x + $west}]
         set east [expr {$x + $east}]
         use $bit $id $x 0
-        use driver [string map {xb xdrv} $id] $west $row
+        use driver xdrv[string range $control 1 end] $west $row
 
         # driver lines up the west margin
         set top [expr {$row + $driver(top) - 0.5}]

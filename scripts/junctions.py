@@ -14,6 +14,7 @@ WELL_OVER_DEEP_AF_UM2 = 120.0   # sky130A.tech: defaultoverlap pwell well dnwell
 DEEP_NWELL = (64, 18)
 NWELL = (64, 20)
 LABELS = [(layer, purpose) for layer in range(67, 73) for purpose in (5, 20)]
+INSTANCE_NAME = 61
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
@@ -39,19 +40,35 @@ def isolated_wells(gds, cell_name):
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
     holes = region(DEEP_NWELL) - region(NWELL)
-    texts = []
-    for layer in LABELS:
-        index = layout.find_layer(*layer)
-        if index is not None:
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    texts.append((shape.text.string, shape.text.trans.disp))
+    texts = list(hierarchy_labels(layout, cell, "", db.ICplxTrans()))
     scale = layout.dbu
     found = []
     for hole in holes.each():
         inside = sorted({text for text, point in texts if hole.inside(point)})
         found.append((hole.area() * scale * scale, hole.perimeter() * scale, inside))
     return found
+
+
+def hierarchy_labels(layout, cell, prefix, transform):
+    """(net name, point) of every label under cell, named as the flat extraction names it.
+
+    Magic writes each instance's name as GDS property 61, and signoff's flat
+    netlist joins the path with underscores (xb1/shunt1_body is xb1_shunt1_body).
+    Labels under an instance without a name are skipped, since no net is named
+    after them.
+    """
+    for layer in LABELS:
+        index = layout.find_layer(*layer)
+        if index is not None:
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    yield prefix + shape.text.string, transform * db.Point(shape.text.trans.disp)
+    for instance in cell.each_inst():
+        name = instance.property(INSTANCE_NAME)
+        if name is None:
+            continue
+        for placement in instance.cell_inst.each_cplx_trans():
+            yield from hierarchy_labels(layout, instance.cell, f"{prefix}{name}_", transform * placement)
 
 
 # ------------------------------------------------------------------------------
@@ -75,15 +92,71 @@ def body_nets(lines):
     return bodies
 
 
-def schematic_diodes(path):
-    """{body net: diode instance name} of the pw2dn diodes in a schematic netlist."""
+def subcircuits(path):
+    """{name: (ports, [instance lines])} of a SPICE file, continuation lines joined."""
     found = {}
+    current = None
+    lines = []
     with open(path) as handle:
         for line in handle:
-            words = line.split()
-            if len(words) > 3 and words[0][0] in "Xx" and words[3].lower() == DIODE:
-                found[words[1]] = words[0]
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = found.setdefault(words[1], (words[2:], []))
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "Xx":
+            current[1].append(words)
     return found
+
+
+def schematic_diodes(path, cell=None):
+    """{body net: (diode name, area, perimeter)} of the pw2dn diodes in a schematic netlist.
+
+    Diodes inside instances of cell are named by their path, joined with
+    underscores as in the flat extraction. Without cell, or when the file has
+    no subcircuit of that name, every diode line in the file is taken as it is.
+    """
+    cells = subcircuits(path)
+    if cell not in cells:
+        with open(path) as handle:
+            flat = [line.split() for line in handle if line[:1] in "Xx"]
+        return {words[1]: diode_entry(words, words[0]) for words in flat
+                if len(words) > 3 and words[3].lower() == DIODE}
+
+    found = {}
+
+    def walk(name, prefix, nets):
+        ports, lines = cells[name]
+        local = dict(zip(ports, nets)) if nets is not None else {port: port for port in ports}
+        for words in lines:
+            model = model_of(words)
+            if model is not None and model.lower() == DIODE and len(words) > 3:
+                body = local.get(words[1], prefix + words[1])
+                found[body] = diode_entry(words, prefix + words[0])
+            elif model in cells:
+                pins = [local.get(word, prefix + word) for word in words[1:1 + len(cells[model][0])]]
+                walk(model, f"{prefix}{words[0]}_", pins)
+
+    walk(cell, "", None)
+    return found
+
+
+def model_of(words):
+    """The subcircuit or model of an instance line: the word before its first parameter."""
+    first = next((n for n, word in enumerate(words) if "=" in word), len(words))
+    return words[first - 1] if first > 1 else None
+
+
+def diode_entry(words, name):
+    values = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+    return name, float(values.get("area", "nan")), float(values.get("perim", "nan"))
 
 
 def with_junctions(text, wells, supply, names=None):
@@ -126,7 +199,8 @@ def with_junctions(text, wells, supply, names=None):
     if names is not None and set(names) != set(sizes):
         raise JunctionError(f"the schematic has diodes on {' '.join(sorted(names)) or 'no net'}, "
                             f"the layout wells on {' '.join(sorted(sizes))}")
-    names = names or {body: f"XDJ{n}" for n, body in enumerate(sorted(sizes))}
+    names = {body: entry[0] if isinstance(entry, tuple) else entry for body, entry in (names or {}).items()} \
+        or {body: f"XDJ{n}" for n, body in enumerate(sorted(sizes))}
     diodes = [f"{names[body]} {body} {supply} {DIODE} area={area:.4g} perim={perimeter:.4g}"
               for body, (area, perimeter) in sorted(sizes.items())]
     return "\n".join(kept[:ends[0]] + diodes + kept[ends[0]:]) + "\n", sizes
@@ -149,7 +223,7 @@ def main(argv=None):
         with open(args.netlist) as handle:
             text = handle.read()
         wells = isolated_wells(args.gds, args.cell)
-        names = schematic_diodes(args.schematic) if args.schematic else None
+        names = schematic_diodes(args.schematic, args.cell) if args.schematic else None
         result, sizes = with_junctions(text, wells, args.supply, names)
     except (OSError, JunctionError) as error:
         print(f"junctions.py: {error}", file=sys.stderr)
@@ -157,21 +231,15 @@ def main(argv=None):
     first, _, rest = result.partition("\n")
     with open(args.output, "w") as handle:
         handle.write(f"{first}, with its p-well junctions\n{rest}")
-    drawn_in = {}
-    if args.schematic:
-        with open(args.schematic) as handle:
-            for line in handle:
-                words = line.split()
-                if len(words) > 3 and words[3].lower() == DIODE:
-                    values = dict(word.split("=", 1) for word in words[4:] if "=" in word)
-                    drawn_in[words[1]] = (float(values["area"]), float(values["perim"]))
     for body, (area, perimeter) in sorted(sizes.items()):
         line = (f"{body} area_um2 = {area:.3f} perim_um = {perimeter:.3f} "
                 f"magic_fF = {WELL_OVER_DEEP_AF_UM2 * area * 1e-3:.3f}")
-        if body in drawn_in:
-            wanted = drawn_in[body]
-            line += f" schematic {wanted[0]:g} {wanted[1]:g} ({100 * (area / wanted[0] - 1):+.1f} %, {100 * (perimeter / wanted[1] - 1):+.1f} %)"
+        if names and body in names:
+            _, wanted_area, wanted_perimeter = names[body]
+            line += (f" schematic {wanted_area:g} {wanted_perimeter:g} ({100 * (area / wanted_area - 1):+.1f} %, "
+                     f"{100 * (perimeter / wanted_perimeter - 1):+.1f} %)")
         print(line)
+    print(f"{len(sizes)} p-well junctions")
     return 0
 
 

@@ -106,3 +106,37 @@ def test_diodes_take_the_schematic_names(tmp_path):
     assert any(line.startswith("XD7 body vdd ") for line in text.splitlines())
     with pytest.raises(junctions.JunctionError, match="the schematic has diodes on"):
         junctions.with_junctions(NETLIST, wells, "vdd", {"other": "XD1"})
+
+
+def test_labels_found_through_the_hierarchy(tmp_path):
+    # The well and its label sit in a child placed twice under named instances,
+    # as Magic writes them (GDS property 61), and once without a name.
+    child_gds = write_gds(tmp_path / "child.gds", [("body", 0, -1.5)])
+    layout = db.Layout()
+    layout.read(child_gds)
+    child = layout.cell("cell")
+    top = layout.create_cell("top")
+    for name, x in (("xa", 0), ("xb", 20000), (None, 40000)):
+        instance = top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(x, 5000))))
+        if name:
+            instance.set_property(junctions.INSTANCE_NAME, name)
+    gds = str(tmp_path / "top.gds")
+    layout.write(gds)
+    wells = sorted(junctions.isolated_wells(gds, "top"), key=lambda well: well[2])
+    assert [labels for _, _, labels in wells] == [[], ["xa_body"], ["xb_body"]]
+
+
+def test_schematic_diodes_named_by_their_path(tmp_path):
+    schematic = tmp_path / "top.spice"
+    schematic.write_text(
+        ".subckt leaf a b vdd\n"
+        "XM1 a g b body sky130_fd_pr__nfet_01v8 L=0.15 W=5\n"
+        f"XD1 body vdd {junctions.DIODE} area=40 perim=28\n"
+        ".ends\n"
+        ".subckt top p q vdd\n"
+        "xa p n vdd leaf\n"
+        "xb n q vdd leaf\n"
+        ".ends\n")
+    diodes = junctions.schematic_diodes(str(schematic), "top")
+    assert diodes == {"xa_body": ("xa_XD1", 40.0, 28.0), "xb_body": ("xb_XD1", 40.0, 28.0)}
+    assert set(junctions.schematic_diodes(str(schematic))) == {"body"}
