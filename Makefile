@@ -14,9 +14,10 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver atten_core
 
-.PHONY: all setup netlist test sim signoff fit crossings layout study clean
+.PHONY: all setup netlist test sim signoff fit crossings layout layout-png study clean
 
 all: signoff
 
@@ -75,6 +76,10 @@ $(DRAWN:%=build/gds/%.gds) &: mag/atten_core.tcl
 	    || { cat build/mag/atten_core.log; echo "$$cell was not drawn"; rm -f $(DRAWN:%=build/gds/%.gds); exit 1; }; done
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+# Picture of the core for the documents, drawn by KLayout's Python module
+layout-png: build/gds/atten_core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/atten_core.gds atten_core -o doc/atten_core_layout.png
 
 # One switch FET alone, for the study of its well junction
 study:
