@@ -51,11 +51,11 @@ bit_pi8 is clean in KLayout's and Magic's rules and matches its schematic less t
 =========================================  ===========================
 Figure                                     Value
 =========================================  ===========================
-area                                       4479.5 um2 (62.7 x 71.5 um)
-wiring capacitance (bit_pi8.wiring_fF)     466.0 fF
-of it, in to out                           43.2 fF
-of it, in and out to every other net       77.7 fF, 78.5 fF
-of it, vdd to vss                          102.8 fF
+area                                       4673.9 um2 (64.3 x 72.7 um)
+wiring capacitance (bit_pi8.wiring_fF)     421.4 fF
+of it, in to out                           21.8 fF
+of it, in and out to every other net       30.8 fF, 29.2 fF
+of it, vdd to vss                          97.1 fF
 =========================================  ===========================
 
 The drawn wells are smaller than the schematic's diodes assume, as the next table shows, so the schematic should take the drawn sizes at the next fit.
@@ -92,22 +92,99 @@ The Ms branch thus carries 1.32 ohm of metal and via from port to port, the seri
 1.5 Bits at the current sizes
 -----------------------------
 
-bit_pi8, bit_pi4 and bit_t2 are clean in both rule decks and match their LVS netlists. bit_t1 matches and has one rpm.1a width error in its shunt arm, and bit_t0p5 still has open nets in its shunt arm and met5 spacing errors beside its series arm. The gate drivers and the atten_core top cell are not drawn yet.
+All five bits and the gate driver are clean in both rule decks and match their LVS netlists. Each was checked alone with a scratch configuration of kind analog (``signoff run CONFIG --only drc,lvs``). The next table gives their areas.
 
-Every switch now carries met5 over each band for the band's whole length, with via4 all along, and the bands stand 1.2 um apart. The line's outer edge lines up with the met5 strip of its own side, so that the line stays 1.6 um from the strip of the other side. The next table gives the wiring capacitance of the line ports from signoff's extraction.
+==========  ==========
+Cell        Area (um2)
+==========  ==========
+bit_pi8     4673.9
+bit_pi4     6564.5
+bit_t2      5104.3
+bit_t1      6878.0
+bit_t0p5    7928.0
+driver      117.0
+==========  ==========
+
+Every switch carries met5 over each band for the band's whole length, with via4 all along, and the bands stand 1.2 um apart. The line's outer edge lines up with the met5 strip of its own side, so that the line stays 1.6 um from the strip of the other side. The next table gives the wiring capacitance of the line ports from signoff's extraction.
 
 ==========  ============================  ==========
 Bit         in, out to other nets (fF)    in to out
 ==========  ============================  ==========
-bit_pi8     30.9, 29.2                    21.8 fF
+bit_pi8     30.8, 29.2                    21.8 fF
 bit_pi4     38.5, 38.6                    28.5 fF
 bit_t2      68.3, 67.2                    37.5 fF
 ==========  ============================  ==========
 
 About 0.15 fF per um of Ms width (15.4 fF for W = 100 um) lies between the generator's own li and met1 stripes, so in to out cannot fall below that with these cells.
 
-1.6 Traps
----------
+In bit_t0p5 the 400 um Mt pushes the shunt arm's feed out past the inner bands, so the mid strap is widened over the feed.
+
+1.6 Gate driver
+---------------
+
+The driver holds two inverters (pfet_01v8 W = 18 um in 4 fingers, nfet_01v8 W = 6 um in 2 fingers, L = 0.15 um). The first makes att_b from in and the second makes att from att_b. The nfets sit on the substrate above a vss rail of substrate taps, and the pfets share one n-well with an n-tap vdd rail above them. The generator contacts each gate finger at one end only, alternating, so a met1 bar at the west side of each inverter joins both rows of gate pads.
+
+The driver is 9.0 x 13.0 um and is placed below its bit, with its west edge on the bit's west edge. Its lines rise through the bit's free west margin in the columns given below (x from the bit's west edge).
+
+==========  =======  ==============  ===========================================
+Line        Layer    x (um)          Joins
+==========  =======  ==============  ===========================================
+att_b       met3     0.00 to 0.60    the att_b port at the Ms gate
+vdd         met2     0.20 to 0.80    the lower end of the bit's vdd column
+att         met3     1.35 to 1.85    the att column and rail at the bit's bottom
+==========  =======  ==============  ===========================================
+
+1.7 atten_core
+--------------
+
+The top cell places the bits from RFC to COM in the order bit_t0p5, bit_pi4, bit_t1, bit_pi8, bit_t2, with every Ms centred on y = 0 and 2.0 um between bits. A bit's line leaves at its out side 5.6 um lower than it enters at its in side, so a met5 piece 9.6 um tall joins each pair across the gap. The five drivers form one row 1.5 um below the lowest bit. The drivers' met1 vdd rails are joined into one vdd rail along the row, and a vss bus of met1 to met5 runs under it. Each bit's vss rail drops to that bus on a 6 um met5 strap at its east end. The instances take the schematic's names (xb0p5, xb4, xb1, xb8, xb2 and xdrv0 to xdrv4), so the flat netlist names each net by its schematic path.
+
+The following table gives the top cell's ports.
+
+==========  =======  =========================================
+Port        Layer    Place
+==========  =======  =========================================
+rfc         met5     west end of the line (bit_t0p5 in)
+com         met5     east end of the line (bit_t2 out)
+d0 to d4    met2     input of each driver
+vdd         met1     west end of the drivers' vdd rail
+vss         met5     west end of the vss bus
+==========  =======  =========================================
+
+atten_core is clean in both rule decks and matches build/lvs/atten_core.spice (``signoff run signoff/atten_core.toml --only drc,lvs,pex``). The next table gives its figures and the wiring capacitance of the line nodes from ``signoff extract``, each the sum of every extracted capacitor on the node.
+
+=====================================  ===========================
+Figure                                 Value
+=====================================  ===========================
+area (atten_core.area_um2)             46623 um2 (428.1 x 108.9 um)
+wiring (atten_core.wiring_fF)          3772.2 fF
+rfc                                    166.9 fF
+n1 (bit_t0p5 to bit_pi4)               233.5 fF
+n2 (bit_pi4 to bit_t1)                 185.4 fF
+n3 (bit_t1 to bit_pi8)                 168.5 fF
+n4 (bit_pi8 to bit_t2)                 157.4 fF
+com                                    104.8 fF
+=====================================  ===========================
+
+Most of each line node's wiring lies to the mid node of the neighbouring T bit (85.3 fF from n1 to bit_t0p5's mid) and to the next line node, and 17 to 29 fF of it lies to vss. The schematic's wire loads (cw1 to cw4, 7 to 8 fF to vss) are therefore far under what is drawn.
+
+1.8 Junctions of the core
+-------------------------
+
+scripts/junctions.py reads body labels through the hierarchy. Magic writes each instance's name as GDS property 61, and a label under an instance is named by its path joined with underscores, as the flat netlist names it (xb1_shunt1_body). With ``--schematic`` it takes the diodes from within the instances of the named cell in the same way. On atten_core every one of the 27 isolated bodies gets its pw2dn and passes the script's checks::
+
+    python3 scripts/junctions.py build/extracted/atten_core.spice build/gds/atten_core.gds atten_core \
+        -o build/junctions/atten_core.spice --schematic build/xschem/atten_core.spice
+
+The drawn holes are up to 31% smaller in area than the schematic's diodes (the 20 um shunt FETs, 29.0 um2 against 42.1 um2). The wide FETs of bit_t0p5 and bit_t1 have longer perimeters than the schematic gives (442.2 um2 and 134.0 um against 428.5 um2 and 82.8 um for a 600 um shunt FET).
+
+1.9 Planted fault
+-----------------
+
+tests/faults/missing_ground_via.patch leaves out the via4 row between the source band and the met5 strip of bit_t1's lower shunt FET. The source then floats, the rule decks stay clean, and LVS fails with one nfet source/drain missing from vss.
+
+1.10 Traps
+----------
 
 A device cell shared between bits is not written whole into the GDS of the second bit, and its resistors then extract as res_generic_po. Each bit therefore owns its device cells (the cell name starts with the bit's name).
 
@@ -116,3 +193,11 @@ A via1 bar on a diffusion stripe must start 0.3 um from the FET's middle. Other 
 res_high_po lengths are kept on a 0.01 um grid, because the pads of a length between grid steps leave the strap vias off their met1.
 
 Centre distances set to the 6.3 um deep n-well spacing can lose 5 nm to the snap, so the T bit adds 0.02 um.
+
+Magic writes a cell that it has written once in the same session without its resistor layers (rpm), and the resistors then extract as res_generic_po. Every GDS is therefore written at the end of the script by a fresh Magic from the saved cells.
+
+Frame origins are put on the 5 nm grid. An origin between grid points lets the two edges of a 1.6 um met5 gap round apart, which gave met5.2 errors in bit_t0p5.
+
+The reach of a folded resistor is counted to the edge of its rpm (half its length plus 2.3 um). A reach of 2.1 um left the rpm of a shunt FET's gate resistor 0.84 um below R2's in bit_t1, which Magic joins with a 0.13 um sliver (rpm.1a).
+
+The driver's pfet row sits 5.0 um above its nfet row, so that the pfet's own n-well keeps 0.34 um from the nfet diffusion and the facing gate pads keep their poly and mcon spacing. A met1 piece joins the two facing pads.
