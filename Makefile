@@ -14,9 +14,10 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-DRAWN    := bit_pi8
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver atten_core
 
-.PHONY: all setup netlist test sim signoff fit crossings branch-run layout study clean
+.PHONY: all setup netlist test sim signoff fit crossings branch-run layout layout-png study clean
 
 all: signoff
 
@@ -71,14 +72,19 @@ netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice bu
 # Layout
 # ------------------------------------------------------------------------------
 
-# Magic exits 0 after a failed Tcl command, so the log must name every bit drawn.
-build/gds/%.gds: mag/atten_core.tcl
+# One Magic run draws every cell. Magic exits 0 after a failed Tcl command, so
+# the log must name every drawn cell and its GDS must exist.
+$(DRAWN:%=build/gds/%.gds) &: mag/atten_core.tcl
 	@mkdir -p build/mag build/gds
 	$(MAGIC) mag/atten_core.tcl > build/mag/atten_core.log 2>&1
-	@for bit in $(DRAWN); do grep -q "^BIT $$bit " build/mag/atten_core.log \
-	    || { cat build/mag/atten_core.log; rm -f build/gds/$$bit.gds; exit 1; }; done
+	@for cell in $(DRAWN); do grep -qx "GDS $$cell" build/mag/atten_core.log && test -s build/gds/$$cell.gds \
+	    || { cat build/mag/atten_core.log; echo "$$cell was not drawn"; rm -f $(DRAWN:%=build/gds/%.gds); exit 1; }; done
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+# Picture of the core for the documents, drawn by KLayout's Python module
+layout-png: build/gds/atten_core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/atten_core.gds atten_core -o doc/atten_core_layout.png
 
 # One switch FET alone, for the study of its well junction
 study:

@@ -5,20 +5,43 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build"}]
 
 # ------------------------------------------------------------------------------
-# Sizes of bit_pi8
+# Bit sizes, as in the schematics
 # ------------------------------------------------------------------------------
 
 # FETs: width, fingers, gate resistor length, body resistor length (um)
-set pi8(series)     {194.4 39 11.5 41.0}
-set pi8(track)      {31.8   6 74.8 75.0}
-set pi8(shunt)      {27.5   6 86.7 87.0}
+# R1 and R2 banks of res_high_po: unit count, unit length, unit width (um)
+# Cc: MIM side (um)
+set pi8(series)     {100.0  20  23.2   41.0}
+set pi8(track)      { 31.2   6  76.3   77.0}
+set pi8(shunt)      { 39.6   8  59.9   60.0}
+set pi8(r1)         {3 1.197}
+set pi8(r2)         {2 2.377}
+set pi8(cc)         5.05
 
-# banks of res_high_po 5.73 units: count, unit length (um)
-set pi8(r1)         {3 1.185}
-set pi8(r2)         {2 2.3}
+set pi4(series)     {131.0  26  17.5   41.0}
+set pi4(track)      { 65.0  13  36.2   41.0}
+set pi4(shunt)      { 20.0   4 119.5  120.0}
+set pi4(r1)         {5 0.654}
+set pi4(r2)         {2 5.65}
+set pi4(cc)         2.92
 
-# phase-correction MIM side (um)
-set pi8(cc)         6.49
+set t2(series)      {175.9  35  12.8   41.0}
+set t2(track)       {193.2  39  11.6   41.0}
+set t2(shunt)       { 20.0   4 119.5  120.0}
+set t2(r2)          {2 1.056 5.73}
+set t2(cc)          2.00
+
+set t1(series)      {102.2  20  22.7   41.0}
+set t1(track)       {301.1  60   7.1   41.0}
+set t1(shunt)       { 20.0   4 119.5  120.0}
+set t1(r2)          {2 6.049 5.73}
+set t1(cc)          6.13
+
+set t0p5(series)    {195.2  39  11.5   41.0}
+set t0p5(track)     {400.8  80   5.1   41.0}
+set t0p5(shunt)     {600.0 120   3.1   41.0}
+set t0p5(r2)        {1 2.701 2.85}
+set t0p5(cc)        5.70
 
 # ------------------------------------------------------------------------------
 # Layout constants
@@ -39,9 +62,11 @@ set unit_pitch      6.21
 
 set chain_gap       1.50
 set space           1.00
-set deep_space      6.30
+# 6.3 um deep n-well spacing and 0.02 um that the 5 nm snap can eat
+set deep_space      6.32
 set line_width      4.00
 set rail_width      2.00
+set margin          2.20
 
 # met4 to met5 joins are this long, which holds three via4 cuts
 set via4_run        4.62
@@ -55,8 +80,8 @@ set frame_y 0.0
 set frame_m 1
 
 proc frame {x y {mirror 1}} {
-    set ::frame_x $x
-    set ::frame_y $y
+    set ::frame_x [snap5 $x]
+    set ::frame_y [snap5 $y]
     set ::frame_m $mirror
 }
 
@@ -124,6 +149,9 @@ proc ptap {x1 y1 x2 y2} {
 # Device cells from the kit's generators, drawn at their origin
 # ------------------------------------------------------------------------------
 
+# Each bit owns its device cells. A cell shared with a bit written before is
+# not written whole into the next bit's GDS, where its resistors extract as
+# res_generic_po.
 proc new_cell {name} {
     if {[lsearch [cellname list allcells] $name] >= 0} { return 0 }
     load $name
@@ -136,7 +164,7 @@ proc done_cell {name} {
 }
 
 proc nfet_cell {width fingers} {
-    set name [string map {. p} nfet_${width}_$fingers]
+    set name [string map {. p} ${::drawing}_nfet_${width}_$fingers]
     if {[new_cell $name]} {
         # the body is reached through a met1 strip along the guard ring's lower side
         sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
@@ -146,8 +174,11 @@ proc nfet_cell {width fingers} {
     return $name
 }
 
+# Lengths are kept on a 0.01 um grid, because the pads of a length between grid
+# steps leave the strap vias off their met1 by half a step
 proc res_cell {width length units} {
-    set name [string map {. p} rhp_${width}_${length}_$units]
+    set length [format %.2f $length]
+    set name [string map {. p} ${::drawing}_rhp_${width}_${length}_$units]
     if {[new_cell $name]} {
         set kind [string map {. p} [format %.2f $width]]
         sky130::sky130_fd_pr__res_high_po_${kind}_draw [dict merge \
@@ -158,7 +189,7 @@ proc res_cell {width length units} {
 }
 
 proc mim_cell {side} {
-    set name [string map {. p} mim_$side]
+    set name [string map {. p} ${::drawing}_mim_$side]
     if {[new_cell $name]} {
         sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
             [list w $side l $side nx 1 ny 1]]
@@ -191,16 +222,17 @@ proc plan {sizes} {
     dict set p dnw_y   [expr {[dict get $p hole_y] + $::ring_inside}]
     dict set p edge_x  [expr {[dict get $p dnw_x] + $::ring_outside}]
     dict set p edge_y  [expr {[dict get $p dnw_y] + $::ring_outside}]
-    dict set p band_in  0.20
+    # bands kept 1.2 um apart to cut the coupling from drain to source
+    dict set p band_in  0.60
     dict set p band_out [expr {[dict get $p half_w] - 0.10}]
-    dict set p band_mid [expr {([dict get $p band_in] + [dict get $p band_out]) / 2.0}]
+    dict set p band_mid 1.60
     dict set p gate [folded $gate_length]
     dict set p body [folded $body_length]
     set reach [dict get $p edge_y]
     foreach part {gate body} {
         lassign [dict get $p $part] count piece
         dict set p ${part}_span [expr {[dict get $p edge_x] + $::chain_gap + ($count - 1) * $::segment_pitch + 0.635}]
-        set reach [expr {max($reach, $piece / 2.0 + 2.1)}]
+        set reach [expr {max($reach, $piece / 2.0 + 2.3)}]
     }
     dict set p reach_y $reach
     return $p
@@ -243,13 +275,15 @@ proc rf_fet {sizes body_name} {
     rect m1 $bar [expr {-$row - 0.115}] [expr {-$first + 0.14}] [expr {-$row + 0.115}]
     rect m1 $bar [expr {-$row - 0.115}] [expr {$bar + 0.3}] [expr {$row + 0.115}]
 
-    # diffusion stripes to their bands
+    # diffusion stripes to their bands. The via1 bars start 0.3 um from the middle
+    # whatever the bands do, because other ends fall between the generator's
+    # contacts, where its met1 is too narrow for them.
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$first + $k * $::finger_pitch}]
         if {$k % 2 == 0} {
-            rect via1 [expr {$x - 0.13}] [expr {$band_in + 0.1}] [expr {$x + 0.13}] [expr {$band_out - 0.1}]
+            rect via1 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$band_out - 0.1}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {-$band_out + 0.1}] [expr {$x + 0.13}] [expr {-$band_in - 0.1}]
+            rect via1 [expr {$x - 0.13}] [expr {-$band_out + 0.1}] [expr {$x + 0.13}] -0.3
         }
     }
     foreach layer {m2 m3 m4} {
@@ -260,14 +294,12 @@ proc rf_fet {sizes body_name} {
         rect $via [expr {$first - 0.13}] [expr {$band_in + 0.05}] [expr {-$first + 0.13}] [expr {$band_out - 0.05}]
         rect $via [expr {$first - 0.13}] [expr {-$band_out + 0.05}] [expr {-$first + 0.13}] [expr {-$band_in - 0.05}]
     }
-    # each band's met5 pad reaches out over the resistors to hold three via4 cuts
-    set outer [expr {$edge_x + $::via4_run - 1.6}]
-    rect m4 -$outer $band_in -$edge_x $band_out
-    rect m5 -$outer [expr {$band_mid - 0.8}] [expr {-$edge_x + 1.6}] [expr {$band_mid + 0.8}]
-    rect via4 [expr {-$outer + 0.12}] [expr {$band_mid - 0.59}] [expr {-$edge_x + 1.48}] [expr {$band_mid + 0.59}]
-    rect m4 $edge_x -$band_out $outer -$band_in
-    rect m5 [expr {$edge_x - 1.6}] [expr {-$band_mid - 0.8}] $outer [expr {-$band_mid + 0.8}]
-    rect via4 [expr {$edge_x - 1.48}] [expr {-$band_mid - 0.59}] [expr {$outer - 0.12}] [expr {-$band_mid + 0.59}]
+    # met5 over each band for its whole length, with via4 all along, so the line
+    # current drops straight into the fingers and the two strips keep 1.6 um apart
+    rect m5 -$edge_x [expr {$band_mid - 0.8}] [expr {-$first + 0.2}] [expr {$band_mid + 0.8}]
+    rect via4 [expr {-$edge_x + 0.12}] [expr {$band_mid - 0.59}] [expr {-$first + 0.08}] [expr {$band_mid + 0.59}]
+    rect m5 [expr {$first - 0.2}] [expr {-$band_mid - 0.8}] $edge_x [expr {-$band_mid + 0.8}]
+    rect via4 [expr {$first - 0.08}] [expr {-$band_mid - 0.59}] [expr {$edge_x - 0.12}] [expr {-$band_mid + 0.59}]
 
     # n-tap ring in the middle of the n-well ring, on met1 along its top side.
     # The generator fills the whole ring with its well, so the wells are painted after it.
@@ -316,27 +348,31 @@ proc rf_fet {sizes body_name} {
 # Resistor bank and capacitor
 # ------------------------------------------------------------------------------
 
-# Units of res_high_po 5.73 side by side at the frame's origin, their upper and lower
+# Units of res_high_po side by side at the frame's origin, their upper and lower
 # pads strapped from met1 to met4. Returns the straps' boxes in absolute um.
-proc bank {units length} {
-    place [res_cell 5.73 $length $units] 0 0
-    set half [expr {($units - 1) * $::unit_pitch / 2.0}]
+proc bank {units length {width 5.73}} {
+    set length [format %.2f $length]
+    place [res_cell $width $length $units] 0 0
+    set pitch [expr {$width + 0.48}]
+    set half [expr {($units - 1) * $pitch / 2.0}]
+    set pad [expr {$width / 2.0 - 0.165}]
+    set edge [expr {$width / 2.0 - 0.02}]
     set inner [expr {$length / 2.0 + 0.05}]
     set outer [expr {$length / 2.0 + 1.95}]
     for {set k 0} {$k < $units} {incr k} {
-        set x [expr {-$half + $k * $::unit_pitch}]
+        set x [expr {-$half + $k * $pitch}]
         foreach {y1 y2} [list $inner $outer -$outer -$inner] {
             foreach via {via1 via2 via3} {
-                rect $via [expr {$x - 2.7}] [expr {$y1 + 0.05}] [expr {$x + 2.7}] [expr {$y2 - 0.05}]
+                rect $via [expr {$x - $pad}] [expr {$y1 + 0.05}] [expr {$x + $pad}] [expr {$y2 - 0.05}]
             }
         }
     }
     foreach layer {m2 m3 m4} {
-        rect $layer [expr {-$half - 2.845}] $inner [expr {$half + 2.845}] $outer
-        rect $layer [expr {-$half - 2.845}] -$outer [expr {$half + 2.845}] -$inner
+        rect $layer [expr {-$half - $edge}] $inner [expr {$half + $edge}] $outer
+        rect $layer [expr {-$half - $edge}] -$outer [expr {$half + $edge}] -$inner
     }
-    set a [fx [expr {-$half - 2.845}]]
-    set b [fx [expr {$half + 2.845}]]
+    set a [fx [expr {-$half - $edge}]]
+    set b [fx [expr {$half + $edge}]]
     set left [expr {min($a, $b)}]
     set right [expr {max($a, $b)}]
     return [dict create \
@@ -380,6 +416,13 @@ proc apin {name layer x1 y1 x2 y2} {
     pin $name $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
+# The line's outer edge lines up with the FET's met5 strip, so that the line stays
+# 1.6 um from the strip of the other side. Returns both ends' low and high y.
+proc line_ends {ay by} {
+    return [list [expr {$ay - 0.8}] [expr {$ay - 0.8 + $::line_width}] \
+                 [expr {$by + 0.8 - $::line_width}] [expr {$by + 0.8}]]
+}
+
 # met1 pad at a folded resistor's far end, taken up to met2 or met3
 proc tap_up {point upper} {
     lassign $point x y
@@ -390,6 +433,19 @@ proc tap_up {point upper} {
         arect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         arect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
+}
+
+# vss rail of substrate taps and met1 to met5, att rail above it on met2.
+# Above met1 the vss rail leaves the west margin free, where the driver's lines
+# and vdd come up into the bit.
+proc rails {west east vss_y att_y} {
+    set low [expr {$vss_y - $::rail_width / 2.0}]
+    set high [expr {$vss_y + $::rail_width / 2.0}]
+    arect m1 $west [expr {$low - 0.7}] $east $high
+    astack m1 m5 [expr {$west + $::margin}] $low $east $high
+    ptap $west [expr {$low - 0.6}] $east [expr {$low - 0.43}]
+    apin att m2 [expr {$west + 1.0}] [expr {$att_y - 0.25}] [expr {$east - 1.0}] [expr {$att_y + 0.25}]
+    return [list $low $high]
 }
 
 # ------------------------------------------------------------------------------
@@ -464,44 +520,47 @@ proc pi_bit {name sizes} {
     # line
     lassign [dict get $s a] ax ay
     lassign [dict get $s b] bx by
-    set half_line [expr {$line_width / 2.0}]
-    arect m5 $west [expr {$ay - $half_line}] [expr {$ax + 0.8}] [expr {$ay + $half_line}]
-    arect m5 [expr {$bx - 0.8}] [expr {$by - $half_line}] $east [expr {$by + $half_line}]
-    apin in  m5 $west [expr {$ay - $half_line}] [expr {$west + 1.6}] [expr {$ay + $half_line}]
-    apin out m5 [expr {$east - 1.6}] [expr {$by - $half_line}] $east [expr {$by + $half_line}]
+    lassign [line_ends $ay $by] in_low in_high out_low out_high
+    arect m5 $west $in_low [expr {$ax + 0.8}] $in_high
+    arect m5 [expr {$bx - 0.8}] $out_low $east $out_high
+    apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
+    apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
 
-    # Mt's out end straight down to Ms's
+    # Mt's out end straight down to Ms's, clear of the in side's strips
     lassign [dict get $t b] tx ty
-    arect m5 [expr {$bx - 2.2}] [expr {$by - 0.8}] [expr {$bx + 0.8}] [expr {$ty + 0.8}]
+    arect m5 [expr {$bx + 0.15}] [expr {$by - 0.8}] [expr {$bx + 2.4}] [expr {$ty + 0.8}]
 
     # R1: lower strap to the line at its far end, upper strap to Mt
     lassign [dict get $r1 bottom] x1 y1 x2 y2
     astack m4 m5 $x1 $y1 [expr {$x1 + $::via4_run}] $y2
-    arect m5 $x1 [expr {$ay + $half_line}] [expr {$x1 + $::via4_run}] $y2
+    arect m5 $x1 $in_high [expr {$x1 + $::via4_run}] $y2
     lassign [dict get $r1 top] x1 y1 x2 y2
     lassign [dict get $t a] tax tay
     astack m4 m5 [expr {$x2 - $::via4_run}] $y1 $x2 $y2
-    arect m5 [expr {$x2 - $::via4_run}] [expr {min($y1, $tay - 0.8)}] [expr {$tax + 0.8}] [expr {max($y2, $tay + 0.8)}]
+    arect m5 [expr {$x2 - $::via4_run}] [expr {min($y1, $tay - 0.8)}] $x2 [expr {max($y2, $tay + 0.8)}]
+    arect m5 [expr {$x2 - $::via4_run}] [expr {$tay - 0.8}] [expr {$tax + 0.8}] [expr {$tay + 0.8}]
 
     # shunt arms
     foreach side {in out} m {1 -1} {
-        set line_y [expr {$side eq "in" ? $ay : $by}]
+        set line_y [expr {$side eq "in" ? $in_low : $out_low}]
         lassign [dict get $r2($side) top] x1 y1 x2 y2
         lassign [dict get $c($side) top] cx1 cy1 cx2 cy2
         set run [expr {$::via4_run / 2.0}]
 
-        # the drop to the line stays outside Ms, where the line ends
+        # the drop to the line keeps 1.6 um from the met5 strip of Ms's other side
         set mid [expr {($x1 + $x2) / 2.0}]
         if {$side eq "in"} {
-            set mid [expr {min($mid, $ax + 0.8 - $run)}]
+            set mid [expr {min($mid, $ax - 0.15 - $run)}]
         } else {
-            set mid [expr {max($mid, $bx - 0.8 + $run)}]
+            set mid [expr {max($mid, $bx + 0.15 + $run)}]
         }
 
         # upper strap and Cc's top plate are one met4 piece, fed from the line
         arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
+    arect m4 $cx1 $cy1 $cx2 $y2
+        arect m4 $cx1 $cy1 $cx2 $y2
         astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
-        arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] [expr {$line_y - $half_line}]
+        arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $line_y
 
         # lower strap, Cc's bottom plate and the upper FET's band a form the arm node
         lassign [dict get $r2($side) bottom] x1 y1 x2 y2
@@ -511,6 +570,7 @@ proc pi_bit {name sizes} {
         arect m4 $sx1 $below $sx2 [expr {$sy1 + 1.0}]
         arect m4 $x1 $below $x2 $y2
         lassign [dict get $upper($side) a] ux uy
+        arect m4 [expr {min($x1, $ux - $run)}] $y1 [expr {max($x2, $ux + $run)}] $y2
         astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
         arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
 
@@ -524,15 +584,8 @@ proc pi_bit {name sizes} {
         arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
     }
 
-    # vss rail: substrate taps and met1 to met5
-    set rail_low [expr {$vss_y - $rail_width / 2.0}]
-    set rail_high [expr {$vss_y + $rail_width / 2.0}]
-    astack m1 m5 $west $rail_low $east $rail_high
-    ptap $west [expr {$rail_low - 0.6}] $east [expr {$rail_low - 0.43}]
-    arect m1 $west [expr {$rail_low - 0.7}] $east $rail_low
-
-    # att rail above it on met2
-    apin att m2 [expr {$west + 1.0}] [expr {$att_y - 0.25}] [expr {$east - 1.0}] [expr {$att_y + 0.25}]
+    lassign [rails $west $east $vss_y $att_y] rail_low rail_high
+    set ::edges($name) [list $west $east $rail_low $rail_high $att_y [lindex [dict get $s control] 1]]
 
     # gate and body resistor ends
     set column_vdd [expr {$west + 0.5}]
@@ -591,27 +644,486 @@ proc pi_bit {name sizes} {
         arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
     }
 
-    # vdd: every n-tap ring up to a met2 line above its switch, then to a west column.
-    # Going above keeps clear of the resistor ends that rise to met2 beside the ring.
+    vdd_lines [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] $column_vdd
+    finish $name
+}
+
+# vdd: every n-tap ring up to a met2 line above its switch, then to a west column.
+# Going above keeps clear of the resistor ends that rise to met2 beside the ring.
+proc vdd_lines {fets column_vdd} {
     set top_vdd -1e9
     set low_vdd 1e9
-    foreach fet [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] {
+    foreach fet $fets {
         lassign [dict get $fet vdd] x y
         set reach [dict get $fet vdd_x]
         set above [dict get $fet above]
         # the strip is only 0.23 tall, so met1 is widened to take via1
         astack m1 m2 [expr {$x - $reach}] [expr {$y - 0.25}] [expr {$x + $reach}] [expr {$y + 0.25}]
         arect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$above + 0.25}]
-        arect m2 $column_vdd [expr {$above - 0.25}] [expr {$x + 0.25}] [expr {$above + 0.25}]
+        arect m2 [expr {min($column_vdd, $x)}] [expr {$above - 0.25}] [expr {max($column_vdd, $x) + 0.25}] [expr {$above + 0.25}]
         set top_vdd [expr {max($top_vdd, $above)}]
         set low_vdd [expr {min($low_vdd, $above)}]
     }
+    set ::vdd_low($::drawing) $low_vdd
     apin vdd m2 [expr {$column_vdd - 0.3}] [expr {$low_vdd - 0.25}] [expr {$column_vdd + 0.3}] [expr {$top_vdd + 0.25}]
+}
 
+proc finish {name} {
     select top cell
-    puts "BIT $name [box width] x [box height]"
+    set ::outline($name) [lmap value [box values] {magic::i2u $value}]
+    puts "CELL $name [box width] x [box height]"
     save $name
-    gds write ../gds/$name.gds
+    lappend ::drawn $name
+}
+
+# A cell that Magic has once written comes out of its next GDS without its
+# resistor layers, so each GDS is written by a fresh Magic from the saved cells.
+proc write_gds {} {
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set rc [file join $kit sky130A libs.tech magic sky130A.magicrc]
+    foreach name $::drawn {
+        exec magic -dnull -noconsole -rcfile $rc << "drc off\nload $name\ngds write ../gds/$name.gds\nquit -noprompt\n" > $name.gds.log 2>@1
+        puts "GDS $name"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# T bit: bypass Ms, series arm of two always-on FETs, one shunt arm from mid
+# ------------------------------------------------------------------------------
+
+# The line runs on met5 through Ms. The series arm lies below it, Mt_in at -x and
+# Mt_out mirrored at +x, so that both gate resistors are outside and mid is one
+# straight met5 strap between their inner bands. The shunt arm hangs below mid,
+# drawn as a pi bit's in side arm.
+proc t_bit {name sizes} {
+    upvar #0 $sizes size
+    global space deep_space line_width rail_width
+    set ::drawing $name
+    load $name
+
+    set ms [plan $size(series)]
+    set mt [plan $size(track)]
+    set sh [plan $size(shunt)]
+    lassign $size(r2) r2_units r2_length r2_width
+    set cc $size(cc)
+    set r2_pitch [expr {$r2_width + 0.48}]
+
+    # placement
+    set deep_ms [expr {[dict get $ms edge_y] - $::ring_outside}]
+    set deep_mt [expr {[dict get $mt edge_y] - $::ring_outside}]
+    set deep_sh [expr {[dict get $sh edge_y] - $::ring_outside}]
+
+    set track_y [expr {-max($deep_ms + $deep_space + $deep_mt, [dict get $ms reach_y] + $space + [dict get $mt reach_y])}]
+    set track_x [expr {max([dict get $mt body_span] + $space / 2.0, [dict get $mt dnw_x] + $deep_space / 2.0)}]
+
+    set r2_half [expr {($r2_units - 1) * $r2_pitch / 2.0 + $r2_width / 2.0 + 0.2}]
+    set cc_half [expr {($cc + 1.86) / 2.0}]
+    set arm_half [expr {max($r2_length / 2.0 + 2.285, $cc / 2.0 + 0.2)}]
+    set mid_low [expr {$track_y - 0.8 - $line_width}]
+    set arm_y [expr {min($mid_low, $track_y - [dict get $mt reach_y]) - $space - $arm_half}]
+    set cc_x [expr {$space / 2.0 + $cc_half}]
+    set r2_x [expr {$cc_x + $cc_half + $space + $r2_half}]
+
+    set upper_y [expr {min($arm_y - $arm_half - $space - [dict get $sh reach_y], $track_y - $deep_mt - $deep_space - $deep_sh)}]
+    set lower_y [expr {$upper_y - max(2.0 * [dict get $sh reach_y] + $space, 2.0 * $deep_sh + $deep_space)}]
+    set stack_x [expr {$space + [dict get $sh body_span]}]
+    set arm_x [expr {$stack_x + ([dict get $sh gate_span] - [dict get $sh body_span]) / 2.0}]
+
+    # devices
+    frame 0 0
+    set s [rf_fet $size(series) series_body]
+    frame -$track_x $track_y
+    set ti [rf_fet $size(track) track_in_body]
+    frame $track_x $track_y -1
+    set to [rf_fet $size(track) track_out_body]
+    frame [expr {$arm_x - $r2_x}] $arm_y
+    set r2 [bank $r2_units $r2_length $r2_width]
+    frame [expr {$arm_x - $cc_x}] $arm_y
+    set c [mim $cc]
+    frame [expr {$arm_x - $stack_x}] $upper_y
+    set upper [rf_fet $size(shunt) shunt1_body]
+    frame [expr {$arm_x - $stack_x}] $lower_y -1
+    set lower [rf_fet $size(shunt) shunt2_body]
+
+    # outline
+    set reach [expr {max($track_x + [dict get $mt gate_span], [dict get $ms gate_span], [dict get $ms body_span], \
+        -$arm_x + $r2_x + $r2_half, -$arm_x + $stack_x + max([dict get $sh gate_span], [dict get $sh body_span]), \
+        $arm_x - $stack_x + [dict get $sh body_span])}]
+    set west [expr {-$reach - 3.0}]
+    set east [expr {$reach + 3.0}]
+    set rail_top [expr {$lower_y - [dict get $sh reach_y] - $space}]
+    set att_y [expr {$rail_top - 0.6}]
+    set vss_y [expr {$att_y - 0.6 - $space}]
+
+    # line through Ms
+    lassign [dict get $s a] ax ay
+    lassign [dict get $s b] bx by
+    lassign [line_ends $ay $by] in_low in_high out_low out_high
+    arect m5 $west $in_low [expr {$ax + 0.8}] $in_high
+    arect m5 [expr {$bx - 0.8}] $out_low $east $out_high
+    apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
+    apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
+
+    # series arm: down from each end of the line, and mid between the inner bands.
+    # A wide Mt pushes the shunt arm out past its inner band, so mid is widened
+    # over the arm's feed.
+    set run [expr {$::via4_run / 2.0}]
+    lassign [dict get $r2 top] x1 y1 x2 y2
+    set mid [expr {($x1 + $x2) / 2.0}]
+    lassign [dict get $ti a] x y
+    arect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 2.2}] $in_high
+    lassign [dict get $to a] x y
+    arect m5 [expr {$x - 2.2}] [expr {$y - 0.8}] [expr {$x + 0.8}] $out_high
+    lassign [dict get $ti b] x1 y
+    lassign [dict get $to b] x2 y
+    arect m5 [expr {min($x1 - 0.8, $mid - $run)}] $mid_low [expr {max($x2 + 0.8, $mid + $run)}] [expr {$y + 0.8}]
+
+    # shunt arm: upper strap and Cc's top plate fed from mid
+    lassign [dict get $r2 top] x1 y1 x2 y2
+    lassign [dict get $c top] cx1 cy1 cx2 cy2
+    arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
+    arect m4 $cx1 $cy1 $cx2 $y2
+    astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
+    arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $mid_low
+
+    # lower strap, Cc's bottom plate and the upper FET's band a form the arm node
+    lassign [dict get $r2 bottom] x1 y1 x2 y2
+    lassign [dict get $c strip] sx1 sy1 sx2 sy2
+    set below [expr {$sy1 - 0.85}]
+    arect m4 [expr {min($x1, $sx1)}] $below [expr {max($x2, $sx2)}] [expr {$sy1 - 0.25}]
+    arect m4 $sx1 $below $sx2 [expr {$sy1 + 1.0}]
+    arect m4 $x1 $below $x2 $y2
+    lassign [dict get $upper a] ux uy
+    arect m4 [expr {min($x1, $ux - $run)}] $y1 [expr {max($x2, $ux + $run)}] $y2
+    astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
+    arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
+
+    # stack middle, and the lower FET's source to the vss rail
+    lassign [dict get $upper b] ux uy
+    lassign [dict get $lower a] lx ly
+    arect m5 [expr {$ux - 1.5}] [expr {$ly - 0.8}] [expr {$ux + 1.5}] [expr {$uy + 0.8}]
+    lassign [dict get $lower b] lx ly
+    arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
+
+    lassign [rails $west $east $vss_y $att_y] rail_low rail_high
+    set ::edges($name) [list $west $east $rail_low $rail_high $att_y [lindex [dict get $s control] 1]]
+
+    set column_vdd [expr {$west + 0.5}]
+    set column_vss [expr {$east - 0.5}]
+    set column_att [expr {$west + 1.6}]
+
+    # Ms gate to the att_b port on met3
+    set point [dict get $s control]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 $west [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+    apin att_b m3 $west [expr {$y - 0.25}] [expr {$west + 0.6}] [expr {$y + 0.25}]
+
+    # bodies of Ms and both Mt to the east column on met3; the Mt ends share a row
+    foreach fet [list $s $ti $to] {
+        tap_up [dict get $fet ground] m3
+    }
+    lassign [dict get $s ground] x y
+    arect m3 $x [expr {$y - 0.25}] [expr {$column_vss + 0.25}] [expr {$y + 0.25}]
+    lassign [dict get $ti ground] x y
+    arect m3 $x [expr {$y - 0.25}] [expr {$column_vss + 0.25}] [expr {$y + 0.25}]
+    arect m3 [expr {$column_vss - 0.25}] $rail_low [expr {$column_vss + 0.25}] [expr {[lindex [dict get $s ground] 1] + 0.25}]
+    apin vss m3 [expr {$column_vss - 0.25}] [expr {$rail_high + 1.0}] [expr {$column_vss + 0.25}] [expr {$rail_high + 2.0}]
+
+    # Mt gates to vdd
+    foreach fet [list $ti $to] {
+        set point [dict get $fet control]
+        tap_up $point m2
+        lassign $point x y
+        set above [dict get $fet above]
+        set centre [lindex [dict get $fet vdd] 0]
+        arect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$above + 0.25}]
+        arect m2 [expr {min($x, $centre) - 0.25}] [expr {$above - 0.25}] [expr {max($x, $centre) + 0.25}] [expr {$above + 0.25}]
+    }
+
+    # shunt bodies: the upper one drops on met3 beside the stack, the lower one below its end
+    set point [dict get $upper ground]
+    tap_up $point m2
+    lassign $point x y
+    arect m2 $x [expr {$y - 0.25}] $arm_x [expr {$y + 0.25}]
+    astack m2 m3 [expr {$arm_x - 0.3}] [expr {$y - 0.3}] [expr {$arm_x + 0.3}] [expr {$y + 0.3}]
+    arect m3 [expr {$arm_x - 0.25}] $rail_low [expr {$arm_x + 0.25}] [expr {$y + 0.25}]
+    set point [dict get $lower ground]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 [expr {$x - 0.3}] $rail_low [expr {$x + 0.3}] $y
+
+    # shunt gates: the upper one along the west side on met3, the lower one straight down
+    set point [dict get $upper control]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 $column_att [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    arect m3 [expr {$column_att - 0.25}] [expr {$att_y - 0.25}] [expr {$column_att + 0.25}] [expr {$y + 0.25}]
+    astack m2 m3 [expr {$column_att - 0.25}] [expr {$att_y - 0.25}] [expr {$column_att + 0.25}] [expr {$att_y + 0.25}]
+    set point [dict get $lower control]
+    tap_up $point m2
+    lassign $point x y
+    arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
+
+    vdd_lines [list $s $ti $to $upper $lower] $column_vdd
+    finish $name
+}
+
+# ------------------------------------------------------------------------------
+# Gate driver: two inverters, att_b from in and att from att_b
+# ------------------------------------------------------------------------------
+
+set driver(pfet)    {18.0 4}
+set driver(nfet)    { 6.0 2}
+set driver(width)   9.0
+
+# Rows from the driver's lower left corner (um)
+set driver(nfet_y)  3.2
+set driver(pfet_y)  8.2
+set driver(vdd_y)   11.2
+set driver(att_y)   12.7
+set driver(top)     13.0
+
+# Riser columns, as the bits' west margin takes them: (x1, x2) from the bit's west edge
+set riser(att_b)    {0.00 0.60}
+set riser(vdd)      {0.20 0.80}
+set riser(att)      {1.35 1.85}
+
+proc mos_cell {type width fingers} {
+    set name [string map {. p} ${::drawing}_${type}_${width}_$fingers]
+    if {[new_cell $name]} {
+        sky130::sky130_fd_pr__${type}_01v8_draw [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
+            [list w [snap5 [expr {double($width) / $fingers}]] l 0.15 nf $fingers guard 0]]
+        done_cell $name
+    }
+    return $name
+}
+
+proc via1_at {x y} {
+    arect m1 [expr {$x - 0.165}] [expr {$y - 0.13}] [expr {$x + 0.165}] [expr {$y + 0.13}]
+    arect m2 [expr {$x - 0.165}] [expr {$y - 0.13}] [expr {$x + 0.165}] [expr {$y + 0.13}]
+    arect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    arect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    arect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    arect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# n-well tap along a strip, with met1 over it
+proc ntap {x1 y1 x2 y2} {
+    frame 0 0
+    fbox $x1 $y1 $x2 $y2
+    paint nsc
+    fbox [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    paint li
+    fbox [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
+    paint nsd
+    fbox $x1 $y1 $x2 $y2
+    sky130::mcon_draw
+}
+
+# One inverter centred at x. Every gate finger is contacted at one end only, the
+# ends alternating, so both rows of gate pads are joined by a met1 bar at -x.
+# Sources and drains leave on met2 through via1 bars that start 0.3 um from the
+# FET's middle, as in the switches. Returns the output column's x.
+proc inverter {x} {
+    global driver
+    set ny $driver(nfet_y)
+    set py $driver(pfet_y)
+    lassign $driver(nfet) nfet_width nfet_fingers
+    lassign $driver(pfet) pfet_width pfet_fingers
+    set nhalf [expr {$nfet_width / $nfet_fingers / 2.0}]
+    set phalf [expr {$pfet_width / $pfet_fingers / 2.0}]
+    frame $x $ny
+    place [mos_cell nfet $nfet_width $nfet_fingers] 0 0
+    frame $x $py
+    place [mos_cell pfet $pfet_width $pfet_fingers] 0 0
+    frame 0 0
+
+    # gates
+    set bar [expr {$x - 1.6}]
+    arect m1 $bar [expr {$ny - $nhalf - 0.39}] [expr {$x - 0.095}] [expr {$ny - $nhalf - 0.16}]
+    arect m1 $bar [expr {$py - $phalf - 0.435}] [expr {$x + 0.385}] [expr {$py - $phalf - 0.205}]
+    arect m1 $bar [expr {$py + $phalf + 0.205}] [expr {$x + 0.865}] [expr {$py + $phalf + 0.435}]
+    arect m1 $bar [expr {$ny - $nhalf - 0.39}] [expr {$bar + 0.25}] [expr {$py + $phalf + 0.435}]
+    arect m1 [expr {$x + 0.095}] [expr {$ny + $nhalf + 0.16}] [expr {$x + 0.385}] [expr {$py - $phalf - 0.205}]
+
+    # nfet: sources down to vss, drain up
+    set first [expr {-$nfet_fingers / 2.0 * $::finger_pitch}]
+    for {set k 0} {$k <= $nfet_fingers} {incr k} {
+        set stripe [expr {$x + $first + $k * $::finger_pitch}]
+        if {$k % 2 == 0} {
+            arect via1 [expr {$stripe - 0.13}] [expr {$ny - $nhalf + 0.2}] [expr {$stripe + 0.13}] [expr {$ny - 0.3}]
+        } else {
+            arect via1 [expr {$stripe - 0.13}] [expr {$ny + 0.3}] [expr {$stripe + 0.13}] [expr {$ny + $nhalf - 0.2}]
+        }
+    }
+    set reach [expr {-$first + 0.17}]
+    arect m2 [expr {$x - $reach}] 0.2 [expr {$x + $reach}] [expr {$ny - 0.3}]
+    arect via1 [expr {$x - 0.5}] 0.25 [expr {$x + 0.5}] 0.75
+
+    # pfet: drains down, sources up to vdd
+    set first [expr {-$pfet_fingers / 2.0 * $::finger_pitch}]
+    for {set k 0} {$k <= $pfet_fingers} {incr k} {
+        set stripe [expr {$x + $first + $k * $::finger_pitch}]
+        if {$k % 2 == 0} {
+            arect via1 [expr {$stripe - 0.13}] [expr {$py + 0.3}] [expr {$stripe + 0.13}] [expr {$py + $phalf - 0.2}]
+        } else {
+            arect via1 [expr {$stripe - 0.13}] [expr {$py - $phalf + 0.2}] [expr {$stripe + 0.13}] [expr {$py - 0.3}]
+        }
+    }
+    set reach [expr {-$first + 0.17}]
+    arect m2 [expr {$x - $reach}] [expr {$py + 0.3}] [expr {$x + $reach}] [expr {$driver(vdd_y) + 0.8}]
+    arect via1 [expr {$x - 0.5}] [expr {$driver(vdd_y) + 0.25}] [expr {$x + 0.5}] [expr {$driver(vdd_y) + 0.75}]
+    set reach [expr {-$first - $::finger_pitch + 0.17}]
+    arect m2 [expr {$x - $reach}] [expr {$py - $phalf + 0.1}] [expr {$x + $reach}] [expr {$py - 0.3}]
+
+    # output column from drain to drain
+    arect m2 [expr {$x - 0.25}] [expr {$ny + 0.3}] [expr {$x + 0.25}] [expr {$py - 0.3}]
+    return $x
+}
+
+proc driver_cell {name} {
+    global driver riser
+    set ::drawing $name
+    load $name
+    set width $driver(width)
+    set mid [expr {$driver(nfet_y) + 1.8}]
+
+    # rails: vss with substrate taps, vdd with n-well taps
+    arect m1 0 0 $width 1.0
+    ptap 0.6 0.33 [expr {$width - 0.6}] 0.67
+    set vdd_y $driver(vdd_y)
+    arect m1 0 $vdd_y $width [expr {$vdd_y + 1.0}]
+    ntap 0.6 [expr {$vdd_y + 0.33}] [expr {$width - 0.6}] [expr {$vdd_y + 0.67}]
+    arect nwell 0.2 [expr {$driver(nfet_y) + 1.84}] [expr {$width - 0.2}] [expr {$vdd_y + 1.2}]
+
+    set first [inverter 3.0]
+    set second [inverter 6.8]
+
+    # att_b: to the second inverter's gates, and west to its riser on met3
+    arect m2 $first [expr {$mid - 0.15}] [expr {$second - 1.475}] [expr {$mid + 0.15}]
+    via1_at [expr {$second - 1.475}] $mid
+    via2_at $first $mid
+    lassign $riser(att_b) x1 x2
+    arect m3 $x1 [expr {$mid - 0.3}] $first [expr {$mid + 0.3}]
+    arect m3 $x1 [expr {$mid - 0.3}] $x2 $driver(top)
+
+    # att: up over the second inverter and west to its riser on met3
+    via2_at $second $mid
+    lassign $riser(att) x1 x2
+    arect m3 [expr {$second - 0.3}] $mid [expr {$second + 0.3}] [expr {$driver(att_y) + 0.25}]
+    arect m3 $x1 [expr {$driver(att_y) - 0.25}] [expr {$second + 0.3}] [expr {$driver(att_y) + 0.25}]
+    arect m3 $x1 [expr {$driver(att_y) - 0.25}] $x2 $driver(top)
+
+    # vdd riser from the rail
+    lassign $riser(vdd) x1 x2
+    astack m1 m2 $x1 [expr {$vdd_y + 0.2}] $x2 [expr {$vdd_y + 0.8}]
+    arect m2 $x1 [expr {$vdd_y + 0.2}] $x2 $driver(top)
+
+    # in: the first inverter's gates, west on met2
+    set bar [expr {$first - 1.475}]
+    via1_at $bar $driver(nfet_y)
+    arect m2 0.9 [expr {$driver(nfet_y) - 0.25}] $bar [expr {$driver(nfet_y) + 0.25}]
+
+    set top $driver(top)
+    apin in    m2 0.9 [expr {$driver(nfet_y) - 0.25}] 1.5 [expr {$driver(nfet_y) + 0.25}]
+    apin att_b m3 [lindex $riser(att_b) 0] [expr {$top - 0.5}] [lindex $riser(att_b) 1] $top
+    apin att   m3 [lindex $riser(att) 0] [expr {$top - 0.5}] [lindex $riser(att) 1] $top
+    apin vdd   m2 [lindex $riser(vdd) 0] [expr {$top - 0.5}] [lindex $riser(vdd) 1] $top
+    apin vss   m1 0 0 1.0 1.0
+    finish $name
+}
+
+# ------------------------------------------------------------------------------
+# atten_core: bits along the met5 line, each with its driver below it
+# ------------------------------------------------------------------------------
+
+# bit, instance, control, in the order RFC to COM
+set chain {
+    bit_t0p5  xb0p5  d0
+    bit_pi4   xb4    d3
+    bit_t1    xb1    d1
+    bit_pi8   xb8    d4
+    bit_t2    xb2    d2
+}
+set bit_gap     2.0
+set driver_gap  1.5
+set strap_width 6.0
+
+proc use {cell id x y} {
+    frame 0 0
+    box values [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
+    getcell $cell child 0 0
+    identify $id
+}
+
+proc core {name} {
+    global chain bit_gap driver_gap strap_width driver riser
+    set ::drawing $name
+    load $name
+
+    # bits side by side, Ms centres on y = 0, and the drivers in one row below
+    set cursor 0.0
+    set bottom 0.0
+    foreach {bit id control} $chain {
+        lassign $::edges($bit) west east
+        set offset($bit) [expr {$cursor - $west}]
+        set cursor [expr {$offset($bit) + $east + $bit_gap}]
+        set bottom [expr {min($bottom, [lindex $::outline($bit) 1])}]
+    }
+    set row [expr {$bottom - $driver_gap - $driver(top)}]
+    set first [lindex $chain 0]
+    set last [lindex $chain end-2]
+    set core_west [expr {$offset($first) + [lindex $::edges($first) 0]}]
+    set core_east [expr {$offset($last) + [lindex $::edges($last) 1]}]
+
+    # line ends, as in every bit
+    lassign [line_ends 1.6 -1.6] in_low in_high out_low out_high
+
+    set previous ""
+    foreach {bit id control} $chain {
+        lassign $::edges($bit) west east rail_low rail_high att_y att_b_y
+        set x $offset($bit)
+        set west [expr {$x + $west}]
+        set east [expr {$x + $east}]
+        use $bit $id $x 0
+        use driver xdrv[string range $control 1 end] $west $row
+
+        # driver lines up the west margin
+        set top [expr {$row + $driver(top) - 0.5}]
+        lassign $riser(att_b) x1 x2
+        arect m3 [expr {$west + $x1}] $top [expr {$west + $x2}] [expr {$att_b_y + 0.25}]
+        lassign $riser(att) x1 x2
+        arect m3 [expr {$west + $x1}] $top [expr {$west + $x2}] $att_y
+        lassign $riser(vdd) x1 x2
+        arect m2 [expr {$west + $x1}] $top [expr {$west + $x2}] $::vdd_low($bit)
+
+        # vss rail down to the bus
+        arect m5 [expr {$east - 1.0 - $strap_width}] [expr {$row - 1.0}] [expr {$east - 1.0}] [expr {$rail_low + 1.0}]
+
+        # line joined across the gap from the bit before
+        if {$previous ne ""} {
+            arect m5 [expr {$previous - 0.8}] $out_low [expr {$west + 0.8}] $in_high
+        }
+        set previous $east
+
+        apin $control m2 [expr {$west + 0.9}] [expr {$row + $driver(nfet_y) - 0.25}] [expr {$west + 1.5}] [expr {$row + $driver(nfet_y) + 0.25}]
+    }
+
+    # supplies: vss bus under the driver row on met1 to met5, vdd on the drivers' met1 rail
+    astack m1 m5 $core_west [expr {$row - 2.0}] $core_east [expr {$row - 0.3}]
+    arect m1 $core_west [expr {$row - 2.0}] $core_east [expr {$row + 0.5}]
+    set vdd_y [expr {$row + $driver(vdd_y)}]
+    arect m1 $core_west $vdd_y $core_east [expr {$vdd_y + 1.0}]
+
+    apin rfc m5 $core_west $in_low [expr {$core_west + 1.6}] $in_high
+    apin com m5 [expr {$core_east - 1.6}] $out_low $core_east $out_high
+    apin vdd m1 $core_west $vdd_y [expr {$core_west + 2.0}] [expr {$vdd_y + 1.0}]
+    apin vss m5 $core_west [expr {$row - 2.0}] [expr {$core_west + 2.0}] [expr {$row - 0.3}]
+    finish $name
 }
 
 # ------------------------------------------------------------------------------
@@ -627,5 +1139,12 @@ cd $out/mag
 foreach old [glob -nocomplain *.mag] { file delete $old }
 
 pi_bit bit_pi8 pi8
+pi_bit bit_pi4 pi4
+t_bit bit_t2 t2
+t_bit bit_t1 t1
+t_bit bit_t0p5 t0p5
+driver_cell driver
+core atten_core
+write_gds
 
 quit -noprompt
