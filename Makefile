@@ -61,9 +61,21 @@ build/lvs/atten_core.spice: spice/atten_core.spice $(BITS:%=build/lvs/%.spice) b
 	cat $(BITS:%=build/lvs/%.spice) build/lvs/driver.spice > $@
 	grep -v '^cw[0-9] ' spice/atten_core.spice >> $@
 
+# The drawn core as signoff/minstep.toml simulates it: Magic's extraction with
+# a pw2dn diode on each isolated body, sized from the drawn well, because
+# Magic's technology extracts no p-well to deep n-well junction.
+build/junctions/atten_core.spice: build/gds/atten_core.gds build/lvs/atten_core.spice build/xschem/atten_core.spice \
+        scripts/junctions.py
+	@mkdir -p build/junctions
+	signoff extract signoff/atten_core.toml atten_core
+	$(PYTHON) scripts/junctions.py build/extracted/atten_core.spice build/gds/atten_core.gds atten_core \
+	    -o $@ --schematic build/xschem/atten_core.spice
+
 # The transient benches set the series resistance of every well diode that the
 # sign-off simulates, found by walking the hierarchy of its netlists.
-build/diode_series.inc: signoff/minstep.toml scripts/diode_series.py $(NETLISTS) $(wildcard spice/*.spice)
+SIMULATED := $(shell grep -o 'build/junctions/[a-z_0-9]*\.spice' signoff/minstep.toml)
+
+build/diode_series.inc: signoff/minstep.toml scripts/diode_series.py $(NETLISTS) $(wildcard spice/*.spice) $(SIMULATED)
 	$(PYTHON) scripts/diode_series.py signoff/minstep.toml $@
 
 netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice build/diode_series.inc

@@ -9,8 +9,8 @@ Attenuator core alone, S-parameters over 32 states
 xcore rfc com d0 d1 d2 d3 d4 vdd 0 atten_core
 
 * Shunt inductors as the top level places them
-xlrfc rfc 0 ind_q15 l=3.52n
-xlcom com 0 ind_q15 l=2.40n
+xlrfc rfc 0 ind_q15 l={l_rfc}
+xlcom com 0 ind_q15 l={l_com}
 
 vdd vdd 0 {vdd}
 

@@ -21,6 +21,11 @@ KEYS = {"pi": ("series", "shunt", "always_on", "r1", "r2", "cc"),
         "t": ("series", "shunt", "always_on", "r2", "cc")}
 IDEAL = 0.5 * np.arange(32)[:, None]
 TABLES = {}
+FREE = []         # the only keys to fit, for a refit of a drawn core; empty fits every key
+
+
+def free(kind):
+    return [key for key in KEYS[kind] if not FREE or key in FREE]
 
 # Bounds: FETs from the smallest useful stack to the table's range, Cc from
 # the smallest MIM that can be drawn, and R1 of a pi bit from its fewest units.
@@ -33,15 +38,15 @@ AMPLITUDE, PHASE, MATCH, MATCH_STEP, LOSS, LOSS_STEP = 0.03, 0.5, 0.22, 0.003, 4
 
 
 def inductors():
-    text = open(os.path.join(HERE, "..", "spice", "minstep.spice")).read()
-    return [float(re.search(rf"^{name} .* l=([\d.]+)n", text, re.M)[1]) * 1e-9 for name in ("xlrfc", "xlcom")]
+    text = open(os.path.join(HERE, "..", "spice", "ind_q15.spice")).read()
+    return [float(re.search(rf"^\.param {name} = ([\d.]+)n", text, re.M)[1]) * 1e-9 for name in ("l_rfc", "l_com")]
 
 
 def unpack(x, start):
     bits = {name: dict(size) for name, size in start.items()}
     values = iter(np.exp(x))
     for size in bits.values():
-        for key in KEYS[size["kind"]]:
+        for key in free(size["kind"]):
             size[key] = float(next(values))
     return bits, [float(next(values)), float(next(values))]
 
@@ -71,7 +76,7 @@ def main(folder, iterations, jobs=4):
     start = sizes.BITS
     x0, low, high = [], [], []
     for name, size in start.items():
-        for key in KEYS[size["kind"]]:
+        for key in free(size["kind"]):
             x0.append(np.log(size[key]))
             low.append(np.log(LOW[key]))
             high.append(np.log(HIGH[key]))
@@ -100,4 +105,5 @@ def main(folder, iterations, jobs=4):
 
 
 if __name__ == "__main__":
+    FREE += sys.argv[3].split(",") if len(sys.argv) > 3 else []
     main(sys.argv[1] if len(sys.argv) > 1 else "build/design", int(sys.argv[2]) if len(sys.argv) > 2 else 30)

@@ -102,6 +102,7 @@ def bit(net, a, b, size, attenuating, tag):
     """One bit as its schematic has it, with the wiring of the floorplan."""
     loads = sizes.bit_loads(size)
     net.fet(a, b, size["series"], not attenuating)
+    net.capacitor(a, b, sizes.MS_COUPLING[tag])
     net.capacitor(a, "0", loads["in"])
     net.capacitor(b, "0", loads["out"])
     if size["kind"] == "pi":

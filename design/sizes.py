@@ -11,8 +11,8 @@ import math
 # A T bit has no R1 resistor. Its series arm is the always-on FET alone, so
 # "always_on" is R1 there.
 BITS = {
-    "bit_pi8":  dict(kind="pi", step=8.0, series=100.0, always_on=31.2,  shunt=39.6,  r1=46.85, r2=103.7, cc=54.1e-15),
-    "bit_pi4":  dict(kind="pi", step=4.0, series=131.0, always_on=65.0,  shunt=20.0,  r1=21.96, r2=196.4, cc=18.8e-15),
+    "bit_pi8":  dict(kind="pi", step=8.0, series=100.0, always_on=31.2,  shunt=39.6,  r1=46.85, r2=103.7, cc=129.9e-15),
+    "bit_pi4":  dict(kind="pi", step=4.0, series=131.0, always_on=65.0,  shunt=20.0,  r1=21.96, r2=196.4, cc=42.0e-15),
     "bit_t2":   dict(kind="t",  step=2.0, series=175.9, always_on=193.2, shunt=20.0,  r2=66.3,  cc=9.25e-15),
     "bit_t1":   dict(kind="t",  step=1.0, series=102.2, always_on=301.1, shunt=20.0,  r2=207.7, cc=78.8e-15),
     "bit_t0p5": dict(kind="t",  step=0.5, series=195.2, always_on=400.8, shunt=600.0, r2=451.5, cc=68.5e-15),
@@ -114,6 +114,13 @@ MET5_AREA, MET5_EDGE = 6.32e-18, 38.85e-18
 COMB_PER_UM = 0.02e-15        # met1 fingers and met2 collector, per um of FET width
 VIA_STACK = 1.0e-15           # met1 to met5, one end of a comb
 STRAP = 1.0e-15               # met1 strap to a resistor bank head or a MIM plate
+
+
+# Drain to source coupling over each Ms, from the extraction of the drawn core
+# (signoff extract of atten_core, capacitors between the line nodes). The
+# generator's li and met1 finger stripes alone give about 0.15 fF per um.
+MS_COUPLING = {"bit_t0p5": 41.7e-15, "bit_pi4": 28.5e-15, "bit_t1": 21.9e-15, "bit_pi8": 21.8e-15,
+               "bit_t2": 37.5e-15}
 
 
 def bank_width(ohms):

@@ -16,14 +16,14 @@ set pi8(track)      { 31.2   6  76.3   77.0}
 set pi8(shunt)      { 39.6   8  59.9   60.0}
 set pi8(r1)         {3 1.197}
 set pi8(r2)         {2 2.377}
-set pi8(cc)         5.05
+set pi8(cc)         7.91
 
 set pi4(series)     {131.0  26  17.5   41.0}
 set pi4(track)      { 65.0  13  36.2   41.0}
 set pi4(shunt)      { 20.0   4 119.5  120.0}
 set pi4(r1)         {5 0.654}
 set pi4(r2)         {2 5.65}
-set pi4(cc)         2.92
+set pi4(cc)         4.43
 
 set t2(series)      {175.9  35  12.8   41.0}
 set t2(track)       {193.2  39  11.6   41.0}

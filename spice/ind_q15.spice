@@ -4,6 +4,10 @@
 
 * The series resistance is fixed at the centre frequency, so Q rises slightly
 * with frequency across the band, as a spiral's does below its peak.
+* Shunt inductors at the two ends of the core, retuned on the extracted core
+.param l_rfc = 3.60n
+.param l_com = 2.48n
+
 .subckt ind_q15 a b l=4n
 .param rs = {2 * 3.14159265 * 3.55e9 * l / 15}
 lind a mid {l}

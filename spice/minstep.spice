@@ -13,8 +13,8 @@ xcore rfc com d0 d1 d2 d3 d4 vdd vss atten_core
 * Shunt inductors
 * They resonate the switch capacitance at each end of the core and hold the
 * RF path at 0 V, so RFC, TX and RX must be AC coupled outside.
-xlrfc rfc vss ind_q15 l=3.52n
-xlcom com vss ind_q15 l=2.40n
+xlrfc rfc vss ind_q15 l={l_rfc}
+xlcom com vss ind_q15 l={l_com}
 
 * T/R switch
 xsw    com tx rx tx_on rx_on vdd vss spdt
