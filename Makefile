@@ -63,13 +63,15 @@ build/lvs/atten_core.spice: spice/atten_core.spice $(BITS:%=build/lvs/%.spice) b
 
 # The drawn core as signoff/minstep.toml simulates it: Magic's extraction with
 # a pw2dn diode on each isolated body, sized from the drawn well, because
-# Magic's technology extracts no p-well to deep n-well junction.
+# Magic's technology extracts no p-well to deep n-well junction. Each FET's
+# fingers are then merged into one instance, which runs ten times faster.
 build/junctions/atten_core.spice: build/gds/atten_core.gds build/lvs/atten_core.spice build/xschem/atten_core.spice \
         scripts/junctions.py
 	@mkdir -p build/junctions
 	signoff extract signoff/atten_core.toml atten_core
 	$(PYTHON) scripts/junctions.py build/extracted/atten_core.spice build/gds/atten_core.gds atten_core \
-	    -o $@ --schematic build/xschem/atten_core.spice
+	    -o build/junctions/atten_core.fingers.spice --schematic build/xschem/atten_core.spice
+	$(PYTHON) scripts/fingers.py build/junctions/atten_core.fingers.spice -o $@
 
 # The transient benches set the series resistance of every well diode that the
 # sign-off simulates, found by walking the hierarchy of its netlists.
