@@ -151,8 +151,8 @@ crossings: setup netlist
 # ------------------------------------------------------------------------------
 
 # Extracts each drawn bit with resistance, puts every branch's wiring into its
-# simulation netlist, and runs the sparams bench at tt and ss_hot. Outside CI;
-# the figures are recorded in doc/design_notes.rst.
+# simulation netlist, and runs the sparams bench at tt and ss_hot without and
+# with it. Outside CI; the figures are recorded in doc/design_notes.rst.
 branch-run: setup netlist layout
 	@mkdir -p build/branch
 	cp build/xschem/spdt.spice build/xschem/driver.spice build/branch/
@@ -160,9 +160,10 @@ branch-run: setup netlist layout
 	for bit in $(BITS); do \
 	    $(PYTHON) scripts/branch_resistance.py build/extracted/$$bit.spice build/xschem/$$bit.spice \
 	        -o build/branch/$$bit.spice > build/branch/$$bit.txt || exit 1; cat build/branch/$$bit.txt; done
-	for corner in tt ss_hot; do \
-	    signoff sim runs/branch_sparams.toml sparams --corner $$corner 2>&1 \
-	        | tee build/branch/sparams.$$corner.log | grep "^sparams " || exit 1; done
+	for netlists in xschem branch; do for corner in tt ss_hot; do \
+	    signoff sim runs/branch_sparams.toml sparams --corner $$corner -D netlists=$$netlists 2>&1 \
+	        | tee build/branch/sparams.$$netlists.$$corner.log | grep "^sparams " || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

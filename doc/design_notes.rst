@@ -57,6 +57,36 @@ The fit gave Cc sides of 1.90 um (bit_t1) and 1.97 um (bit_t0p5), and the kit's 
 
 The settling bench steps the RX state 0, 16, 15, 16, 0. On the change from 16 to 15 the gain rises up to 1.74 dB above the higher of its starting and final values for about 2 ns, and on 15 to 16 up to 1.32 dB (settling bench at every corner, commit c88c5d3 with the bench of commit 4030b95). A FET turns on when its gate passes Vth, after about 0.3 of its gate time constant, and turns off only after about 1.4, so on 16 to 15 the bypass of the 8 dB bit closes before those of the four small bits open, and the path briefly holds almost no attenuation. Settling to 0.1 dB still takes at most 9.75 ns, within the 20 ns of the stretch row, and no row of the specification limits the excursion. It is stated here for users who step the gain while RF is on. A driver that turns the bypass FETs on more slowly would remove it at the cost of settling time.
 
+1.11 The well junction has no counterpart in the extraction
+-----------------------------------------------------------
+
+Every RF FET sits in a p-well of its own in deep n-well, and the schematics carry that junction as a pw2dn diode on each body. Magic's sky130A technology extracts no such junction, only 120 aF/um2 of plate capacitance, so LVS fails while the schematic holds the diodes, and an extraction without them carries about 0.37 pF of junction capacitance on the line where the schematic has 0.83 pF. The diodes and the estimated wire loads now carry xschem's lvs_ignore, so the LVS netlists in build/lvs hold neither. scripts/junctions.py puts a pw2dn on every isolated body of Magic's netlist, sized from the area and perimeter of the drawn well, and takes the plate capacitance of that well out of the body's capacitor so that nothing counts twice. signoff/minstep.toml simulates that netlist. signoff's configuration of kind analog can only simulate Magic's own netlist or one that matches the schematic, so the core row of signoff/atten_core.toml runs without the junctions, and the same bench runs in signoff/minstep.toml on the netlist with them (row core_rms_amplitude_error_junctions). The open item atten_core-junctions says so.
+
+1.12 The drawn Ms couples drain to source
+-----------------------------------------
+
+On the first extraction of the whole core, 21.8 to 41.7 fF lay between the drain and source of each Ms, most of it between the li and met1 stripes of the kit's FET generator (about 0.15 fF per um of width). That adds to each bypass FET's off capacitance, and the RMS phase error rose to 2.43 deg at tt and 2.87 deg at ff_hot (sparams bench on the extracted core, before the retune). The state of the 8 dB bit alone led by 2.5 deg at ff_hot. The coupling of each Ms now sits in the nodal model (MS_COUPLING in design/sizes.py), and a fit of the Cc alone gave their direction. On the extracted core, Cc of bit_pi8 went from 54 to 130 fF and Cc of bit_pi4 from 19 to 42 fF, and the shunt inductors moved to 3.60 and 2.48 nH, which brought the RMS phase error to at most 1.59 deg (sparams bench at every corner, extracted core).
+
+1.13 The extracted core simulates slowly
+----------------------------------------
+
+Magic writes each finger of a FET as an instance of its own, so the extracted core holds 881 nfet_01v8 instances where the schematic has 47. The sparams bench took 87 s at tt on it against 7 s on the schematic, and one ngspice run reached 3.2 GB. scripts/fingers.py merges the fingers of each FET, which share their four nets, into one instance with the summed width, area and perimeter and nf set to their count, as the schematic writes a FET. The merged netlist runs in 12 s. At tt the two forms differ by 0.07 dB of reference-state loss (3.56 against 3.49 dB), 0.004 dB of RMS amplitude error, 0.05 deg of RMS phase error and 0.2 dB of return loss (sparams bench).
+
+1.14 Contacts and local interconnect add up to 1 dB
+---------------------------------------------------
+
+``make branch-run`` puts the wiring resistance of every drawn branch, from Magic's resistance extraction, into the bits' schematic netlists and runs the sparams bench without and with it. The reference path through the five Ms then carries 17.6 ohm and each shunt arm of a 20 um shunt stack about 47 ohm, almost all of it licon and local interconnect at the 5 um fingers (doc/layout_notes.rst). The table below gives the run on the design of sections 1.12 and 1.13, with each schematic carrying its drawn Ms coupling.
+
+==========  ==================  ==================  ==============  ===============  ============
+Corner      RMS amp. (dB)       RMS phase (deg)     Loss (dB)       Return loss      Least step
+                                                                    (dB)             (dB)
+==========  ==================  ==================  ==============  ===============  ============
+tt          0.056 to 0.138      1.12 to 0.50        3.75 to 4.78    16.0 to 13.5     0.47 to 0.09
+ss_hot      0.135 to 0.180      1.43 to 0.96        4.67 to 5.67    12.1 to 11.3     0.39 to 0.20
+==========  ==================  ==================  ==============  ===============  ============
+
+Every row still holds with this upper bound. The figures count contact resistance that the kit's FET models may partly hold already, so the capacitance-only extraction that the rows use and this run bracket the design. The smallest systematic step falls to 0.09 dB at tt, which leaves the monotonic row less room for mismatch than the 0.45 dB of the capacitance-only extraction.
+
 2 Crossings
 ===========
 

@@ -71,23 +71,20 @@ shunt bodies        34.1 um2, 23.8 um    47.7 um2, 28.1 um
 1.4 Wiring resistance
 ---------------------
 
-The branch resistances below come from Magic's resistance extraction of bit_pi8 (signoff extract with ``parasitics = "rc"``), solved by scripts/branch_resistance.py between a port and the terminals of a device group, each set shorted. Metal and via alone were taken from the same extraction with the diffusion and the contacts to diffusion and poly set to 1 milliohm in a copy of the technology file, because the kit's device models already hold their contacts (185 ohm per licon on n+ diffusion in the technology file). Sheet and via values are the technology file's (met1 and met2 125, met3 and met4 47, met5 29 milliohm per square, via4 0.38 ohm a cut).
+``make branch-run`` extracts every drawn bit with resistance (runs/branch_extract.toml, ``parasitics = "rc"``), and scripts/branch_resistance.py solves each net's wires between its RF terminals (drain and source of each FET, both ends of each bank unit and MIM, and the port), with the terminals of one device shorted together. It fits a star to those resistances and puts each arm in series with its terminal in the bit's simulation netlist. The figures include the contacts to diffusion (185 ohm per licon in the technology file), local interconnect and the diffusion under the contacts, as well as metal and vias. Which part of the contact resistance the kit's FET models already hold was not settled, so the figures are an upper bound on what the schematic lacks. The next table sums them along each branch.
 
-=================  ==========  =================  ========================
-Piece              Net         Metal and via      With licon and diffusion
-=================  ==========  =================  ========================
-in port to Ms      in          0.64 ohm           1.45 ohm
-Ms to out port     out         0.68 ohm           1.48 ohm
-in port to R1      in          1.21 ohm           1.24 ohm
-R1 to Mt           r1_end      2.13 ohm           5.94 ohm
-Mt to out port     out         1.36 ohm           6.11 ohm
-in port to R2      in          1.62 ohm           1.65 ohm
-R2 to upper Mp     arm         1.43 ohm           5.87 ohm
-upper to lower Mp  mid         2.35 ohm           12.18 ohm
-lower Mp to vss    vss         2.34 ohm           7.82 ohm
-=================  ==========  =================  ========================
+==========  ==============  ==============  ==============
+Bit         Ms, port to     Series arm      Each shunt arm,
+            port (ohm)      (ohm)           line to vss (ohm)
+==========  ==============  ==============  ==============
+bit_t0p5    2.95            4.03            13.7
+bit_pi4     3.38            8.25            47.7
+bit_t1      4.13            4.32            47.5
+bit_pi8     4.24            13.3            23.4
+bit_t2      2.85            5.27            47.4
+==========  ==============  ==============  ==============
 
-The Ms branch thus carries 1.32 ohm of metal and via from port to port, the series arm 4.69 ohm and each shunt arm 7.74 ohm. The ports lie at the bit's edges, so about 0.15 ohm a side of each figure is the met5 line inside the bit.
+The reference path through the five Ms thus carries 17.6 ohm, almost all of it licon and local interconnect at the 5 um fingers, and the shunt arms of the 20 um shunt FETs about 47 ohm. The rows that this moves are recorded in doc/design_notes.rst.
 
 1.5 Bits at the current sizes
 -----------------------------
@@ -174,7 +171,9 @@ Most of each line node's wiring lies to the mid node of the neighbouring T bit (
 scripts/junctions.py reads body labels through the hierarchy. Magic writes each instance's name as GDS property 61, and a label under an instance is named by its path joined with underscores, as the flat netlist names it (xb1_shunt1_body). With ``--schematic`` it takes the diodes from within the instances of the named cell in the same way. On atten_core every one of the 27 isolated bodies gets its pw2dn and passes the script's checks::
 
     python3 scripts/junctions.py build/extracted/atten_core.spice build/gds/atten_core.gds atten_core \
-        -o build/junctions/atten_core.spice --schematic build/xschem/atten_core.spice
+        -o build/junctions/atten_core.fingers.spice --schematic build/xschem/atten_core.spice
+
+``make netlist`` runs it, then merges the fingers of each FET (scripts/fingers.py) into build/junctions/atten_core.spice, the netlist that signoff/minstep.toml simulates.
 
 The drawn holes are up to 31% smaller in area than the schematic's diodes (the 20 um shunt FETs, 29.0 um2 against 42.1 um2). The wide FETs of bit_t0p5 and bit_t1 have longer perimeters than the schematic gives (442.2 um2 and 134.0 um against 428.5 um2 and 82.8 um for a 600 um shunt FET).
 

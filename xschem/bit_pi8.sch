@@ -459,3 +459,12 @@ C {devices/lab_pin.sym} 2600 -560 0 0 {name=l94 sig_type=std_logic lab=shunt_out
 N 2600 -470 2600 -440 {lab=vss}
 C {devices/lab_pin.sym} 2600 -440 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {Mp comb and R2, Cc straps} 2630 -520 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2300 -1550 0 0 {name=C20
+m=1
+value=21.8f
+lvs_ignore=open}
+N 2300 -1580 2300 -1610 {lab=in}
+C {devices/lab_pin.sym} 2300 -1610 0 0 {name=l200 sig_type=std_logic lab=in}
+N 2300 -1520 2300 -1490 {lab=out}
+C {devices/lab_pin.sym} 2300 -1490 0 0 {name=l201 sig_type=std_logic lab=out}
+T {Ms drain to source, drawn finger stripes} 2330 -1570 0 0 0.25 0.25 {}

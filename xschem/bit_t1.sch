@@ -363,3 +363,12 @@ C {devices/lab_pin.sym} 2000 -1610 0 0 {name=l72 sig_type=std_logic lab=mid}
 N 2000 -1520 2000 -1490 {lab=vss}
 C {devices/lab_pin.sym} 2000 -1490 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {track combs and arm strap} 2030 -1570 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2300 -1550 0 0 {name=C20
+m=1
+value=21.9f
+lvs_ignore=open}
+N 2300 -1580 2300 -1610 {lab=in}
+C {devices/lab_pin.sym} 2300 -1610 0 0 {name=l200 sig_type=std_logic lab=in}
+N 2300 -1520 2300 -1490 {lab=out}
+C {devices/lab_pin.sym} 2300 -1490 0 0 {name=l201 sig_type=std_logic lab=out}
+T {Ms drain to source, drawn finger stripes} 2330 -1570 0 0 0.25 0.25 {}
