@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - Small series resistors are set by contacts that res_generic_po does not model, so the 0.5 dB bit gives 0.8 dB.
      - serious
      - Every resistor is res_high_po, whose model carries its heads. The small R1 of the T bits is a bank of wide units in parallel.
-     - Rows rms_amplitude_error and function. The RF line resistance check comes with the layout (pending).
+     - Rows rms_amplitude_error and function. The met5 line inside the five bits measures 0.81 ohm in the branch run (the port arms of doc/layout_notes.rst, section 1.4), above the plan's 0.3 ohm, and the run records what it and the rest of the wiring move.
    * - DR-6
      - A symmetric pi network cannot catch a port swap, an S12 read as S21 or a flipped phase.
      - minor
@@ -64,18 +64,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - R-1
      - Metal and via resistance of the Ms and Mp branches is in no run, yet 1 ohm in each bypass makes state 31 read 0.27 dB low.
      - serious
-     - Not built yet. The strap and via resistance of each branch will be worked out from the drawn core and added to the models of both schematic and extracted runs.
-     - Pending entry minstep-layout.
+     - ``make branch-run`` takes the wiring resistance of every Ms, Mp and series-arm branch from Magic's resistance extraction of the drawn bits and puts it into the bits' netlists. With contacts and local interconnect counted in full it adds 1.0 dB of loss at tt and every row still holds.
+     - The branch run recorded in doc/design_notes.rst (section 1.14), at tt and ss_hot.
    * - R-2
      - The four extracted rows have no run on the extracted core, so a schematic figure could pass where the extracted one fails.
      - serious
-     - Not built yet. A configuration of kind analog will run the sparams bench with atten_core extracted and the SPDT as schematic, and will judge those rows.
-     - Pending entry minstep-layout.
+     - atten_core is drawn, clean in DRC and matched in LVS (signoff/atten_core.toml). signoff/minstep.toml simulates its extraction, with the well junctions added, and the SPDT as schematic.
+     - Rows rms_phase_error, rms_amplitude_error, insertion_loss and return_loss (sparams bench on the extracted core, every corner).
    * - DR-10
      - Magic's sky130A technology extracts no p-well to deep n-well junction, so the 27 pw2dn diodes fail LVS, and dropping them takes the line's junction capacitance from 0.83 to 0.37 pF, which leaves 7.8 dB of return loss at ff_cold.
      - serious
-     - The diodes and wire loads carry lvs_ignore, so the LVS netlist (build/lvs) has neither. The extracted netlist that the rows simulate gets a pw2dn on each isolated body net, sized from the drawn well.
-     - Pending entry minstep-layout until the core is drawn.
+     - The diodes and wire loads carry lvs_ignore, so the LVS netlist (build/lvs) has neither. scripts/junctions.py puts a pw2dn on each isolated body of the extracted netlist, sized from the drawn well, and signoff/minstep.toml simulates it. signoff's configuration of kind analog cannot simulate such a netlist, which the open item atten_core-junctions records.
+     - LVS of atten_core. Rows return_loss and core_rms_amplitude_error_junctions (extracted core with its junctions, every corner, ff_cold among them).
    * - DR-11
      - The R1 banks of the T bits (40 to 43 strips, about 254 um wide) draw long collectors, about 240 fF in all and metal resistance that moves the RMS amplitude error from 0.21 to 0.44 dB.
      - serious
@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The Cc of bit_t1 (1.90 um) and bit_t0p5 (1.97 um) are smaller than the kit's MIM generator draws, 10.8 % and 3.1 % off in LVS.
      - serious
      - The fit's lower bound of Cc is the 2.00 um square. No Cc is now under it.
-     - Row rms_phase_error (sparams bench). LVS of the drawn core (pending).
+     - Row rms_phase_error (sparams bench). LVS of atten_core, which compares every MIM's size.
    * - DR-13
      - The P1dB script prints no figure unless the gain falls 1 dB, and at ss_hot ngspice stops at +18 dBm, so the row can never close.
      - serious

@@ -456,6 +456,24 @@ proc rails {west east vss_y att_y} {
 # in side and Mt at the out side. Each shunt arm hangs below its end of the line:
 # R2 beside Cc, then the two stacked FETs, the lower one mirrored so that their
 # middle node is one straight met5 strap. Controls and supplies run on met2 and met3.
+# shunt stack middle node, and the lower FET's source to the vss rail
+proc stack_tail {upper lower vss_y} {
+    lassign [dict get $upper b] ux uy
+    lassign [dict get $lower a] lx ly
+    arect m5 [expr {$ux - 1.5}] [expr {$ly - 0.8}] [expr {$ux + 1.5}] [expr {$uy + 0.8}]
+    lassign [dict get $lower b] lx ly
+    arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $::rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
+}
+
+# Ms gate to the att_b port on met3
+proc ms_gate {s west} {
+    set point [dict get $s control]
+    tap_up $point m3
+    lassign $point x y
+    arect m3 $west [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+    apin att_b m3 $west [expr {$y - 0.25}] [expr {$west + 0.6}] [expr {$y + 0.25}]
+}
+
 proc pi_bit {name sizes} {
     upvar #0 $sizes size
     global space deep_space line_width rail_width unit_pitch
@@ -574,14 +592,7 @@ proc pi_bit {name sizes} {
         astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
         arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
 
-        # middle node
-        lassign [dict get $upper($side) b] ux uy
-        lassign [dict get $lower($side) a] lx ly
-        arect m5 [expr {$ux - 1.5}] [expr {$ly - 0.8}] [expr {$ux + 1.5}] [expr {$uy + 0.8}]
-
-        # source of the lower FET to the vss rail
-        lassign [dict get $lower($side) b] lx ly
-        arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
+        stack_tail $upper($side) $lower($side) $vss_y
     }
 
     lassign [rails $west $east $vss_y $att_y] rail_low rail_high
@@ -592,12 +603,7 @@ proc pi_bit {name sizes} {
     set column_vss [expr {$east - 0.5}]
     set column_att [expr {$west + 1.6}]
 
-    # Ms gate to the att_b port on met3
-    set point [dict get $s control]
-    tap_up $point m3
-    lassign $point x y
-    arect m3 $west [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
-    apin att_b m3 $west [expr {$y - 0.25}] [expr {$west + 0.6}] [expr {$y + 0.25}]
+    ms_gate $s $west
 
     # bodies of Ms and Mt down the east column on met3
     foreach point [list [dict get $s ground] [dict get $t ground]] {
@@ -798,12 +804,7 @@ proc t_bit {name sizes} {
     astack m4 m5 [expr {$ux - $run}] $y1 [expr {$ux + $run}] $y2
     arect m5 [expr {$ux - $run}] [expr {$uy - 0.8}] [expr {$ux + $run}] $y2
 
-    # stack middle, and the lower FET's source to the vss rail
-    lassign [dict get $upper b] ux uy
-    lassign [dict get $lower a] lx ly
-    arect m5 [expr {$ux - 1.5}] [expr {$ly - 0.8}] [expr {$ux + 1.5}] [expr {$uy + 0.8}]
-    lassign [dict get $lower b] lx ly
-    arect m5 [expr {$lx - 1.5}] [expr {$vss_y - $rail_width / 2.0}] [expr {$lx + 1.5}] [expr {$ly + 0.8}]
+    stack_tail $upper $lower $vss_y
 
     lassign [rails $west $east $vss_y $att_y] rail_low rail_high
     set ::edges($name) [list $west $east $rail_low $rail_high $att_y [lindex [dict get $s control] 1]]
@@ -812,12 +813,7 @@ proc t_bit {name sizes} {
     set column_vss [expr {$east - 0.5}]
     set column_att [expr {$west + 1.6}]
 
-    # Ms gate to the att_b port on met3
-    set point [dict get $s control]
-    tap_up $point m3
-    lassign $point x y
-    arect m3 $west [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
-    apin att_b m3 $west [expr {$y - 0.25}] [expr {$west + 0.6}] [expr {$y + 0.25}]
+    ms_gate $s $west
 
     # bodies of Ms and both Mt to the east column on met3; the Mt ends share a row
     foreach fet [list $s $ti $to] {
