@@ -1,6 +1,6 @@
 # Minstep
 
-Minstep is a 5-bit digital step attenuator with 0.5 dB steps and a series-shunt SPDT transmit/receive switch, for one element of a 3.3 to 3.8 GHz phased-array transceiver. It is built from SKY130 nfet_01v8 switches, the kit's res_high_po resistors and cap_mim_m3_1 capacitors, and runs from one supply of 1.62 to 1.98 V. Each bit carries a phase-correction capacitor across its shunt resistor, which cancels the phase lead of the bypass switch's off capacitance, so insertion phase holds over the 32 states without calibration. Always-on FETs in series with each bit's R1 make the attenuating loss track the bypass switch across process and temperature.
+Minstep is a 5-bit digital step attenuator with 0.5 dB steps and a series-shunt SPDT transmit/receive switch, for one element of a 3.3 to 3.8 GHz phased-array transceiver. It is built from SKY130 nfet_01v8 switches, the kit's res_high_po resistors and cap_mim_m3_1 capacitors, and runs from one supply of 1.62 to 1.98 V. Each bit carries a phase-correction capacitor across its shunt resistor, which cancels the phase lead of the bypass switch's off capacitance, so insertion phase holds over the 32 states without calibration. Always-on FETs in each bit's series arm (the whole arm in the T bits) make the attenuating loss track the bypass switch across process and temperature.
 
 ```
          d0      d3      d1      d4      d2                tx_en
@@ -31,44 +31,54 @@ The RF ports must be AC coupled outside, because the shunt inductors hold the RF
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` on commit 254f6dd (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz, on the schematic with wire loads estimated from a floorplan of the core. The four rows that the specification takes extracted still come from the schematic, because the attenuator core is not drawn whole yet (one bit, bit_pi8, is drawn and matches its schematic, see doc/layout_notes.rst).
+The table below is from `signoff run signoff/minstep.toml` on commit fa67b74 (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a pw2dn diode on each isolated body sized from its drawn well (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The SPDT and its driver are schematic. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic.
 
-| Row | Limit | Worst | At | Status |
+| Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| RMS phase error, 32 states | at most 3 deg | 1.09 deg | ff_cold | met, schematic |
-| RMS amplitude error, 32 states | at most 0.4 dB | 0.095 dB | ff_cold | met, schematic |
-| Reference-state insertion loss | at most 8 dB | 4.66 dB | ss_hot | met, schematic |
-| Return loss, every state | at least 10 dB | 12.54 dB | ss_hot | met, schematic |
-| Isolation of the off SPDT arm | at least 25 dB | 35.1 dB | ss_hot | met, schematic |
-| Input P1dB, reference state | at least +5 dBm | above +17 dBm | every corner | met, schematic; a lower bound, the top of the sweep, with at most 0.64 dB of compression there (ss_hot) |
-| Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.019 uW | tt | met, schematic |
-| Smallest step under mismatch, 20 samples | above 0 dB | 0.448 dB | tt | met, schematic |
-| Whole circuit in transient, tt | at most 0.4 dB | 0.015 dB | tt | met, schematic |
-| Whole circuit in transient, every corner | at most 0.4 dB | 0.070 dB | ff_cold | met, schematic |
+| RMS phase error, 32 states | at most 3 deg | 1.52 deg | ss_cold | extracted core |
+| RMS amplitude error, 32 states | at most 0.4 dB | 0.137 dB | ss_cold | extracted core |
+| Reference-state insertion loss | at most 8 dB | 4.64 dB | ss_hot | extracted core |
+| Return loss, every state | at least 10 dB | 11.74 dB | ss_hot | extracted core |
+| Isolation of the off SPDT arm | at least 25 dB | 35.1 dB | ss_hot | schematic |
+| Input P1dB, reference state | at least +5 dBm | above +17 dBm | every corner | extracted core; a lower bound, the top of the sweep, with at most 0.56 dB of compression there (ss_hot) |
+| Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.020 uW | tt | extracted core |
+| Smallest step under mismatch, 20 samples | above 0 dB | 0.379 dB | tt | extracted core |
+| Whole circuit in transient, tt | at most 0.4 dB | 0.059 dB | tt | extracted core |
+| Whole circuit in transient, every corner | at most 0.4 dB | 0.092 dB | ff_cold | extracted core |
+| Core alone with its junctions (project row) | at most 0.4 dB | 0.257 dB | ss_hot | extracted core |
 | Model against transistors | at most 0.2 dB | none | | open: the model is not built yet |
-| IIP3 (stretch) | at least +15 dBm | +30.4 dBm | ss_hot | met, schematic |
-| Settling (stretch) | at most 20 ns | 9.75 ns | ss_hot | met, schematic |
-| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.500 dB | tt | met, schematic |
-| Core alone, RMS amplitude error (atten_core) | at most 0.4 dB | 0.190 dB | ss_hot | open until drawn; schematic, `signoff run signoff/atten_core.toml` on the same commit |
+| IIP3 (stretch) | at least +15 dBm | +30.3 dBm | ss_hot | extracted core |
+| Settling (stretch) | at most 20 ns | 14.6 ns | ss_hot | extracted core |
+| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.671 dB | tt | extracted core |
 
-At tt the reference-state loss is 3.79 dB, the RMS amplitude error 0.039 dB and the RMS phase error 0.53 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 1.74 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, as recorded in doc/design_notes.rst.
+The drawn core alone is signed off by `signoff run signoff/atten_core.toml`, which ended in SIGNOFF PASS on commit ff9cf44: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports, 32 states) at 0.203 dB of RMS amplitude error against 0.4 dB (worst at ss_cold). That configuration simulates Magic's netlist, which has no p-well to deep n-well junction, so the same bench also runs with the junctions in signoff/minstep.toml (the project row above).
 
-## 3 Use
+At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.092 dB and the RMS phase error 0.85 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records.
 
-The project needs the sign-off command `signoff`, which is installed on the build machines, together with ngspice, xschem and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the list of open items in signoff/pending, which CI prints.
+## 3 Layout
+
+atten_core is drawn by mag/atten_core.tcl, a Magic script that places the kit's device generators and wires them (`make layout`). It measures 428.1 by 108.9 um, 46623 um2 (atten_core.area_um2). The picture below is made by `make layout-png`.
+
+![atten_core](doc/atten_core_layout.png)
+
+The bits lie from RFC (west) to COM (east) in the order 0.5, 4, 1, 8 and 2 dB along a met5 line, with their drivers in one row below. Every RF FET sits in its own p-well inside deep n-well, ringed by n-well tied to vdd. doc/layout_notes.rst gives the drawn figures, the wiring and the traps met.
+
+## 4 Use
+
+The project needs the sign-off command `signoff`, which is installed on the build machines, together with ngspice, xschem, Magic, netgen and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the list of open items in signoff/pending, which CI prints.
 
 Two commands set up a fresh machine and run the work. Both install the Python packages of requirements.txt first.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics with xschem and runs `signoff run signoff/minstep.toml` (the main job) |
+| `make` | netlists the schematics with xschem, draws and extracts the core, and runs `signoff run signoff/minstep.toml` (the main job) |
 | `make test` | runs the product tests of the measurement scripts with pytest |
 
-One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .ci/run, which calls `make test` and then `signoff run` on every configuration in signoff/. Two more targets serve the design and are not part of CI. `make fit` prints fitted sizes from the nodal model, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (runs/crossings.toml).
+One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .ci/run, which calls `make test` and then `signoff run` on every configuration in signoff/. Three more targets serve the design and are not part of CI. `make fit` prints fitted sizes from the nodal model, `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (runs/crossings.toml), and `make branch-run` puts the wiring resistance of the drawn bits into their netlists and runs the sparams bench without and with it (runs/branch_*.toml).
 
-Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing.
+Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing. `make netlist` also extracts the drawn core and writes build/junctions/atten_core.spice, the netlist that signoff/minstep.toml simulates.
 
-## 4 Layout of the project
+## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|
@@ -76,10 +86,11 @@ Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with
 | design/ | the sizes, the floorplan's wire loads, the nodal model of the chain and the fit (`make fit`) |
 | runs/ | configurations of the design runs outside CI (crossings, branch resistance) |
 | spice/ | hand-written levels above the leaves (atten_core, minstep) and the inductor model ind_q15 |
+| mag/ | the Magic script that draws the core, and the study of one switch FET |
 | benches/ | ngspice decks of the sign-off benches |
-| scripts/ | measurement scripts that turn bench output into figures |
+| scripts/ | measurement scripts, and the scripts that turn the extraction into the simulated netlist |
 | tests/ | product tests, their inputs (tests/cases/) and planted faults (tests/faults/) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations (whole path and drawn core), the locked limits and the open items |
+| doc/ | design review, design notes, layout notes and the layout picture |
 
-scikit-rf reads the Touchstone files of the S-parameter bench.
+scikit-rf reads the Touchstone files of the S-parameter bench, and the klayout package reads the drawn wells from the GDS.
