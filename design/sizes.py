@@ -11,7 +11,7 @@ import math
 # A T bit has no R1 resistor. Its series arm is the always-on FET alone, so
 # "always_on" is R1 there.
 BITS = {
-    "bit_pi8":  dict(kind="pi", step=8.0, series=100.0, always_on=31.2,  shunt=39.6,  r1=46.85, r2=103.7, cc=129.9e-15),
+    "bit_pi8":  dict(kind="pi", step=8.0, series=100.0, always_on=31.2,  shunt=39.6,  r1=46.85, r2=103.7, cc=110.1e-15),
     "bit_pi4":  dict(kind="pi", step=4.0, series=131.0, always_on=65.0,  shunt=20.0,  r1=21.96, r2=196.4, cc=42.0e-15),
     "bit_t2":   dict(kind="t",  step=2.0, series=175.9, always_on=193.2, shunt=20.0,  r2=66.3,  cc=9.25e-15),
     "bit_t1":   dict(kind="t",  step=1.0, series=102.2, always_on=301.1, shunt=20.0,  r2=207.7, cc=78.8e-15),

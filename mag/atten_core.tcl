@@ -16,7 +16,7 @@ set pi8(track)      { 31.2   6  76.3   77.0}
 set pi8(shunt)      { 39.6   8  59.9   60.0}
 set pi8(r1)         {3 1.197}
 set pi8(r2)         {2 2.377}
-set pi8(cc)         7.91
+set pi8(cc)         7.27
 
 set pi4(series)     {131.0  26  17.5   41.0}
 set pi4(track)      { 65.0  13  36.2   41.0}

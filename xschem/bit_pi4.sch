@@ -193,7 +193,8 @@ N -200 -530 -200 -560 {lab=in}
 C {devices/lab_pin.sym} -200 -560 0 0 {name=l37 sig_type=std_logic lab=in}
 N -200 -470 -200 -440 {lab=shunt_in_arm}
 C {devices/lab_pin.sym} -200 -440 0 0 {name=l38 sig_type=std_logic lab=shunt_in_arm}
-T {Cc 42.0 fF: cancels the lead of Ms(off) at 3.55 GHz} -170 -520 0 0 0.25 0.25 {}
+T {Cc 42.0 fF: cancels the lead of Ms(off) and of its drawn finger
+coupling at 3.55 GHz, tuned on the extracted core} -170 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R7
 W=0.35
 L=119.5
@@ -335,7 +336,8 @@ N 2800 -530 2800 -560 {lab=out}
 C {devices/lab_pin.sym} 2800 -560 0 0 {name=l68 sig_type=std_logic lab=out}
 N 2800 -470 2800 -440 {lab=shunt_out_arm}
 C {devices/lab_pin.sym} 2800 -440 0 0 {name=l69 sig_type=std_logic lab=shunt_out_arm}
-T {Cc 42.0 fF: cancels the lead of Ms(off) at 3.55 GHz} 2830 -520 0 0 0.25 0.25 {}
+T {Cc 42.0 fF: cancels the lead of Ms(off) and of its drawn finger
+coupling at 3.55 GHz, tuned on the extracted core} 2830 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3100 0 0 0 {name=R12
 W=0.35
 L=119.5

@@ -188,12 +188,13 @@ N 0 -470 0 -440 {lab=shunt_in_arm}
 C {devices/lab_pin.sym} 0 -440 0 0 {name=l35 sig_type=std_logic lab=shunt_in_arm}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {R2: 2 x 207.4 ohm in parallel, 103.70 ohm} 30 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -500 0 0 {name=C4 model=cap_mim_m3_1 W=7.91 L=7.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -500 0 0 {name=C4 model=cap_mim_m3_1 W=7.27 L=7.27 MF=1 spiceprefix=X}
 N -200 -530 -200 -560 {lab=in}
 C {devices/lab_pin.sym} -200 -560 0 0 {name=l37 sig_type=std_logic lab=in}
 N -200 -470 -200 -440 {lab=shunt_in_arm}
 C {devices/lab_pin.sym} -200 -440 0 0 {name=l38 sig_type=std_logic lab=shunt_in_arm}
-T {Cc 129.9 fF: cancels the lead of Ms(off) at 3.55 GHz} -170 -520 0 0 0.25 0.25 {}
+T {Cc 110.1 fF: cancels the lead of Ms(off) and of its drawn finger
+coupling at 3.55 GHz, tuned on the extracted core} -170 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=R7
 W=0.35
 L=59.9
@@ -330,12 +331,13 @@ N 3000 -470 3000 -440 {lab=shunt_out_arm}
 C {devices/lab_pin.sym} 3000 -440 0 0 {name=l66 sig_type=std_logic lab=shunt_out_arm}
 C {devices/lab_pin.sym} 2980 -500 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {R2: 2 x 207.4 ohm in parallel, 103.70 ohm} 3030 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -500 0 0 {name=C6 model=cap_mim_m3_1 W=7.91 L=7.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -500 0 0 {name=C6 model=cap_mim_m3_1 W=7.27 L=7.27 MF=1 spiceprefix=X}
 N 2800 -530 2800 -560 {lab=out}
 C {devices/lab_pin.sym} 2800 -560 0 0 {name=l68 sig_type=std_logic lab=out}
 N 2800 -470 2800 -440 {lab=shunt_out_arm}
 C {devices/lab_pin.sym} 2800 -440 0 0 {name=l69 sig_type=std_logic lab=shunt_out_arm}
-T {Cc 129.9 fF: cancels the lead of Ms(off) at 3.55 GHz} 2830 -520 0 0 0.25 0.25 {}
+T {Cc 110.1 fF: cancels the lead of Ms(off) and of its drawn finger
+coupling at 3.55 GHz, tuned on the extracted core} 2830 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3100 0 0 0 {name=R12
 W=0.35
 L=59.9
