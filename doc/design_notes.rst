@@ -35,7 +35,7 @@ The first chain sized in a nodal model gave 13.9 dB of return loss at tt, where 
 1.6 The P1dB sweep cannot reach compression
 -------------------------------------------
 
-The stepped-power transient first ran to +19 dBm, and no corner compressed by 1 dB (at most 0.71 dB at ff_hot and ff_cold), so the script printed no figure. At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. At ss_hot the run stops inside the +18 dBm level, on the source of a driver FET (xdut.xcore.xdrv3.xm2), while ss_cold runs through +18 dBm. The sweep now ends at +17 dBm, the highest level that every corner simulates in both directions. Where no 1 dB point lies in it, the script prints +17 dBm as a lower bound (p1db_bound = 1, with a note line saying so), together with the compression reached there. On the refitted design every corner gives the bound, with at most 0.64 dB of compression from RX to RFC and 0.42 dB from RFC to TX, both at ss_hot (p1db bench at every corner, commit c88c5d3 with the bench of commit 9057688).
+The stepped-power transient first ran to +19 dBm, and no corner compressed by 1 dB (at most 0.71 dB at ff_hot and ff_cold), so the script printed no figure. At +20 dBm the bodies of the series FETs swing beyond vdd, and ngspice stops on a time step too small with trapezoidal and Gear integration alike. At ss_hot the run stops inside the +18 dBm level, on the source of a driver FET (xdut.xcore.xdrv3.xm2), while ss_cold runs through +18 dBm. The sweep now ends at +17 dBm, the highest level that every corner simulates in both directions. Where no 1 dB point lies in it, the script prints +17 dBm as a lower bound (p1db_bound = 1, with a note line saying so), together with the compression reached there. On the refitted design every corner gives the bound, with at most 0.64 dB of compression from RX to RFC and 0.42 dB from RFC to TX, both at ss_hot (p1db bench at every corner, commit c88c5d3 with the bench of commit 9057688). On the extracted core every corner gives the bound too, with at most 0.56 dB of compression, at ss_hot (signoff run of signoff/minstep.toml, commit c180ef5).
 
 1.7 The resistor banks of the T bits could not be drawn small
 --------------------------------------------------------------
@@ -55,7 +55,7 @@ The fit gave Cc sides of 1.90 um (bit_t1) and 1.97 um (bit_t0p5), and the kit's 
 1.10 The gain jumps on the major carry
 --------------------------------------
 
-The settling bench steps the RX state 0, 16, 15, 16, 0. On the change from 16 to 15 the gain rises up to 1.74 dB above the higher of its starting and final values for about 2 ns, and on 15 to 16 up to 1.32 dB (settling bench at every corner, commit c88c5d3 with the bench of commit 4030b95). A FET turns on when its gate passes Vth, after about 0.3 of its gate time constant, and turns off only after about 1.4, so on 16 to 15 the bypass of the 8 dB bit closes before those of the four small bits open, and the path briefly holds almost no attenuation. Settling to 0.1 dB still takes at most 9.75 ns, within the 20 ns of the stretch row, and no row of the specification limits the excursion. It is stated here for users who step the gain while RF is on. A driver that turns the bypass FETs on more slowly would remove it at the cost of settling time.
+The settling bench steps the RX state 0, 16, 15, 16, 0. On the change from 16 to 15 the gain rises up to 1.74 dB above the higher of its starting and final values for about 2 ns, and on 15 to 16 up to 1.32 dB (settling bench at every corner, commit c88c5d3 with the bench of commit 4030b95). A FET turns on when its gate passes Vth, after about 0.3 of its gate time constant, and turns off only after about 1.4, so on 16 to 15 the bypass of the 8 dB bit closes before those of the four small bits open, and the path briefly holds almost no attenuation. Settling to 0.1 dB still takes at most 9.75 ns, within the 20 ns of the stretch row, and no row of the specification limits the excursion. On the extracted core the excursion reaches 2.30 dB (ff_cold) and settling 14.65 ns (ss_hot), in the signoff run of signoff/minstep.toml on commit c180ef5. It is stated here for users who step the gain while RF is on. A driver that turns the bypass FETs on more slowly would remove it at the cost of settling time.
 
 1.11 The well junction has no counterpart in the extraction
 -----------------------------------------------------------
@@ -65,7 +65,7 @@ Every RF FET sits in a p-well of its own in deep n-well, and the schematics carr
 1.12 The drawn Ms couples drain to source
 -----------------------------------------
 
-On the first extraction of the whole core, 21.8 to 41.7 fF lay between the drain and source of each Ms, most of it between the li and met1 stripes of the kit's FET generator (about 0.15 fF per um of width). That adds to each bypass FET's off capacitance, and the RMS phase error rose to 2.43 deg at tt and 2.87 deg at ff_hot (sparams bench on the extracted core, before the retune). The state of the 8 dB bit alone led by 2.5 deg at ff_hot. The coupling of each Ms now sits in the nodal model (MS_COUPLING in design/sizes.py), and a fit of the Cc alone gave their direction. On the extracted core, Cc of bit_pi8 went from 54 to 130 fF and Cc of bit_pi4 from 19 to 42 fF, and the shunt inductors moved to 3.60 and 2.48 nH, which brought the RMS phase error to at most 1.59 deg (sparams bench at every corner, extracted core).
+The floorplan estimate gave each line node 7 to 8 fF of met5 and each bit terminal 6 to 16 fF of combs, all to ground. The extraction of the whole core puts 157 to 233 fF on each line node, but only 17 to 29 fF of it to vss. Most of the rest lies across FETs that are on (85 fF from n1 to the mid node of bit_t0p5), where it does no harm, and 21.8 to 41.7 fF lies between the drain and source of each Ms, most of it between the li and met1 stripes of the kit's FET generator (about 0.15 fF per um of width). That adds to each bypass FET's off capacitance, which the floorplan did not count, and the RMS phase error rose to 2.43 deg at tt and 2.87 deg at ff_hot (sparams bench on the extracted core, commit c31a0c7 before the retune). The state of the 8 dB bit alone led by 2.5 deg at ff_hot. The coupling of each Ms now sits in the nodal model (MS_COUPLING in design/sizes.py) and in each bit's schematic, and a fit of the Cc alone gave their direction. On the extracted core, Cc of bit_pi4 went from 19 to 42 fF and Cc of bit_pi8 from 54 to 110 fF, the value that balances the 8 dB bit's phase between ff at 95 C (a lead) and the cold corners with passives high (a lag), and the shunt inductors moved to 3.60 and 2.48 nH.
 
 1.13 The extracted core simulates slowly
 ----------------------------------------
@@ -90,7 +90,7 @@ Every row still holds with this upper bound. The figures count contact resistanc
 2 Crossings
 ===========
 
-The shortest bench of each block was run once at the crossings of process, supply, temperature and passives, with ``make crossings`` (configuration runs/crossings.toml) on commit c88c5d3. ss at 1.62 V and -40 C is the sign-off corner ss_cold already. The table below gives the figures of the schematic, with the estimated wire loads, over 3.3 to 3.8 GHz.
+The shortest bench of each block was run once at the crossings of process, supply, temperature and passives with ``make crossings`` (configuration runs/crossings.toml), first on the schematic before the core was drawn (commit c88c5d3), and again on the extracted core with its well junctions and the SPDT as schematic, as signoff/minstep.toml simulates it (commit c180ef5). ss at 1.62 V and -40 C is the sign-off corner ss_cold already. The table below gives the second run, over 3.3 to 3.8 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -104,44 +104,44 @@ The shortest bench of each block was run once at the crossings of process, suppl
      - Function (dB)
      - Static power (uW)
    * - ff, 1.62 V, 95 C, passives low
-     - 0.091
-     - 1.18
-     - 4.64
-     - 12.8
+     - 0.084
+     - 1.96
+     - 4.38
+     - 14.5
      - 35.4
-     - 0.069
+     - 0.073
      - 4.18
    * - ss, 1.62 V, 95 C, passives low
-     - 0.110
-     - 1.90
-     - 4.77
-     - 14.0
+     - 0.165
+     - 2.55
+     - 4.75
+     - 13.6
      - 35.1
-     - 0.049
+     - 0.097
      - 0.065
    * - ff, 1.98 V, -40 C, passives high
-     - 0.132
-     - 1.63
-     - 3.06
-     - 13.1
+     - 0.164
+     - 2.12
+     - 2.72
+     - 14.8
      - 41.2
-     - 0.061
-     - 0.006
+     - 0.087
+     - 0.007
    * - tt, 1.8 V, 27 C, passives high
-     - 0.077
-     - 0.89
-     - 3.72
-     - 13.8
+     - 0.122
+     - 1.06
+     - 3.50
+     - 13.7
      - 38.0
-     - 0.043
-     - 0.020
+     - 0.080
+     - 0.021
    * - tt, 1.8 V, 27 C, passives low
-     - 0.063
-     - 1.26
-     - 3.87
-     - 15.5
+     - 0.088
+     - 1.94
+     - 3.64
+     - 16.2
      - 38.0
-     - 0.055
+     - 0.057
      - 0.019
 
-Every row of the specification holds at every crossing. Static power is specified at tt, 1.8 V and 27 C alone. At ff and 95 C the drivers' leakage gives 4.2 uW at 1.62 V and 10.4 uW at 1.98 V (power bench at ff_hot, same commit), recorded here for users of those corners. The smallest systematic step is 0.21 dB, between two states at ff, 1.62 V and 95 C, so the step stays positive with margin before mismatch.
+Every row of the specification holds at every crossing, in both runs, so no crossing was added to the sign-off corners. The RMS phase error is the row closest to its limit, at 2.55 deg with ss at 95 C and the passives low, where the MIM capacitors are 13 % small and every Cc under-corrects. On the schematic the worst crossing figures were 0.132 dB of RMS amplitude error, 1.90 deg of RMS phase error and 12.8 dB of return loss. Static power is specified at tt, 1.8 V and 27 C alone. At ff and 95 C the drivers' leakage gives 4.2 uW at 1.62 V and 10.4 uW at 1.98 V (power bench at ff_hot, commit c88c5d3), recorded here for users of those corners. The smallest systematic step is 0.30 dB, at ff with 1.62 V and 95 C, so the step stays positive with margin before mismatch.

@@ -31,29 +31,29 @@ The RF ports must be AC coupled outside, because the shunt inductors hold the RF
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` on commit fa67b74 (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a pw2dn diode on each isolated body sized from its drawn well (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The SPDT and its driver are schematic. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic.
+The table below is from `signoff run signoff/minstep.toml` on commit c180ef5 (signoff 1.6c, 2026-12-20). Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a pw2dn diode on each isolated body sized from its drawn well (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The SPDT and its driver are schematic. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| RMS phase error, 32 states | at most 3 deg | 1.52 deg | ss_cold | extracted core |
-| RMS amplitude error, 32 states | at most 0.4 dB | 0.137 dB | ss_cold | extracted core |
+| RMS phase error, 32 states | at most 3 deg | 1.67 deg | ff_hot | extracted core |
+| RMS amplitude error, 32 states | at most 0.4 dB | 0.132 dB | ss_cold | extracted core |
 | Reference-state insertion loss | at most 8 dB | 4.64 dB | ss_hot | extracted core |
-| Return loss, every state | at least 10 dB | 11.74 dB | ss_hot | extracted core |
+| Return loss, every state | at least 10 dB | 11.82 dB | ss_hot | extracted core |
 | Isolation of the off SPDT arm | at least 25 dB | 35.1 dB | ss_hot | schematic |
 | Input P1dB, reference state | at least +5 dBm | above +17 dBm | every corner | extracted core; a lower bound, the top of the sweep, with at most 0.56 dB of compression there (ss_hot) |
 | Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.020 uW | tt | extracted core |
-| Smallest step under mismatch, 20 samples | above 0 dB | 0.379 dB | tt | extracted core |
-| Whole circuit in transient, tt | at most 0.4 dB | 0.059 dB | tt | extracted core |
-| Whole circuit in transient, every corner | at most 0.4 dB | 0.092 dB | ff_cold | extracted core |
-| Core alone with its junctions (project row) | at most 0.4 dB | 0.257 dB | ss_hot | extracted core |
+| Smallest step under mismatch, 20 samples | above 0 dB | 0.377 dB | tt | extracted core |
+| Whole circuit in transient, tt | at most 0.4 dB | 0.066 dB | tt | extracted core |
+| Whole circuit in transient, every corner | at most 0.4 dB | 0.095 dB | ss_hot | extracted core |
+| Core alone with its junctions (project row) | at most 0.4 dB | 0.225 dB | ss_hot | extracted core |
 | Model against transistors | at most 0.2 dB | none | | open: the model is not built yet |
 | IIP3 (stretch) | at least +15 dBm | +30.3 dBm | ss_hot | extracted core |
-| Settling (stretch) | at most 20 ns | 14.6 ns | ss_hot | extracted core |
-| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.671 dB | tt | extracted core |
+| Settling (stretch) | at most 20 ns | 14.7 ns | ss_hot | extracted core |
+| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.660 dB | tt | extracted core |
 
-The drawn core alone is signed off by `signoff run signoff/atten_core.toml`, which ended in SIGNOFF PASS on commit ff9cf44: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports, 32 states) at 0.203 dB of RMS amplitude error against 0.4 dB (worst at ss_cold). That configuration simulates Magic's netlist, which has no p-well to deep n-well junction, so the same bench also runs with the junctions in signoff/minstep.toml (the project row above).
+The drawn core alone is signed off by `signoff run signoff/atten_core.toml`, which ended in SIGNOFF PASS on commit c180ef5: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports, 32 states) at 0.207 dB of RMS amplitude error against 0.4 dB (worst at ss_cold). That configuration simulates Magic's netlist, which has no p-well to deep n-well junction, so the same bench also runs with the junctions in signoff/minstep.toml (the project row above).
 
-At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.092 dB and the RMS phase error 0.85 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records.
+At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.099 dB and the RMS phase error 0.92 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records.
 
 ## 3 Layout
 
