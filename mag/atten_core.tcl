@@ -456,6 +456,19 @@ proc rails {west east vss_y att_y} {
 # in side and Mt at the out side. Each shunt arm hangs below its end of the line:
 # R2 beside Cc, then the two stacked FETs, the lower one mirrored so that their
 # middle node is one straight met5 strap. Controls and supplies run on met2 and met3.
+# line from the bit's west edge to Ms and on to its east edge, with the in and
+# out ports; returns the line's bands at each end
+proc line_ports {s west east} {
+    lassign [dict get $s a] ax ay
+    lassign [dict get $s b] bx by
+    lassign [line_ends $ay $by] in_low in_high out_low out_high
+    arect m5 $west $in_low [expr {$ax + 0.8}] $in_high
+    arect m5 [expr {$bx - 0.8}] $out_low $east $out_high
+    apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
+    apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
+    return [list $in_low $in_high $out_low $out_high]
+}
+
 # shunt stack middle node, and the lower FET's source to the vss rail
 proc stack_tail {upper lower vss_y} {
     lassign [dict get $upper b] ux uy
@@ -536,13 +549,9 @@ proc pi_bit {name sizes} {
     set vss_y [expr {$att_y - 0.6 - $space}]
 
     # line
+    lassign [line_ports $s $west $east] in_low in_high out_low out_high
     lassign [dict get $s a] ax ay
     lassign [dict get $s b] bx by
-    lassign [line_ends $ay $by] in_low in_high out_low out_high
-    arect m5 $west $in_low [expr {$ax + 0.8}] $in_high
-    arect m5 [expr {$bx - 0.8}] $out_low $east $out_high
-    apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
-    apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
 
     # Mt's out end straight down to Ms's, clear of the in side's strips
     lassign [dict get $t b] tx ty
@@ -762,13 +771,9 @@ proc t_bit {name sizes} {
     set vss_y [expr {$att_y - 0.6 - $space}]
 
     # line through Ms
+    lassign [line_ports $s $west $east] in_low in_high out_low out_high
     lassign [dict get $s a] ax ay
     lassign [dict get $s b] bx by
-    lassign [line_ends $ay $by] in_low in_high out_low out_high
-    arect m5 $west $in_low [expr {$ax + 0.8}] $in_high
-    arect m5 [expr {$bx - 0.8}] $out_low $east $out_high
-    apin in  m5 $west $in_low [expr {$west + 1.6}] $in_high
-    apin out m5 [expr {$east - 1.6}] $out_low $east $out_high
 
     # series arm: down from each end of the line, and mid between the inner bands.
     # A wide Mt pushes the shunt arm out past its inner band, so mid is widened
