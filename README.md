@@ -53,7 +53,7 @@ The table below is from `signoff run signoff/minstep.toml` on commit c180ef5 (si
 
 The drawn core alone is signed off by `signoff run signoff/atten_core.toml`, which ended in SIGNOFF PASS on commit c180ef5: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports, 32 states) at 0.207 dB of RMS amplitude error against 0.4 dB (worst at ss_cold). That configuration simulates Magic's netlist, which has no p-well to deep n-well junction, so the same bench also runs with the junctions in signoff/minstep.toml (the project row above).
 
-At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.099 dB and the RMS phase error 0.92 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records.
+At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.099 dB and the RMS phase error 0.92 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records. The last full CI run, on a clean clone of commit 9de5e5e with an empty HOME, took 761 s of wall time on 8 cores.
 
 ## 3 Layout
 
