@@ -11,6 +11,8 @@ from collections import defaultdict
 
 import numpy as np
 
+from spice_lines import logical_lines
+
 # Terminals that carry RF current: a FET's drain and source, both ends of a
 # bank resistor or MIM. Gates, bodies and the 0.35 um gate and body resistors
 # sit on the star's centre.
@@ -44,17 +46,6 @@ def family(words):
     return None
 
 
-def lines_of(path):
-    """Lines of a SPICE file with continuations joined and quoted expressions kept whole."""
-    joined = []
-    for raw in open(path):
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:].strip()
-        else:
-            joined.append(raw.rstrip("\n"))
-    return joined
-
-
 def words_of(line):
     return re.findall(r"\S*'[^']*'|\S+", line)
 
@@ -71,7 +62,7 @@ def read_extracted(path):
     """(ports, wires {net: [(a, b, ohms)]}, terminals {(kind, rf nets): {net: nodes}})."""
     ports, wires = [], defaultdict(list)
     terminals = defaultdict(lambda: defaultdict(set))
-    for line in lines_of(path):
+    for line in logical_lines(path):
         words = words_of(line)
         if not words or words[0].startswith("*"):
             continue
@@ -166,7 +157,7 @@ def arms(ports, wires, terminals):
 def insert(path, found, out):
     """The simulation netlist with a wiring resistor in series with each RF terminal."""
     added, text, used = [], [], set()
-    for line in lines_of(path):
+    for line in logical_lines(path):
         words = words_of(line)
         if words and words[0][0] in "Xx":
             kind = family(words)

@@ -22,6 +22,8 @@ import re
 import sys
 import tomllib
 
+from spice_lines import logical_lines
+
 DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 RS_OHMS = 900
 
@@ -36,14 +38,8 @@ def subcircuits(paths):
     for path in paths:
         if not os.path.exists(path):
             raise HierarchyError(f"{path}: no such netlist")
-        lines = []
-        for raw in open(path):
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:].strip()
-            else:
-                lines.append(raw.strip())
         current = None
-        for line in lines:
+        for line in logical_lines(path):
             words = re.sub(r"'[^']*'|\{[^}]*\}", "0", line).split()
             if not words or words[0].startswith("*"):
                 continue

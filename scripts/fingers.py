@@ -12,9 +12,10 @@ perimeters, as the schematic writes a multi-finger FET. Drain and source of a
 finger drawn the other way round are swapped back, with their areas."""
 
 import argparse
-import re
 import sys
 from collections import OrderedDict
+
+from spice_lines import logical_lines
 
 
 class FingerError(Exception):
@@ -76,15 +77,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
-        lines = []
-        for raw in open(args.netlist):
-            if raw.startswith("+"):
-                if not lines:
-                    raise FingerError(f"{args.netlist}: continuation before any line")
-                lines[-1] += " " + raw[1:].strip()
-            else:
-                lines.append(raw.rstrip("\n"))
-        text, fingers, devices = merge(lines, args.netlist)
+        text, fingers, devices = merge(logical_lines(args.netlist), args.netlist)
     except (OSError, FingerError) as error:
         print(f"fingers.py: {error}", file=sys.stderr)
         return 1

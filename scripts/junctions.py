@@ -9,6 +9,8 @@ import sys
 
 import klayout.db as db
 
+from spice_lines import logical_lines
+
 DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 WELL_OVER_DEEP_AF_UM2 = 120.0   # sky130A.tech: defaultoverlap pwell well dnwell dwell
 DEEP_NWELL = (64, 18)
@@ -96,14 +98,7 @@ def subcircuits(path):
     """{name: (ports, [instance lines])} of a SPICE file, continuation lines joined."""
     found = {}
     current = None
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line.strip())
-    for line in lines:
+    for line in logical_lines(path):
         words = line.split()
         if not words:
             continue

@@ -227,7 +227,7 @@ N 420 30 420 60 {lab=shunt_in_mid}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l43 sig_type=std_logic lab=shunt_in_mid}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l44 sig_type=std_logic lab=shunt_in1_gate}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l45 sig_type=std_logic lab=shunt_in1_body}
-T {W 39.6, Ron 45 ohm for the stack of two, off in the reference state} 460 -20 0 0 0.25 0.25 {}
+T {W 39.6, Ron 45 ohm for the stack of two (43 % of R2), off in the reference state} 460 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R8
 W=0.35
 L=60
@@ -284,7 +284,7 @@ N 420 330 420 360 {lab=vss}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l56 sig_type=std_logic lab=shunt_in2_gate}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l57 sig_type=std_logic lab=shunt_in2_body}
-T {W 39.6, Ron 45 ohm for the stack of two, off in the reference state} 460 280 0 0 0.25 0.25 {}
+T {W 39.6, Ron 45 ohm for the stack of two (43 % of R2), off in the reference state} 460 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R10
 W=0.35
 L=60
@@ -370,7 +370,7 @@ N 3420 30 3420 60 {lab=shunt_out_mid}
 C {devices/lab_pin.sym} 3420 60 0 1 {name=l74 sig_type=std_logic lab=shunt_out_mid}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l75 sig_type=std_logic lab=shunt_out1_gate}
 C {devices/lab_pin.sym} 3420 0 0 1 {name=l76 sig_type=std_logic lab=shunt_out1_body}
-T {W 39.6, Ron 45 ohm for the stack of two, off in the reference state} 3460 -20 0 0 0.25 0.25 {}
+T {W 39.6, Ron 45 ohm for the stack of two (43 % of R2), off in the reference state} 3460 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3900 0 0 0 {name=R13
 W=0.35
 L=60
@@ -427,7 +427,7 @@ N 3420 330 3420 360 {lab=vss}
 C {devices/lab_pin.sym} 3420 360 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 300 0 0 {name=l87 sig_type=std_logic lab=shunt_out2_gate}
 C {devices/lab_pin.sym} 3420 300 0 1 {name=l88 sig_type=std_logic lab=shunt_out2_body}
-T {W 39.6, Ron 45 ohm for the stack of two, off in the reference state} 3460 280 0 0 0.25 0.25 {}
+T {W 39.6, Ron 45 ohm for the stack of two (43 % of R2), off in the reference state} 3460 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 3900 300 0 0 {name=R15
 W=0.35
 L=60

@@ -263,7 +263,9 @@ N 420 530 420 560 {lab=shunt_mid}
 C {devices/lab_pin.sym} 420 560 0 1 {name=l50 sig_type=std_logic lab=shunt_mid}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l51 sig_type=std_logic lab=shunt1_gate}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l52 sig_type=std_logic lab=shunt1_body}
-T {W 600, Ron 3 ohm for the stack of two, off in the reference state} 460 480 0 0 0.25 0.25 {}
+T {W 600 at the fit's ceiling. Its off capacitance, in series with Cc, loads mid
+in the reference state and sets the step: 300 um makes the step 0.09 dB
+larger at tt (nodal model)} 460 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=R9
 W=0.35
 L=41
@@ -320,7 +322,9 @@ N 420 830 420 860 {lab=vss}
 C {devices/lab_pin.sym} 420 860 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l63 sig_type=std_logic lab=shunt2_gate}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l64 sig_type=std_logic lab=shunt2_body}
-T {W 600, Ron 3 ohm for the stack of two, off in the reference state} 460 780 0 0 0.25 0.25 {}
+T {W 600 at the fit's ceiling. Its off capacitance, in series with Cc, loads mid
+in the reference state and sets the step: 300 um makes the step 0.09 dB
+larger at tt (nodal model)} 460 780 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=R11
 W=0.35
 L=41
