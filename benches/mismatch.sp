@@ -5,6 +5,8 @@ Minstep S-parameters under mismatch at band edges and centre
 
 .control
 set points = 3
+set fstart = 3.3e9
+set fstop = 3.8e9
 .endc
 
 .include sweep_states.inc

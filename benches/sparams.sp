@@ -5,6 +5,8 @@ Minstep S-parameters over 32 states and both modes
 
 .control
 set points = 11
+set fstart = 3.3e9
+set fstop = 3.8e9
 .endc
 
 .include sweep_states.inc

@@ -56,7 +56,7 @@ foreach txen 1 0
     alter vd2 dc = $&level2
     alter vd3 dc = $&level3
     alter vd4 dc = $&level4
-    sp lin $points 3.3e9 3.8e9
+    sp lin $points $fstart $fstop
     echo "# Hz S RI R 50" > {$mode}_{$state}.s2p
     if $txen = 1
       wrdata {$mode}_{$state}.s2p S_1_1 S_2_1 S_1_2 S_2_2

@@ -584,7 +584,6 @@ proc pi_bit {name sizes} {
 
         # upper strap and Cc's top plate are one met4 piece, fed from the line
         arect m4 [expr {min($x1, $cx1, $mid - $run)}] $y1 [expr {max($x2, $cx2, $mid + $run)}] $y2
-    arect m4 $cx1 $cy1 $cx2 $y2
         arect m4 $cx1 $cy1 $cx2 $y2
         astack m4 m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $y2
         arect m5 [expr {$mid - $run}] $y1 [expr {$mid + $run}] $line_y

@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_bench.py   Block runs, the model and the path on transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sparams                                      # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BAND = (3.3e9, 3.8e9, 11)                           # block grid, as the sparams bench
+CHECK_HZ = 3.5e9                                    # model against transistors
+SWEEP_POINTS = 51                                   # model's band sweep, 10 MHz
+STATES = 32
+MODES = ("tx", "rx")
+BLOCKS = tuple(f"core_{k:02d}" for k in range(STATES)) + (
+    "ind_rfc", "ind_com", "spdt_tx", "spdt_rx")
+RUNS = (
+    ("core", "benches/model_core.inc", BAND),
+    ("shunts", "benches/model_shunts.inc", BAND),
+    ("spdt", "benches/model_spdt.inc", BAND),
+    ("path", "benches/sweep_states.inc", (CHECK_HZ, CHECK_HZ, 1)),
+)
+MODEL_SOURCES = ("model/minstep.sv", "model/sweep_tb.sv")
+PARAMS_FILE = "minstep.params"
+
+# The same settings as signoff's own runs. Without them the xschem symbol's m=1
+# replaces the kit resistor model's inner m=0.5 and doubles the poly
+# capacitance of every res_high_po.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A run or a result that the figures can't be taken from."""
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def defined_cells(netlist):
+    """Names of the subcircuits that the cells' netlist defines, includes too."""
+    names = set()
+    for line in flatten(Path(netlist), set()):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def flatten(path, drop):
+    """Lines of a SPICE file with its .include files inlined.
+
+    Subcircuits named in drop are left out, as signoff drops a deck's own copy
+    of a cell that it supplies. Relative includes are read from the including
+    file's folder.
+    """
+    if not path.is_file():
+        raise BenchError(f"{path}: missing file")
+    lines = []
+    skipping = False
+    for raw in path.read_text().splitlines():
+        words = raw.split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt" and len(words) > 1 and words[1].lower() in drop:
+            skipping = True
+        if skipping:
+            if key == ".ends":
+                skipping = False
+            continue
+        if key == ".include" and len(words) > 1:
+            target = Path(words[1].strip("\"'"))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines.extend(flatten(target, drop))
+            continue
+        if key == ".end":
+            continue
+        lines.append(raw)
+    return lines
+
+
+def write_deck(folder, name, harness, grid, header, netlist, drop):
+    """Write one run's deck; return its path."""
+    start, stop, points = grid
+    lines = [f"Minstep model bench, {name}",
+             f".include {header}",
+             f".include {netlist}",
+             ".control",
+             f"set points = {points}",
+             f"set fstart = {start:.10g}",
+             f"set fstop = {stop:.10g}",
+             ".endc"]
+    lines += flatten(ROOT / harness, drop)
+    lines.append(".end")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run_ngspice(folder, deck):
+    """Run one deck in folder; a non-zero exit or an error line fails."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if NGSPICE_ERROR.match(line)]
+    if result.returncode != 0 or errors:
+        reason = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise BenchError(f"{deck.name}: ngspice failed ({reason}); see {log}")
+
+
+# ------------------------------------------------------------------------------
+# Parameter set
+# ------------------------------------------------------------------------------
+
+def band_grid():
+    start, stop, points = BAND
+    return np.linspace(start, stop, points)
+
+
+def write_params(folder, corner, out):
+    """Write the model's parameter set from the block runs' Touchstone files."""
+    grid = band_grid()
+    lines = ["# Minstep real-number model parameters",
+             f"# Written by scripts/model_bench.py from block runs at corner {corner}:",
+             "# the drawn core extracted, the shunt inductors, the T/R switch and",
+             "# its driver as schematics. S-parameters referred to 50 ohm, port 1",
+             "# toward RFC; each line is f S11 S21 S12 S22 as real imaginary.",
+             "minstep_params 1",
+             f"corner {corner}",
+             f"points {len(grid)}"]
+    for block in BLOCKS:
+        s = sparams.read_s2p(folder / f"{block}.s2p", grid)
+        lines.append(f"block {block}")
+        for f, m in zip(grid, s):
+            values = (m[0, 0], m[1, 0], m[0, 1], m[1, 1])
+            numbers = " ".join(f"{x.real:.12e} {x.imag:.12e}" for x in values)
+            lines.append(f"{f:.10e} {numbers}")
+    lines.append("end")
+    out.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------------------
+
+def compile_model(folder):
+    binary = folder / "model.vvp"
+    sources = [str(ROOT / s) for s in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not binary.is_file():
+        raise BenchError(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
+    return binary
+
+
+def run_model(folder, binary, params, start, stop, points):
+    """Sweep the model; return {(mode, state): rows of (f, s21 dB, s21 deg, s11 dB, s22 dB)}."""
+    log = folder / f"model_{points}.txt"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}",
+                             f"+fstart={start:.10g}", f"+fstop={stop:.10g}",
+                             f"+points={points}"],
+                            cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model stopped (exit status {result.returncode}); see {log}")
+    table = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if not words or line.startswith("#"):
+            continue
+        if len(words) != 9 or words[0] not in MODES:
+            raise BenchError(f"{log}: unread line '{line.strip()}'")
+        try:
+            numbers = [float(x) for x in words[2:]]
+        except ValueError:
+            raise BenchError(f"{log}: unread line '{line.strip()}'") from None
+        f, s21_db, s21_deg, _, _, s11_db, s22_db = numbers
+        table.setdefault((words[0], int(words[1])), []).append(
+            (f, s21_db, s21_deg, s11_db, s22_db))
+    expected = {(mode, k) for mode in MODES for k in range(STATES)}
+    if set(table) != expected or any(len(rows) != points for rows in table.values()):
+        raise BenchError(f"{log}: the model printed {len(table)} of {len(expected)} "
+                         f"states, or a state without its {points} points")
+    return {key: np.array(rows) for key, rows in table.items()}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def model_relative(table, mode, index):
+    """Relative attenuation (dB) and phase (deg) of every state at one sweep point."""
+    gain = np.array([table[(mode, k)][index, 1] for k in range(STATES)])
+    phase = np.array([table[(mode, k)][index, 2] for k in range(STATES)])
+    return gain[0] - gain, sparams.wrap_deg(phase - phase[0])
+
+
+def figures(folder, check, sweep):
+    """The bench's figures; also writes compare.csv for the datasheet."""
+    paths = sparams.read_set(folder, (CHECK_HZ,), MODES, STATES)
+    rows = ["mode,state,model_atten_db,transistor_atten_db,model_phase_deg,transistor_phase_deg"]
+    error_db, error_deg = 0.0, 0.0
+    for mode in MODES:
+        atten, phase = sparams.relative(paths[mode])
+        model_atten, model_phase = model_relative(check, mode, 0)
+        error_db = max(error_db, float(np.max(np.abs(model_atten - atten[:, 0]))))
+        error_deg = max(error_deg, float(np.max(np.abs(
+            sparams.wrap_deg(model_phase - phase[:, 0])))))
+        for k in range(STATES):
+            rows.append(f"{mode},{k},{model_atten[k]:.6f},{atten[k, 0]:.6f},"
+                        f"{model_phase[k]:.5f},{phase[k, 0]:.5f}")
+    (folder / "compare.csv").write_text("\n".join(rows) + "\n")
+
+    # Errors of the model over the band, with the sparams bench's definitions
+    rms_amp, rms_phase, rl = 0.0, 0.0, np.inf
+    ideal = sparams.STEP_DB * np.arange(STATES)
+    for mode in MODES:
+        for index in range(SWEEP_POINTS):
+            atten, phase = model_relative(sweep, mode, index)
+            rms_amp = max(rms_amp, float(np.sqrt(np.mean((atten - ideal) ** 2))))
+            rms_phase = max(rms_phase, float(np.sqrt(np.mean(phase ** 2))))
+        for k in range(STATES):
+            rl = min(rl, float(-np.max(sweep[(mode, k)][:, 3:5])))
+    return {"error_db": error_db, "phase_error_deg": error_deg,
+            "rms_amp_db": rms_amp, "rms_phase_deg": rms_phase, "rl_db": rl}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="model_bench.py",
+        description="Model bench: block runs, the model in Icarus, the path on transistors")
+    parser.parse_args(argv)
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        corner = environment("SIGNOFF_CORNER")
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        drop = defined_cells(netlist)
+        for name, harness, grid in RUNS:
+            deck = write_deck(folder, name, harness, grid, header, netlist, drop)
+            run_ngspice(folder, deck)
+        params = folder / PARAMS_FILE
+        write_params(folder, corner, params)
+        binary = compile_model(folder)
+        check = run_model(folder, binary, params, CHECK_HZ, CHECK_HZ, 1)
+        sweep = run_model(folder, binary, params, BAND[0], BAND[1], SWEEP_POINTS)
+        values = figures(folder, check, sweep)
+    except (BenchError, sparams.SparamsError) as err:
+        sys.stderr.write(f"model_bench: error: {err}\n")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
