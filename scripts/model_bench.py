@@ -170,8 +170,33 @@ def compile_model(folder):
     return binary
 
 
+def parse_model_output(text, points, source):
+    """{(mode, state): rows of (f, s21 dB, s21 deg, s11 dB, s22 dB)} from sweep_tb."""
+    table = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("#"):
+            continue
+        if len(words) != 9 or words[0] not in MODES or not words[1].isdigit():
+            raise BenchError(f"{source}: unread line '{line.strip()}'")
+        try:
+            numbers = [float(x) for x in words[2:]]
+        except ValueError:
+            raise BenchError(f"{source}: unread line '{line.strip()}'") from None
+        if not all(np.isfinite(numbers)):
+            raise BenchError(f"{source}: a value is not finite in '{line.strip()}'")
+        f, s21_db, s21_deg, _, _, s11_db, s22_db = numbers
+        table.setdefault((words[0], int(words[1])), []).append(
+            (f, s21_db, s21_deg, s11_db, s22_db))
+    expected = {(mode, k) for mode in MODES for k in range(STATES)}
+    if set(table) != expected or any(len(rows) != points for rows in table.values()):
+        raise BenchError(f"{source}: the model printed {len(set(table) & expected)} of "
+                         f"{len(expected)} states, or a state without its {points} points")
+    return {key: np.array(rows) for key, rows in table.items()}
+
+
 def run_model(folder, binary, params, start, stop, points):
-    """Sweep the model; return {(mode, state): rows of (f, s21 dB, s21 deg, s11 dB, s22 dB)}."""
+    """Sweep the model over every state and mode."""
     log = folder / f"model_{points}.txt"
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}",
                              f"+fstart={start:.10g}", f"+fstop={stop:.10g}",
@@ -180,25 +205,7 @@ def run_model(folder, binary, params, start, stop, points):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model stopped (exit status {result.returncode}); see {log}")
-    table = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if not words or line.startswith("#"):
-            continue
-        if len(words) != 9 or words[0] not in MODES:
-            raise BenchError(f"{log}: unread line '{line.strip()}'")
-        try:
-            numbers = [float(x) for x in words[2:]]
-        except ValueError:
-            raise BenchError(f"{log}: unread line '{line.strip()}'") from None
-        f, s21_db, s21_deg, _, _, s11_db, s22_db = numbers
-        table.setdefault((words[0], int(words[1])), []).append(
-            (f, s21_db, s21_deg, s11_db, s22_db))
-    expected = {(mode, k) for mode in MODES for k in range(STATES)}
-    if set(table) != expected or any(len(rows) != points for rows in table.values()):
-        raise BenchError(f"{log}: the model printed {len(table)} of {len(expected)} "
-                         f"states, or a state without its {points} points")
-    return {key: np.array(rows) for key, rows in table.items()}
+    return parse_model_output(result.stdout, points, log)
 
 
 # ------------------------------------------------------------------------------
