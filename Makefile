@@ -17,7 +17,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver atten_core
 
-.PHONY: all setup netlist test sim signoff fit crossings branch-run layout layout-png study clean
+.PHONY: all setup netlist test model-lint sim signoff fit crossings branch-run layout layout-png study clean
 
 all: signoff
 
@@ -112,6 +112,10 @@ study:
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+model-lint:
+	verilator --lint-only -Wall model/minstep.sv
+	verilator --lint-only -Wall --timing --top-module sweep_tb model/sweep_tb.sv model/minstep.sv
 
 sim: setup netlist
 	signoff sim signoff/minstep.toml $(BENCH) --corner $(CORNER)
