@@ -20,6 +20,14 @@ rd2  pin2  d2    1k
 rd3  pin3  d3    1k
 rd4  pin4  d4    1k
 
+* DC returns at RFC and COM, as the shunt inductors give them in the path.
+* With the ports' 50 ohm alone, the S-parameters at ff_hot moved by up to
+* 1e-3 while no node moved by more than 1 uV: the switch FETs sit at 0 V
+* drain to source, where the model's response hangs on picovolts. 1 H is
+* open at 3.3 GHz.
+lretrfc rfc 0 1
+lretcom com 0 1
+
 * Ports: RFC 1, COM 2
 vrfc rfc 0 dc 0 ac 1 portnum=1 z0=50
 vcom com 0 dc 0 ac 1 portnum=2 z0=50

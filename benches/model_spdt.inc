@@ -10,6 +10,10 @@ vdd vdd 0 {vdd}
 vtx  pintx 0 0
 rtx  pintx tx_en 1k
 
+* DC return at COM, as the shunt inductor there gives it in the path; TX and
+* RX have none in the path either. 1 H is open at 3.3 GHz.
+lretcom com 0 1
+
 * Ports: COM 1, TX 2, RX 3
 vcom com 0 dc 0 ac 1 portnum=1 z0=50
 vtxp tx  0 dc 0 ac 1 portnum=2 z0=50

@@ -87,6 +87,11 @@ ss_hot      0.135 to 0.180      1.43 to 0.96        4.67 to 5.67    12.1 to 11.3
 
 Every row still holds with this upper bound. The figures count contact resistance that the kit's FET models may partly hold already, so the capacitance-only extraction that the rows use and this run bracket the design. The smallest systematic step falls to 0.09 dB at tt, which leaves the monotonic row less room for mismatch than the 0.45 dB of the capacitance-only extraction.
 
+1.15 The core's block run did not see the path's DC return
+----------------------------------------------------------
+
+The model's first block runs fed the core through the 50 ohm ports alone. At ff_hot its cascade then differed from the whole path by up to 0.36 degrees at 3.5 GHz, and its RMS phase error over the band read 1.49 degrees against the path's 1.67. In state 24 at ff_hot, the core run with the RFC inductor added differed by 2e-3 in S from the cascade of the core run and that inductor, and a 1 H inductor at RFC (open at RF, a short at DC) moved the core's S-parameters by 7e-4, while the operating point moved by under 1 uV at every node. The switch FETs sit at 0 V drain to source, where the transistor model's small-signal response depends on picovolts of leakage. The block runs of the core and of the T/R switch now return each port to ground through 1 H where the path has a shunt inductor, and the difference at ff_hot fell to 0.14 degrees and 0.004 dB. What remains is of the same kind and lies far inside the 0.2 dB row.
+
 2 Crossings
 ===========
 

@@ -393,7 +393,8 @@ module minstep #(
         while (freq_hz > grid[low + 1]) low++;
         t = (freq_hz - grid[low]) / (grid[low + 1] - grid[low]);
 
-        // RFC to the selected port
+        // RFC to the selected port. The core is drawn as one flat cell whose
+        // bits couple through the drawn line, so it is one block per state.
         path_blocks = '{IND_RFC, int'(state), IND_COM, tx_en ? SPDT_TX : SPDT_RX};
         total.a = cplx(1.0, 0.0);
         total.b = cplx(0.0, 0.0);
