@@ -107,6 +107,16 @@ study:
 	@test -s build/study/gds/switch_study.gds || { cat build/study/magic.log; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+# The model at each corner's parameter set in model/params, and its comparison
+# with the transistors in build/model; make model writes both.
+.PHONY: datasheet
+datasheet: setup
+	$(PYTHON) scripts/datasheet_plots.py --params model/params --compare build/model/spec/model -o doc
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 

@@ -4,12 +4,14 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import struct
 import sys
-import zlib
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from png_text import label                          # noqa: E402
 
 # GDS layer, colour, stipple (0 solid, 1 hollow, others hatched), from the bottom up
 LAYERS = [
@@ -25,17 +27,6 @@ LAYERS = [
     ((89, 44), 0x606060, 3),    # MIM
     ((72, 20), 0xb02020, 5),    # met5
 ]
-
-
-def label(path, words):
-    """Add a tEXt chunk to a PNG, before its IEND chunk."""
-    data = open(path, "rb").read()
-    end = data.rfind(b"IEND") - 4
-    if end < 8:
-        raise ValueError(f"{path} is not a PNG")
-    body = b"Comment\0" + words.encode("latin-1")
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
-    open(path, "wb").write(data[:end] + chunk + data[end:])
 
 
 def main(argv=None):
