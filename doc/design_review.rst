@@ -59,7 +59,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - DR-9
      - The CI time budget was undercounted.
      - minor
-     - The gate-swap fault is aimed at function_typical, which runs at tt alone.
+     - The gate-swap fault is aimed at function_typical, which runs at tt alone, and the missing-Cc fault at the model's own RMS phase error, whose bench takes under a minute a corner. Neither reruns the P1dB sweep.
      - CI wall time in the README.
    * - R-1
      - Metal and via resistance of the Ms and Mp branches is in no run, yet 1 ohm in each bypass makes state 31 read 0.27 dB low.
