@@ -6,7 +6,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,12 +21,12 @@ from PIL import Image                               # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sparams                                      # noqa: E402
+from model_sweep import (COLUMNS, MODEL_SOURCES, MODES, STATES,  # noqa: E402
+                         ModelRunError, compile_model, read_sweep, run_model)
 from png_text import label                          # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-MODES = ("tx", "rx")
-STATES = 32
 STEP_DB = sparams.STEP_DB
 BAND_HZ = (3.3e9, 3.8e9)
 POINTS = 101                                        # 5 MHz steps, 3.55 GHz on the grid
@@ -35,8 +34,6 @@ ERROR_HZ = (3.3e9, 3.55e9, 3.8e9)
 CHECK_HZ = 3.5e9                                    # compare.csv frequency
 LIMIT_DB = 0.2                                      # model against transistors
 RL_LIMIT_DB = 10.0
-MODEL_SOURCES = ("minstep.sv", "sweep_tb.sv")
-COLUMNS = ("s21_db", "s21_deg", "s12_db", "s12_deg", "s11_db", "s22_db")
 COMPARE_HEADER = ("mode,state,model_atten_db,transistor_atten_db,"
                   "model_phase_deg,transistor_phase_deg")
 FIGURES = (
@@ -56,11 +53,11 @@ MODE_NAMES = {"tx": "TX", "rx": "RX"}
 
 
 class PlotError(Exception):
-    """An input or a model run that the plots can't be drawn from."""
+    """An input that the plots can't be drawn from."""
 
 
 # ------------------------------------------------------------------------------
-# Model in Icarus
+# Frequency grid
 # ------------------------------------------------------------------------------
 
 def sweep_grid(points):
@@ -75,96 +72,9 @@ def grid_index(freqs, f):
     return index
 
 
-def run_tool(command, what):
-    try:
-        return subprocess.run(command, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise PlotError(f"{command[0]} is not installed; it {what}") from None
-
-
-def compile_model(model, work):
-    """Compile the model and its sweep bench; return the vvp file."""
-    binary = work / "minstep.vvp"
-    binary.unlink(missing_ok=True)
-    result = run_tool(["iverilog", "-g2012", "-o", str(binary),
-                       *(str(model / name) for name in MODEL_SOURCES)], "compiles the model")
-    if result.returncode != 0 or not binary.is_file():
-        reason = result.stderr.strip() or result.stdout.strip() or f"exit status {result.returncode}"
-        raise PlotError(f"iverilog failed on {model}: {reason}")
-    return binary
-
-
-def run_model(binary, params, work, corner, points):
-    """Sweep one parameter set over the band; return the file of its output."""
-    out = work / f"{corner}.txt"
-    result = run_tool(["vvp", "-n", str(binary), f"+params={params}",
-                       f"+fstart={BAND_HZ[0]:.10g}", f"+fstop={BAND_HZ[1]:.10g}",
-                       f"+points={points}"], "runs the model")
-    out.write_text(result.stdout)
-    (work / f"{corner}.err").write_text(result.stderr)
-    if result.returncode != 0:
-        said = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-                if "fatal" in line.lower() or "error" in line.lower()]
-        reason = said[0] if said else f"exit status {result.returncode}"
-        raise PlotError(f"the model stopped on {params} ({reason}); see {out}")
-    return out
-
-
 # ------------------------------------------------------------------------------
-# Reading the model's output
+# Comparison with the transistors
 # ------------------------------------------------------------------------------
-
-def read_sweep(path, freqs):
-    """Read one sweep; return {mode: array (states, freqs, columns)}.
-
-    Columns are COLUMNS. Every line that is not a # header must be one point
-    of one state, the tx lines before the rx lines, each state's points on
-    the grid freqs in order.
-    """
-    path = Path(path)
-    freqs = np.asarray(freqs, dtype=float)
-    tol = 0.01 * (freqs[1] - freqs[0]) if len(freqs) > 1 else 1.0
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as err:
-        raise PlotError(f"{path}: can't be read ({err})") from None
-    points = {(mode, k): [] for mode in MODES for k in range(STATES)}
-    last_mode = 0
-    for lineno, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        where = f"{path}: line {lineno}"
-        if len(words) != 3 + len(COLUMNS):
-            raise PlotError(f"{where}: holds {len(words)} fields, expected "
-                            f"{3 + len(COLUMNS)}: '{line.strip()}'")
-        mode, state = words[0], words[1]
-        if mode not in MODES:
-            raise PlotError(f"{where}: mode '{mode}' is not tx or rx")
-        if not state.isdigit() or int(state) >= STATES:
-            raise PlotError(f"{where}: state '{state}' is not 0 to {STATES - 1}")
-        if MODES.index(mode) < last_mode:
-            raise PlotError(f"{where}: a {mode} line after the {MODES[last_mode]} lines")
-        last_mode = MODES.index(mode)
-        try:
-            numbers = [float(x) for x in words[2:]]
-        except ValueError:
-            raise PlotError(f"{where}: a field is not a number: '{line.strip()}'") from None
-        if not all(math.isfinite(x) for x in numbers):
-            raise PlotError(f"{where}: a value is not finite: '{line.strip()}'")
-        rows = points[(mode, int(state))]
-        if len(rows) >= len(freqs) or abs(numbers[0] - freqs[len(rows)]) > tol:
-            raise PlotError(f"{where}: {mode} state {state} at {numbers[0] / 1e9:.6g} GHz, "
-                            f"off the {len(freqs)}-point grid or repeated")
-        rows.append(numbers[1:])
-    for (mode, k), rows in points.items():
-        if not rows:
-            raise PlotError(f"{path}: {mode} state {k} is missing")
-        if len(rows) != len(freqs):
-            raise PlotError(f"{path}: {mode} state {k} holds {len(rows)} of "
-                            f"{len(freqs)} frequencies")
-    return {mode: np.array([points[(mode, k)] for k in range(STATES)]) for mode in MODES}
-
 
 def read_compare(path):
     """Read compare.csv; return {mode: (model dB, transistor dB)} over the states."""
@@ -507,15 +417,15 @@ def main(argv=None):
         binary = compile_model(args.model, args.work)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             outs = list(pool.map(lambda corner: run_model(
-                binary, (args.params / f"{corner}.params").resolve(), args.work, corner,
-                args.points), CORNERS))
+                binary, (args.params / f"{corner}.params").resolve(),
+                args.work / f"{corner}.txt", BAND_HZ[0], BAND_HZ[1], args.points), CORNERS))
         sweeps = {corner: read_sweep(out, freqs) for corner, out in zip(CORNERS, outs)}
         table = {corner: corner_figures(sweep) for corner, sweep in sweeps.items()}
 
         # Plots
         args.output.mkdir(parents=True, exist_ok=True)
         lines = draw(args.output, freqs, sweeps, table, compares, model_words, compare_words)
-    except PlotError as err:
+    except (PlotError, ModelRunError) as err:
         sys.stderr.write(f"datasheet_plots: error: {err}\n")
         return 1
     for line in lines:

@@ -14,13 +14,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sparams                                      # noqa: E402
+from model_sweep import (COLUMNS, MODES, STATES,    # noqa: E402
+                         ModelRunError, compile_model, read_sweep, run_model)
 
 ROOT = Path(__file__).resolve().parents[1]
 BAND = (3.3e9, 3.8e9, 11)                           # block grid, as the sparams bench
 CHECK_HZ = 3.5e9                                    # model against transistors
 SWEEP_POINTS = 51                                   # model's band sweep, 10 MHz
-STATES = 32
-MODES = ("tx", "rx")
 BLOCKS = tuple(f"core_{k:02d}" for k in range(STATES)) + (
     "ind_rfc", "ind_com", "spdt_tx", "spdt_rx")
 RUNS = (
@@ -29,8 +29,9 @@ RUNS = (
     ("spdt", "benches/model_spdt.inc", BAND),
     ("path", "benches/sweep_states.inc", (CHECK_HZ, CHECK_HZ, 1)),
 )
-MODEL_SOURCES = ("model/minstep.sv", "model/sweep_tb.sv")
 PARAMS_FILE = "minstep.params"
+S21_DB, S21_DEG, S11_DB, S22_DB = (COLUMNS.index(name) for name in
+                                   ("s21_db", "s21_deg", "s11_db", "s22_db"))
 
 # The same settings as signoff's own runs. Without them the xschem symbol's m=1
 # replaces the kit resistor model's inner m=0.5 and doubles the poly
@@ -157,65 +158,13 @@ def write_params(folder, corner, out):
 
 
 # ------------------------------------------------------------------------------
-# Model in Icarus
-# ------------------------------------------------------------------------------
-
-def compile_model(folder):
-    binary = folder / "model.vvp"
-    sources = [str(ROOT / s) for s in MODEL_SOURCES]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not binary.is_file():
-        raise BenchError(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
-    return binary
-
-
-def parse_model_output(text, points, source):
-    """{(mode, state): rows of (f, s21 dB, s21 deg, s11 dB, s22 dB)} from sweep_tb."""
-    table = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("#"):
-            continue
-        if len(words) != 9 or words[0] not in MODES or not words[1].isdigit():
-            raise BenchError(f"{source}: unread line '{line.strip()}'")
-        try:
-            numbers = [float(x) for x in words[2:]]
-        except ValueError:
-            raise BenchError(f"{source}: unread line '{line.strip()}'") from None
-        if not all(np.isfinite(numbers)):
-            raise BenchError(f"{source}: a value is not finite in '{line.strip()}'")
-        f, s21_db, s21_deg, _, _, s11_db, s22_db = numbers
-        table.setdefault((words[0], int(words[1])), []).append(
-            (f, s21_db, s21_deg, s11_db, s22_db))
-    expected = {(mode, k) for mode in MODES for k in range(STATES)}
-    if set(table) != expected or any(len(rows) != points for rows in table.values()):
-        raise BenchError(f"{source}: the model printed {len(set(table) & expected)} of "
-                         f"{len(expected)} states, or a state without its {points} points")
-    return {key: np.array(rows) for key, rows in table.items()}
-
-
-def run_model(folder, binary, params, start, stop, points):
-    """Sweep the model over every state and mode."""
-    log = folder / f"model_{points}.txt"
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}",
-                             f"+fstart={start:.10g}", f"+fstop={stop:.10g}",
-                             f"+points={points}"],
-                            cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"the model stopped (exit status {result.returncode}); see {log}")
-    return parse_model_output(result.stdout, points, log)
-
-
-# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def model_relative(table, mode, index):
+def model_relative(sweep, mode, index):
     """Relative attenuation (dB) and phase (deg) of every state at one sweep point."""
-    gain = np.array([table[(mode, k)][index, 1] for k in range(STATES)])
-    phase = np.array([table[(mode, k)][index, 2] for k in range(STATES)])
+    gain = sweep[mode][:, index, S21_DB]
+    phase = sweep[mode][:, index, S21_DEG]
     return gain[0] - gain, sparams.wrap_deg(phase - phase[0])
 
 
@@ -243,8 +192,7 @@ def figures(folder, check, sweep):
             atten, phase = model_relative(sweep, mode, index)
             rms_amp = max(rms_amp, float(np.sqrt(np.mean((atten - ideal) ** 2))))
             rms_phase = max(rms_phase, float(np.sqrt(np.mean(phase ** 2))))
-        for k in range(STATES):
-            rl = min(rl, float(-np.max(sweep[(mode, k)][:, 3:5])))
+        rl = min(rl, float(-np.max(sweep[mode][:, :, [S11_DB, S22_DB]])))
     return {"error_db": error_db, "phase_error_deg": error_deg,
             "rms_amp_db": rms_amp, "rms_phase_deg": rms_phase, "rl_db": rl}
 
@@ -277,11 +225,14 @@ def main(argv=None):
             run_ngspice(folder, deck)
         params = folder / PARAMS_FILE
         write_params(folder, corner, params)
-        binary = compile_model(folder)
-        check = run_model(folder, binary, params, CHECK_HZ, CHECK_HZ, 1)
-        sweep = run_model(folder, binary, params, BAND[0], BAND[1], SWEEP_POINTS)
+        binary = compile_model(ROOT / "model", folder)
+        check = read_sweep(run_model(binary, params, folder / "model_check.txt",
+                                     CHECK_HZ, CHECK_HZ, 1), (CHECK_HZ,))
+        sweep = read_sweep(run_model(binary, params, folder / "model_sweep.txt",
+                                     BAND[0], BAND[1], SWEEP_POINTS),
+                           np.linspace(BAND[0], BAND[1], SWEEP_POINTS))
         values = figures(folder, check, sweep)
-    except (BenchError, sparams.SparamsError) as err:
+    except (BenchError, ModelRunError, sparams.SparamsError) as err:
         sys.stderr.write(f"model_bench: error: {err}\n")
         return 1
     for name, value in values.items():

@@ -107,46 +107,46 @@ def test_short_or_garbled_line_fails(tmp_path, field, value, message):
         words[field] = value
     lines[40] = " ".join(words)
     path = write_lines(tmp_path / "tt.txt", lines)
-    with pytest.raises(plots.PlotError, match=f"tt.txt: line 41: .*{message}"):
+    with pytest.raises(plots.ModelRunError, match=f"tt.txt: line 41: .*{message}"):
         plots.read_sweep(path, GRID)
 
 
 def test_finish_message_of_the_simulator_fails(tmp_path):
     lines = model_lines(GRID) + ["model/sweep_tb.sv:80: $finish called at 0 (1s)"]
-    with pytest.raises(plots.PlotError, match="holds 6 fields"):
+    with pytest.raises(plots.ModelRunError, match="holds 6 fields"):
         plots.read_sweep(write_lines(tmp_path / "tt.txt", lines), GRID)
 
 
 def test_missing_state_fails(tmp_path):
     lines = [line for line in model_lines(GRID) if not line.startswith("rx 7 ")]
-    with pytest.raises(plots.PlotError, match="tt.txt: rx state 7 is missing"):
+    with pytest.raises(plots.ModelRunError, match="tt.txt: rx state 7 is missing"):
         plots.read_sweep(write_lines(tmp_path / "tt.txt", lines), GRID)
 
 
 def test_missing_point_fails(tmp_path):
     lines = [line for line in model_lines(GRID) if not line.startswith("tx 12 3.8")]
-    with pytest.raises(plots.PlotError, match="tx state 12 holds 2 of 3 frequencies"):
+    with pytest.raises(plots.ModelRunError, match="tx state 12 holds 2 of 3 frequencies"):
         plots.read_sweep(write_lines(tmp_path / "tt.txt", lines), GRID)
 
 
 def test_repeated_or_off_grid_point_fails(tmp_path):
     lines = model_lines(GRID)
     lines.insert(3, lines[2])
-    with pytest.raises(plots.PlotError, match="line 4: tx state 0 .* off the 3-point grid or repeated"):
+    with pytest.raises(plots.ModelRunError, match="line 4: tx state 0 .* off the 3-point grid or repeated"):
         plots.read_sweep(write_lines(tmp_path / "tt.txt", lines), GRID)
-    with pytest.raises(plots.PlotError, match="line 3: tx state 0 at 3.3 GHz"):
+    with pytest.raises(plots.ModelRunError, match="line 3: tx state 0 at 3.3 GHz"):
         plots.read_sweep(tmp_path / "tt.txt", np.linspace(3.4e9, 3.8e9, 3))
 
 
 def test_tx_line_after_rx_fails(tmp_path):
     lines = model_lines(GRID)
     lines.append(lines[2])
-    with pytest.raises(plots.PlotError, match="a tx line after the rx lines"):
+    with pytest.raises(plots.ModelRunError, match="a tx line after the rx lines"):
         plots.read_sweep(write_lines(tmp_path / "tt.txt", lines), GRID)
 
 
 def test_missing_output_fails(tmp_path):
-    with pytest.raises(plots.PlotError, match="absent.txt: can't be read"):
+    with pytest.raises(plots.ModelRunError, match="absent.txt: can't be read"):
         plots.read_sweep(tmp_path / "absent.txt", GRID)
 
 

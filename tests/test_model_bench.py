@@ -109,58 +109,6 @@ def test_params_fail_on_a_missing_block(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Model output
-# ------------------------------------------------------------------------------
-
-def model_text(skip=None, extra=""):
-    rows = ["# mode state f s21_db s21_deg s12_db s12_deg s11_db s22_db"]
-    for mode in model_bench.MODES:
-        for k in range(model_bench.STATES):
-            if (mode, k) == skip:
-                continue
-            rows.append(f"{mode} {k} 3.5e9 {-3.5 - 0.5 * k} {-30 + k} {-3.5 - 0.5 * k} "
-                        f"{-30 + k} -15 -16")
-    return "\n".join(rows) + "\n" + extra
-
-
-def test_model_output_is_read_per_state():
-    table = model_bench.parse_model_output(model_text(), 1, "out")
-    assert len(table) == 64
-    assert table[("rx", 7)][0] == pytest.approx((3.5e9, -7.0, -23.0, -15.0, -16.0))
-    atten, phase = model_bench.model_relative(table, "tx", 0)
-    assert atten == pytest.approx(0.5 * np.arange(32))
-    assert phase == pytest.approx(np.arange(32))
-
-
-@pytest.mark.parametrize("extra, message", [
-    ("tx 3 3.5e9 -5 -27 -5 -27 -15\n", "unread line"),
-    ("tx 3 3.5e9 -5 -27 -5 x -15 -16\n", "unread line"),
-    ("tx 3 3.5e9 -5 nan -5 -27 -15 -16\n", "not finite"),
-    ("warning: something\n", "unread line"),
-])
-def test_model_output_with_a_bad_line_fails(extra, message):
-    with pytest.raises(model_bench.BenchError, match=message):
-        model_bench.parse_model_output(model_text(extra=extra), 1, "out")
-
-
-def test_model_output_missing_a_state_fails():
-    with pytest.raises(model_bench.BenchError, match="63 of 64 states"):
-        model_bench.parse_model_output(model_text(skip=("rx", 31)), 1, "out")
-
-
-def test_model_output_with_a_repeated_point_fails():
-    with pytest.raises(model_bench.BenchError, match="without its 1 points"):
-        model_bench.parse_model_output(model_text(extra="tx 3 3.5e9 -5 -27 -5 -27 -15 -16\n"),
-                                       1, "out")
-
-
-def test_bench_outside_signoff_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert model_bench.main([]) == 1
-    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
-
-
-# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -173,13 +121,28 @@ def write_path(folder, mode, atten_db, phase_deg):
             "# Hz S RI R 50\n3.5e9 " + " ".join(f"{x.real:.12e} {x.imag:.12e}" for x in values) + "\n")
 
 
-def model_table(atten_db, phase_deg, points=1, rl_db=15.0):
-    table = {}
+def model_sweep(atten_db, phase_deg, points=1, rl_db=15.0):
+    """A model sweep as read_sweep returns it, flat over frequency."""
+    sweep = {}
     for mode in model_bench.MODES:
+        rows = np.zeros((model_bench.STATES, points, len(model_bench.COLUMNS)))
         for k in range(model_bench.STATES):
-            row = (3.5e9, -3.5 - atten_db[mode][k], -30 + phase_deg[mode][k], -rl_db, -rl_db)
-            table[(mode, k)] = np.array([row] * points)
-    return table
+            rows[k, :] = (-3.5 - atten_db[mode][k], -30 + phase_deg[mode][k],
+                          -3.5 - atten_db[mode][k], -30 + phase_deg[mode][k], -rl_db, -rl_db)
+        sweep[mode] = rows
+    return sweep
+
+
+def test_model_relative_reads_gain_and_phase_of_s21():
+    atten = {mode: 0.5 * np.arange(32) for mode in model_bench.MODES}
+    phase = {"tx": np.arange(32.0), "rx": -np.arange(32.0)}
+    sweep = model_sweep(atten, phase)
+    sweep["tx"][:, 0, model_bench.COLUMNS.index("s12_db")] = 99.0
+    relative_atten, relative_phase = model_bench.model_relative(sweep, "rx", 0)
+    assert relative_atten == pytest.approx(0.5 * np.arange(32))
+    assert relative_phase == pytest.approx(-np.arange(32.0))
+    relative_atten, _ = model_bench.model_relative(sweep, "tx", 0)
+    assert relative_atten == pytest.approx(0.5 * np.arange(32))
 
 
 @pytest.mark.parametrize("worst_mode", ["tx", "rx"])
@@ -194,8 +157,8 @@ def test_figures_take_the_largest_difference_of_either_mode(tmp_path, worst_mode
     model_atten[worst_mode][20] += 0.15
     model_phase = {mode: flat.copy() for mode in model_bench.MODES}
     model_phase[worst_mode][3] = 2.0
-    check = model_table(model_atten, model_phase)
-    sweep = model_table(model_atten, model_phase, points=model_bench.SWEEP_POINTS)
+    check = model_sweep(model_atten, model_phase)
+    sweep = model_sweep(model_atten, model_phase, points=model_bench.SWEEP_POINTS)
 
     values = model_bench.figures(tmp_path, check, sweep)
 
@@ -211,7 +174,7 @@ def test_figures_take_the_largest_difference_of_either_mode(tmp_path, worst_mode
 
 
 def test_figures_fail_without_the_path_runs(tmp_path):
-    table = model_table({m: np.zeros(32) for m in model_bench.MODES},
+    sweep = model_sweep({m: np.zeros(32) for m in model_bench.MODES},
                         {m: np.zeros(32) for m in model_bench.MODES})
     with pytest.raises(Exception, match="tx_00.s2p: missing file"):
-        model_bench.figures(tmp_path, table, table)
+        model_bench.figures(tmp_path, sweep, sweep)
