@@ -56,7 +56,7 @@ The drawn core alone is signed off by `signoff run signoff/atten_core.toml`, whi
 
 The same runs planted three faults in copies of the project, and each was caught: the SPDT's TX shunt gates on the wrong control (whole circuit at tt), the 8 dB bit drawn and netlisted without its phase-correction capacitors (the model's RMS phase error, 3.63 deg at ff_hot), and a ground via left out of the drawn core (LVS).
 
-At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.099 dB and the RMS phase error 0.92 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records. The last full CI run, on a clean clone of commit c479340 with an empty HOME, passed in 891 s of wall time on 8 cores, with both configurations at SIGNOFF PASS.
+At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.099 dB and the RMS phase error 0.92 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records. The last full CI run, on a clean clone of commit 9b0fb6c with an empty HOME, passed in 838 s of wall time on 8 cores, with both configurations at SIGNOFF PASS.
 
 ## 3 Layout
 
