@@ -1,29 +1,25 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# settling.py   Settling, overshoot and T/R overlap from the settling transient
+# settling.py   Settling and overshoot after a change of state
 # ------------------------------------------------------------------------------
 
+import argparse
 import math
+import os
 import sys
 
 import numpy as np
 
-from waveform import BenchError, resample, report
+from waveform import BenchError, read_table, resample
 
-RF_HZ = 3.5e9
+RF_HZ = 3.55e9
 BAND_DB = 0.1
 FINAL_CYCLES = 10
 STEP_DB = 0.5
 POINTS_PER_CYCLE = 32
-VGS_ON = 0.5
-OVERLAP_STEP_S = 1e-12
-TX_ARM = (("tx_gate1", "com", "tx_mid"), ("tx_gate2", "tx_mid", "v(tx)"))
-RX_ARM = (("rx_gate1", "com", "rx_mid"), ("rx_gate2", "rx_mid", "v(rx)"))
-STATES = (0, 16, 15, 16, 0)
 PINS = ("v(d0_src)", "v(d1_src)", "v(d2_src)", "v(d3_src)", "v(d4_src)")
 GROUP_S = 1e-9
-COLUMNS = ("v(rx)", "v(tx)", *PINS, "v(txen_src)", "com",
-           "tx_gate1", "tx_gate2", "tx_mid", "rx_gate1", "rx_gate2", "rx_mid")
+COLUMNS = ("v(rx)", *PINS)
 DATA_FILE = "settling.txt"
 
 
@@ -135,75 +131,66 @@ def settle(centres, amplitude, edge, until, expected_db, freq=RF_HZ):
 
 
 # ------------------------------------------------------------------------------
-# T/R overlap
-# ------------------------------------------------------------------------------
-
-def arm_vgs(table, arm, grid):
-    """Least gate-source voltage of an arm's series FETs; the source is the lower terminal."""
-    least = None
-    for gate, one, other in arm:
-        values = [np.interp(grid, table["time"], table[name]) for name in (gate, one, other)]
-        vgs = values[0] - np.minimum(values[1], values[2])
-        least = vgs if least is None else np.minimum(least, vgs)
-    return least
-
-
-def overlap(table, edge, until):
-    """Length of the window around a tx_en rise in which both arms conduct."""
-    if edge - 1e-9 < table["time"][0]:
-        raise BenchError("the tx_en edge comes less than 1 ns after the start")
-    grid = np.arange(edge - 1e-9, until, OVERLAP_STEP_S)
-    tx, rx = arm_vgs(table, TX_ARM, grid), arm_vgs(table, RX_ARM, grid)
-    if not (rx[0] > VGS_ON and tx[0] < VGS_ON):
-        raise BenchError(f"before the tx_en edge the RX arm is at {rx[0]:.3f} V and the TX arm "
-                         f"at {tx[0]:.3f} V; expected RX on and TX off")
-    if not (tx[-1] > VGS_ON and rx[-1] < VGS_ON):
-        raise BenchError(f"at the end of the run the TX arm is at {tx[-1]:.3f} V and the RX arm "
-                         f"at {rx[-1]:.3f} V; expected TX on and RX off")
-    both = np.flatnonzero((tx > VGS_ON) & (rx > VGS_ON))
-    if both.size == 0:
-        return 0.0
-    return (both[-1] - both[0] + 1) * OVERLAP_STEP_S
-
-
-# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(table):
-    """{name: value}: settling and overshoot after each state edge, the worst of each, and the T/R overlap."""
+def figures(table, change=None):
+    """{name: value}: settling and overshoot after each state edge of one run.
+
+    change, where given, is the (before, after) pair of states that the run
+    must show, as its only change.
+    """
     time = table["time"]
     changes = state_changes(table)
-    switch_edges = edges(time, table["v(txen_src)"], "tx_en")
     if not changes:
         raise BenchError("the state pins never change")
     visited = (changes[0][1], *(after for _, _, after in changes))
-    if visited != STATES:
+    if change is not None and visited != tuple(change):
         raise BenchError(f"the pins visit the states {', '.join(map(str, visited))}; "
-                         f"expected {', '.join(map(str, STATES))}")
-    if [sense for _, sense in switch_edges] != [1]:
-        raise BenchError(f"tx_en has {len(switch_edges)} edges; expected one rise")
-    switch = switch_edges[0][0]
-    if not changes[-1][0] < switch:
-        raise BenchError("tx_en rises before the last state edge")
+                         f"expected {', '.join(map(str, change))}")
 
     centres, amplitude = envelope(time, table["v(rx)"])
-    values, times, overshoots = {}, [], []
-    untils = [moment for moment, _, _ in changes[1:]] + [switch]
+    values = {}
+    untils = [moment for moment, _, _ in changes[1:]] + [time[-1]]
     for (edge, before, after), until in zip(changes, untils):
         settled, overshoot = settle(centres, amplitude, edge, until, -STEP_DB * (after - before))
         values[f"settle_{before}_{after}_ns"] = 1e9 * settled
         values[f"overshoot_{before}_{after}_db"] = overshoot
-        times.append(1e9 * settled)
-        overshoots.append(overshoot)
-    values["settle_ns"] = max(times)
-    values["overshoot_db"] = max(overshoots)
-    values["both_on_ns"] = 1e9 * overlap(table, switch, time[-1])
     return values
 
 
+def worst(values):
+    """The longest settling and the largest overshoot among per-change figures."""
+    times = [value for name, value in values.items() if name.startswith("settle_")]
+    rises = [value for name, value in values.items() if name.startswith("overshoot_")]
+    if not times or len(times) != len(rises):
+        raise BenchError("no complete set of per-change figures")
+    return {"settle_ns": max(times), "overshoot_db": max(rises)}
+
+
 def main(argv=None):
-    return report("settling.py", "Settling and T/R overlap of the settling transient", DATA_FILE, COLUMNS, figures, argv)
+    parser = argparse.ArgumentParser(prog="settling.py",
+                                     description="Settling and overshoot of one settling run")
+    parser.add_argument("folder", help="run folder holding " + DATA_FILE)
+    parser.add_argument("--change", help="the run's change of state, as BEFORE,AFTER")
+    args = parser.parse_args(argv)
+    try:
+        change = None
+        if args.change:
+            try:
+                change = tuple(int(word) for word in args.change.split(","))
+            except ValueError:
+                raise BenchError(f"--change {args.change}: not two state numbers") from None
+            if len(change) != 2:
+                raise BenchError(f"--change {args.change}: not two state numbers")
+        table = read_table(os.path.join(args.folder, DATA_FILE), COLUMNS)
+        values = figures(table, change)
+    except BenchError as err:
+        print(f"settling.py: {err}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

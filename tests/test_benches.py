@@ -449,17 +449,12 @@ def test_iip3_run_too_short(tmp_path):
 # settling.py
 # ------------------------------------------------------------------------------
 
-STATE_EDGES_S = (10e-9, 60e-9, 110e-9, 160e-9)
-SWITCH_S, SETTLING_STOP_S = 210e-9, 240e-9
+EDGE_S, SETTLING_STOP_S = 8e-9, 48e-9
 DELAY_S = 0.3e-9
 RAMP_S = 0.5e-9
 HOLD_S = 0.6e-9
 PIN_MIDPOINT_S = 0.05e-9
-
-# Overshoot in dB and decay time of each state edge (0 to 16, 16 to 15,
-# 15 to 16, 16 to 0), the worst ones on different edges in the two sets
-WORST_FIRST = ((0.0, 2.0e-9), (0.6, 1.5e-9), (0.3, 3.0e-9), (0.2, 2.5e-9))
-WORST_LAST = ((0.15, 1.0e-9), (0.2, 1.0e-9), (0.5, 1.5e-9), (0.4, 4.0e-9))
+SETTLING_HZ = settling.RF_HZ
 
 
 def state_db(state):
@@ -488,134 +483,100 @@ def expected_settle(start_db, overshoot_db, tau):
     return DELAY_S + RAMP_S + HOLD_S + tau * math.log(abs(peak) / 0.1)
 
 
-def gate(time, start, rising, tau):
-    """Gate voltage moving exponentially between 0 and VDD from start."""
-    since = np.maximum(time - start, 0.0)
-    moved = VDD * (1 - np.exp(-since / tau))
-    return moved if rising else VDD - moved
-
-
-def settling_table(shapes=WORST_FIRST, states=settling.STATES, tx_start=0.2e-9, stop=SETTLING_STOP_S,
-                   gain_db=state_db):
-    time = np.arange(0, stop, 1 / (64 * RF_HZ))
-    level_db = np.full_like(time, gain_db(states[0]))
-    for edge, before, after, shape in zip(STATE_EDGES_S, states, states[1:], shapes):
-        after_edge = time >= edge
-        start_db = gain_db(before) - gain_db(after)
-        level_db[after_edge] = gain_db(after) + excursion(time[after_edge], edge, start_db, *shape)
+def settling_table(change=(15, 16), shape=(0.6, 1.5e-9), stop=SETTLING_STOP_S, gain_db=state_db):
+    """One change of state at EDGE_S, as one short deck of the settling bench writes it."""
+    before, after = change
+    time = np.arange(0, stop, 1 / (64 * SETTLING_HZ))
+    level_db = np.full_like(time, gain_db(before))
+    after_edge = time >= EDGE_S
+    start_db = gain_db(before) - gain_db(after)
+    level_db[after_edge] = gain_db(after) + excursion(time[after_edge], EDGE_S, start_db, *shape)
     amplitude = 0.07 * 10 ** (level_db / 20)
-    rx_out = np.where(time < SWITCH_S + 0.5e-9, amplitude * np.sin(2 * np.pi * RF_HZ * time), 0.0)
-    columns = {"v(rx)": rx_out, "v(tx)": np.zeros_like(time)}
+    columns = {"v(rx)": amplitude * np.sin(2 * np.pi * SETTLING_HZ * time)}
     for bit in range(5):
-        levels = [(0.0, VDD * ((states[0] >> bit) & 1))]
-        levels += [(edge, VDD * ((state >> bit) & 1)) for edge, state in zip(STATE_EDGES_S, states[1:])]
+        levels = [(0.0, VDD * ((before >> bit) & 1)), (EDGE_S, VDD * ((after >> bit) & 1))]
         columns[f"v(d{bit}_src)"] = steps(time, levels)
-    columns |= {
-        "v(txen_src)": pin(time, [SWITCH_S]),
-        "com": np.zeros_like(time),
-        "tx_gate1": gate(time, SWITCH_S + tx_start, True, 1e-9),
-        "tx_gate2": gate(time, SWITCH_S + tx_start, True, 1e-9),
-        "tx_mid": np.zeros_like(time),
-        "rx_gate1": gate(time, SWITCH_S + 0.2e-9, False, 1e-9),
-        "rx_gate2": gate(time, SWITCH_S + 0.2e-9, False, 1e-9),
-        "rx_mid": np.zeros_like(time),
-    }
     return time, columns
 
 
-def expected_edges(shapes, states=settling.STATES):
-    """{edge name: (settling ns, overshoot dB)} of a made-up table."""
-    found = {}
-    for before, after, (overshoot_db, tau) in zip(states, states[1:], shapes):
-        start_db = state_db(before) - state_db(after)
-        found[f"{before}_{after}"] = (1e9 * expected_settle(start_db, overshoot_db, tau), overshoot_db)
-    return found
+def settling_figures(tmp_path, change, **table):
+    time, columns = settling_table(change, **table)
+    path = write_table(tmp_path / "settling.txt", time, columns)
+    return settling.figures(waveform.read_table(path, settling.COLUMNS), change)
 
 
-def check_edges(values, shapes):
-    expected = expected_edges(shapes)
-    for name, (settled, overshoot) in expected.items():
-        assert values[f"settle_{name}_ns"] == pytest.approx(settled, abs=0.05)
-        assert values[f"overshoot_{name}_db"] == pytest.approx(overshoot, abs=0.005)
-    assert values["settle_ns"] == pytest.approx(max(s for s, _ in expected.values()), abs=0.05)
-    assert values["overshoot_db"] == pytest.approx(max(o for _, o in expected.values()), abs=0.005)
+@pytest.mark.parametrize("change, shape", [((15, 16), (0.6, 1.5e-9)), ((16, 15), (0.3, 3.0e-9)),
+                                           ((0, 31), (0.0, 2.0e-9)), ((31, 0), (0.2, 1.0e-9))])
+def test_settling_known_envelope(tmp_path, change, shape):
+    values = settling_figures(tmp_path, change, shape=shape)
+    before, after = change
+    start_db = state_db(before) - state_db(after)
+    assert values[f"settle_{before}_{after}_ns"] == pytest.approx(
+        1e9 * expected_settle(start_db, *shape), abs=0.05)
+    assert values[f"overshoot_{before}_{after}_db"] == pytest.approx(shape[0], abs=0.005)
+    assert len(values) == 2
 
 
-def test_settling_known_envelope(tmp_path):
-    time, columns = settling_table()
-    table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
-                                settling.COLUMNS)
-    values = settling.figures(table)
-    check_edges(values, WORST_FIRST)
-    # Worst settling on the first edge, worst overshoot on the second
-    assert values["settle_ns"] == pytest.approx(values["settle_0_16_ns"], abs=1e-9)
-    assert values["overshoot_db"] == pytest.approx(0.6, abs=0.005)
-
-
-def test_settling_worst_edges_other_order(tmp_path):
-    time, columns = settling_table(shapes=WORST_LAST)
+def test_settling_command_line(tmp_path):
+    time, columns = settling_table((7, 8), (0.4, 2.5e-9))
     write_table(tmp_path / "settling.txt", time, columns)
-    done = run_cli("settling", tmp_path)
+    done = subprocess.run([sys.executable, str(SCRIPTS / "settling.py"), str(tmp_path), "--change", "7,8"],
+                          capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     values = printed(done.stdout)
-    check_edges(values, WORST_LAST)
-    # Worst settling on the last edge, worst overshoot on the third
-    assert values["settle_ns"] == pytest.approx(values["settle_16_0_ns"], abs=1e-6)
-    assert values["overshoot_db"] == pytest.approx(0.5, abs=0.005)
+    assert values["overshoot_7_8_db"] == pytest.approx(0.4, abs=0.005)
+    assert values["settle_7_8_ns"] == pytest.approx(1e9 * expected_settle(0.5, 0.4, 2.5e-9), abs=0.05)
 
 
-def test_settling_overlap(tmp_path):
-    time, columns = settling_table()
-    table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
-                                settling.COLUMNS)
-    values = settling.figures(table)
-    # Both gates move with 1 ns from the same moment: TX passes 0.5 V at
-    # ln(1.8 / 1.3) ns and RX falls below it at ln(1.8 / 0.5) ns.
-    expected = math.log(1.8 / 0.5) - math.log(1.8 / 1.3)
-    assert values["both_on_ns"] == pytest.approx(expected, abs=0.005)
+def test_settling_worst_both_orders():
+    first = {"settle_0_31_ns": 12.0, "overshoot_0_31_db": 0.1,
+             "settle_16_15_ns": 9.0, "overshoot_16_15_db": 0.45}
+    last = {"settle_0_31_ns": 7.0, "overshoot_0_31_db": 0.3,
+            "settle_16_15_ns": 14.0, "overshoot_16_15_db": 0.05}
+    assert settling.worst(first) == {"settle_ns": 12.0, "overshoot_db": 0.45}
+    assert settling.worst(last) == {"settle_ns": 14.0, "overshoot_db": 0.3}
 
 
-def test_settling_break_before_make(tmp_path):
-    time, columns = settling_table(tx_start=3e-9)
-    table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
-                                settling.COLUMNS)
-    assert settling.figures(table)["both_on_ns"] == 0.0
+def test_settling_worst_needs_pairs():
+    with pytest.raises(settling.BenchError, match="no complete set"):
+        settling.worst({"settle_0_31_ns": 12.0})
 
 
 def test_settling_not_settled(tmp_path):
-    shapes = ((0.0, 20e-9),) + WORST_FIRST[1:]
-    time, columns = settling_table(shapes=shapes)
-    table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
-                                settling.COLUMNS)
     with pytest.raises(settling.BenchError, match="not settled"):
-        settling.figures(table)
+        settling_figures(tmp_path, (4, 3), shape=(2.0, 5e-9), stop=20e-9)
 
 
 def test_settling_stuck_pin(tmp_path):
-    """d2 never leaves 0, so the pins visit state 11 in place of 15."""
-    time, columns = settling_table()
+    """d2 never leaves 0, so the pins go from 3 to 0 in place of 3 to 4."""
+    time, columns = settling_table((3, 4))
     columns["v(d2_src)"] = np.zeros_like(time)
-    table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
-                                settling.COLUMNS)
-    with pytest.raises(settling.BenchError, match="visit the states 0, 16, 11, 16, 0"):
-        settling.figures(table)
+    path = write_table(tmp_path / "settling.txt", time, columns)
+    with pytest.raises(settling.BenchError, match="visit the states 3, 0; expected 3, 4"):
+        settling.figures(waveform.read_table(path, settling.COLUMNS), (3, 4))
+
+
+def test_settling_pins_never_change(tmp_path):
+    time, columns = settling_table((1, 2))
+    for bit in range(5):
+        columns[f"v(d{bit}_src)"] = np.full_like(time, VDD if bit == 0 else 0.0)
+    path = write_table(tmp_path / "settling.txt", time, columns)
+    with pytest.raises(settling.BenchError, match="never change"):
+        settling.figures(waveform.read_table(path, settling.COLUMNS), (1, 2))
 
 
 def test_settling_step_of_wrong_sign(tmp_path):
     """States 15 and 16 with their gains swapped, as a bit wired backwards gives."""
-    time, columns = settling_table(gain_db=lambda state: {15: -8.0, 16: -7.5}.get(state, -0.5 * state))
-    table = waveform.read_table(write_table(tmp_path / "settling.txt", time, columns),
-                                settling.COLUMNS)
     with pytest.raises(settling.BenchError, match="expected about"):
-        settling.figures(table)
+        settling_figures(tmp_path, (15, 16), gain_db=lambda state: {15: -8.0, 16: -7.5}[state])
 
 
 def test_settling_run_cut_short(tmp_path):
-    time, columns = settling_table(stop=190e-9)
+    time, columns = settling_table((2, 1), stop=12e-9)
     write_table(tmp_path / "settling.txt", time, columns)
     done = run_cli("settling", tmp_path)
     assert done.returncode != 0
-    assert "tx_en never rises" in done.stderr
+    assert "not settled" in done.stderr or "too little run" in done.stderr
     assert done.stdout == ""
 
 
@@ -627,3 +588,47 @@ def test_settling_missing_pin(tmp_path):
     assert done.returncode != 0
     assert "no column v(d3_src)" in done.stderr
     assert done.stdout == ""
+
+
+def test_settling_bad_change_argument(tmp_path):
+    time, columns = settling_table()
+    write_table(tmp_path / "settling.txt", time, columns)
+    done = subprocess.run([sys.executable, str(SCRIPTS / "settling.py"), str(tmp_path), "--change", "15"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "not two state numbers" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# settling_bench.py
+# ------------------------------------------------------------------------------
+
+def test_settling_bench_deck(tmp_path):
+    bench = load("settling_bench")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt atten_core rfc com d0 d1 d2 d3 d4 vdd vss\n.ends\n")
+    deck = bench.write_deck(tmp_path / "change_7_8", (7, 8), "header.spice", str(netlist),
+                            bench.defined_cells(netlist))
+    text = deck.read_text()
+    assert text.splitlines()[0] == "Minstep settling from state 7 to 8"
+    assert ".param from_state = 7" in text and ".param to_state   = 8" in text
+    # The hand-written levels are inlined, less the cell that the netlist supplies
+    assert ".subckt minstep " in text and ".subckt atten_core " not in text
+    assert "wrdata settling.txt" in text
+    assert (deck.parent / ".spiceinit").read_text() == bench.SPICEINIT
+
+
+def test_settling_bench_set():
+    bench = load("settling_bench")
+    assert len(set(bench.CHANGES)) == 10
+    for before, after in ((0, 31), (1, 2), (3, 4), (7, 8), (15, 16)):
+        assert (before, after) in bench.CHANGES and (after, before) in bench.CHANGES
+
+
+def test_settling_bench_outside_signoff(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    done = subprocess.run([sys.executable, str(SCRIPTS / "settling_bench.py")],
+                          capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR is not set" in done.stderr
