@@ -8,7 +8,7 @@ PYTHON   ?= python3
 BENCH    ?= sparams
 CORNER   ?= tt
 
-CELLS    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 spdt driver
+CELLS    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 spdt tr_driver driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/lvs/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
@@ -170,7 +170,7 @@ fit: setup
 # Each block's shortest bench at the corners that lie between the sign-off
 # ones. Outside CI; the figures are recorded in doc/design_notes.rst.
 CROSSINGS := ff_hot_1v62 ss_hot_rc_low ff_cold_rc_high tt_rc_high tt_rc_low
-CROSSING_BENCHES := sparams isolation power function
+CROSSING_BENCHES := sparams isolation power function tr
 
 crossings: setup netlist
 	@mkdir -p build/crossings
@@ -189,7 +189,7 @@ crossings: setup netlist
 # with it. Outside CI; the figures are recorded in doc/design_notes.rst.
 branch-run: setup netlist layout
 	@mkdir -p build/branch
-	cp build/xschem/spdt.spice build/xschem/driver.spice build/branch/
+	cp build/xschem/spdt.spice build/xschem/tr_driver.spice build/xschem/driver.spice build/branch/
 	signoff extract runs/branch_extract.toml $(BITS)
 	for bit in $(BITS); do \
 	    $(PYTHON) scripts/branch_resistance.py build/extracted/$$bit.spice build/xschem/$$bit.spice \

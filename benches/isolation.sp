@@ -14,9 +14,10 @@ Rtx     tx_src  tx_en   1k
 * bodies forward biased. Gmin stepping from the start reaches the true one.
 .option noopiter
 
+.include ../spice/tr_switch.spice
+
 * Cells
-xdrv    tx_en   tx_on   rx_on   vdd     vss     driver
-xsw     com     tx      rx      tx_on   rx_on   vdd     vss     spdt
+xsw     com     tx      rx      tx_en   vdd     vss     tr_switch
 
 * Ports
 V1      com     0       dc 0    ac 1    portnum=1   z0=50

@@ -2,8 +2,9 @@
 * model_spdt.inc   The T/R switch and its driver in each mode
 * ------------------------------------------------------------------------------
 
-xsw    com tx rx tx_on rx_on vdd 0 spdt
-xdrvsw tx_en tx_on rx_on vdd 0 driver
+.include ../spice/tr_switch.spice
+
+xsw com tx rx tx_en vdd 0 tr_switch
 
 vdd vdd 0 {vdd}
 

@@ -4,6 +4,7 @@
 
 .include atten_core.spice
 .include ind_q15.spice
+.include tr_switch.spice
 
 .subckt minstep rfc tx rx d0 d1 d2 d3 d4 tx_en vdd vss
 
@@ -17,7 +18,6 @@ xlrfc rfc vss ind_q15 l={l_rfc}
 xlcom com vss ind_q15 l={l_com}
 
 * T/R switch
-xsw    com tx rx tx_on rx_on vdd vss spdt
-xdrvsw tx_en tx_on rx_on vdd vss driver
+xsw com tx rx tx_en vdd vss tr_switch
 
 .ends minstep

@@ -12,10 +12,14 @@ C {devices/iopin.sym} -660 -1660 0 0 {name=p2 lab=tx}
 C {devices/iopin.sym} -660 -1620 0 0 {name=p3 lab=rx}
 C {devices/iopin.sym} -660 -1580 0 0 {name=p4 lab=tx_on}
 C {devices/iopin.sym} -660 -1540 0 0 {name=p5 lab=rx_on}
-C {devices/iopin.sym} -660 -1500 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -660 -1460 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -660 -1500 0 0 {name=p6 lab=tx_shunt_on}
+C {devices/iopin.sym} -660 -1460 0 0 {name=p7 lab=rx_shunt_on}
+C {devices/iopin.sym} -660 -1420 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -660 -1380 0 0 {name=p9 lab=vss}
 T {Every FET has a p-well of its own. A shared well per stack gave
 6 dB less isolation, because the body couples COM to the off port.} -300 -1700 0 0 0.3 0.3 {}
+T {The shunt stacks have controls of their own, so that the driver turns the
+off-going shunt on and the on-going shunt off before the on-going series arm.} -300 -1600 0 0 0.3 0.3 {}
 T {---- TX series ----} -400 -1450 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -1300 0 0 {name=R1
 W=0.35
@@ -253,8 +257,8 @@ L=19.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-N -300 -530 -300 -560 {lab=rx_on}
-C {devices/lab_pin.sym} -300 -560 0 0 {name=l49 sig_type=std_logic lab=rx_on}
+N -300 -530 -300 -560 {lab=tx_shunt_on}
+C {devices/lab_pin.sym} -300 -560 0 0 {name=l49 sig_type=std_logic lab=tx_shunt_on}
 N -300 -470 -300 -440 {lab=tx_shunt1_gate}
 C {devices/lab_pin.sym} -300 -440 0 0 {name=l50 sig_type=std_logic lab=tx_shunt1_gate}
 C {devices/lab_pin.sym} -320 -500 0 0 {name=l51 sig_type=std_logic lab=vss}
@@ -311,8 +315,8 @@ L=19.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-N -300 -230 -300 -260 {lab=rx_on}
-C {devices/lab_pin.sym} -300 -260 0 0 {name=l61 sig_type=std_logic lab=rx_on}
+N -300 -230 -300 -260 {lab=tx_shunt_on}
+C {devices/lab_pin.sym} -300 -260 0 0 {name=l61 sig_type=std_logic lab=tx_shunt_on}
 N -300 -170 -300 -140 {lab=tx_shunt2_gate}
 C {devices/lab_pin.sym} -300 -140 0 0 {name=l62 sig_type=std_logic lab=tx_shunt2_gate}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l63 sig_type=std_logic lab=vss}
@@ -370,8 +374,8 @@ L=19.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 1300 -530 1300 -560 {lab=tx_on}
-C {devices/lab_pin.sym} 1300 -560 0 0 {name=l73 sig_type=std_logic lab=tx_on}
+N 1300 -530 1300 -560 {lab=rx_shunt_on}
+C {devices/lab_pin.sym} 1300 -560 0 0 {name=l73 sig_type=std_logic lab=rx_shunt_on}
 N 1300 -470 1300 -440 {lab=rx_shunt1_gate}
 C {devices/lab_pin.sym} 1300 -440 0 0 {name=l74 sig_type=std_logic lab=rx_shunt1_gate}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=l75 sig_type=std_logic lab=vss}
@@ -428,8 +432,8 @@ L=19.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 1300 -230 1300 -260 {lab=tx_on}
-C {devices/lab_pin.sym} 1300 -260 0 0 {name=l85 sig_type=std_logic lab=tx_on}
+N 1300 -230 1300 -260 {lab=rx_shunt_on}
+C {devices/lab_pin.sym} 1300 -260 0 0 {name=l85 sig_type=std_logic lab=rx_shunt_on}
 N 1300 -170 1300 -140 {lab=rx_shunt2_gate}
 C {devices/lab_pin.sym} 1300 -140 0 0 {name=l86 sig_type=std_logic lab=rx_shunt2_gate}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l87 sig_type=std_logic lab=vss}
