@@ -61,6 +61,13 @@ build/lvs/atten_core.spice: spice/atten_core.spice $(BITS:%=build/lvs/%.spice) b
 	cat $(BITS:%=build/lvs/%.spice) build/lvs/driver.spice > $@
 	grep -v '^cw[0-9] ' spice/atten_core.spice >> $@
 
+# The T/R switch, the SPDT and its driver as one drawn cell
+build/xschem/tr_switch.spice: spice/tr_switch.spice build/xschem/spdt.spice build/xschem/tr_driver.spice
+	cat build/xschem/spdt.spice build/xschem/tr_driver.spice spice/tr_switch.spice > $@
+
+build/lvs/tr_switch.spice: spice/tr_switch.spice build/lvs/spdt.spice build/lvs/tr_driver.spice
+	cat build/lvs/spdt.spice build/lvs/tr_driver.spice spice/tr_switch.spice > $@
+
 # The drawn core as signoff/minstep.toml simulates it: Magic's extraction with
 # a pw2dn diode on each isolated body, sized from the drawn well, because
 # Magic's technology extracts no p-well to deep n-well junction. Each FET's
@@ -73,6 +80,15 @@ build/junctions/atten_core.spice: build/gds/atten_core.gds build/lvs/atten_core.
 	    -o build/junctions/atten_core.fingers.spice --schematic build/xschem/atten_core.spice
 	$(PYTHON) scripts/fingers.py build/junctions/atten_core.fingers.spice -o $@
 
+# The drawn T/R switch in the same way, as signoff/minstep_drawn.toml simulates it
+build/junctions/tr_switch.spice: build/gds/tr_switch.gds build/lvs/tr_switch.spice build/xschem/tr_switch.spice \
+        scripts/junctions.py
+	@mkdir -p build/junctions
+	signoff extract signoff/spdt.toml tr_switch
+	$(PYTHON) scripts/junctions.py build/extracted/tr_switch.spice build/gds/tr_switch.gds tr_switch \
+	    -o build/junctions/tr_switch.fingers.spice --schematic build/xschem/tr_switch.spice
+	$(PYTHON) scripts/fingers.py build/junctions/tr_switch.fingers.spice -o $@
+
 # The transient benches set the series resistance of every well diode that the
 # sign-off simulates, found by walking the hierarchy of its netlists.
 SIMULATED := $(shell grep -o 'build/junctions/[a-z_0-9]*\.spice' signoff/minstep.toml)
@@ -80,7 +96,8 @@ SIMULATED := $(shell grep -o 'build/junctions/[a-z_0-9]*\.spice' signoff/minstep
 build/diode_series.inc: signoff/minstep.toml scripts/diode_series.py $(NETLISTS) $(wildcard spice/*.spice) $(SIMULATED)
 	$(PYTHON) scripts/diode_series.py signoff/minstep.toml $@
 
-netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice build/diode_series.inc
+netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice build/diode_series.inc \
+        build/junctions/tr_switch.spice
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -94,11 +111,21 @@ $(DRAWN:%=build/gds/%.gds) &: mag/atten_core.tcl
 	@for cell in $(DRAWN); do grep -qx "GDS $$cell" build/mag/atten_core.log && test -s build/gds/$$cell.gds \
 	    || { cat build/mag/atten_core.log; echo "$$cell was not drawn"; rm -f $(DRAWN:%=build/gds/%.gds); exit 1; }; done
 
-layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
+# The T/R switch's script sources mag/atten_core.tcl for its procedures
+SWITCH_DRAWN := spdt tr_driver tr_switch
 
-# Picture of the core for the documents, drawn by KLayout's Python module
-layout-png: build/gds/atten_core.gds
+$(SWITCH_DRAWN:%=build/gds/%.gds) &: mag/tr_switch.tcl mag/atten_core.tcl
+	@mkdir -p build/mag/tr_switch build/gds
+	$(MAGIC) mag/tr_switch.tcl > build/mag/tr_switch.log 2>&1
+	@for cell in $(SWITCH_DRAWN); do grep -qx "GDS $$cell" build/mag/tr_switch.log && test -s build/gds/$$cell.gds \
+	    || { cat build/mag/tr_switch.log; echo "$$cell was not drawn"; rm -f $(SWITCH_DRAWN:%=build/gds/%.gds); exit 1; }; done
+
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice) $(SWITCH_DRAWN:%=build/gds/%.gds) build/lvs/tr_switch.spice
+
+# Pictures of the core and the T/R switch for the documents, drawn by KLayout's Python module
+layout-png: build/gds/atten_core.gds build/gds/tr_switch.gds
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/atten_core.gds atten_core -o doc/atten_core_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/tr_switch.gds tr_switch -o doc/tr_switch_layout.png --width 1200
 
 # One switch FET alone, for the study of its well junction
 study:

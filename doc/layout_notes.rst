@@ -200,3 +200,52 @@ Frame origins are put on the 5 nm grid. An origin between grid points lets the t
 The reach of a folded resistor is counted to the edge of its rpm (half its length plus 2.3 um). A reach of 2.1 um left the rpm of a shunt FET's gate resistor 0.84 um below R2's in bit_t1, which Magic joins with a 0.13 um sliver (rpm.1a).
 
 The driver's pfet row sits 5.0 um above its nfet row, so that the pfet's own n-well keeps 0.34 um from the nfet diffusion and the facing gate pads keep their poly and mcon spacing. A met1 piece joins the two facing pads.
+
+1.11 T/R switch
+---------------
+
+tr_switch (the SPDT and its break-before-make driver) is drawn by mag/tr_switch.tcl, which sources mag/atten_core.tcl for its procedures, stops before that file's own cells, and writes spdt, tr_driver and tr_switch to build/gds (``make layout``). The eight FETs of the SPDT lie in one row under the line, each in its own p-well in deep n-well as in the core. Their gate and body resistors are folded under them, on the side away from the line, where they start from the same gate bar and body strip as in the core. From COM outward each side holds series1, series2, shunt1 and shunt2, mirrored in turn, so the met5 line runs along the upper band strips (COM, TX and RX) and the series and shunt mid nodes lie on the lower ones. Each shunt2 takes its far band down to the vss rail on met5.
+
+Below the resistors each side has a series and a shunt control bus on met2, which the gate resistors reach on met3, and every body resistor drops on met3 to the rail of substrate taps and met1 to met5 at the bottom. The n-tap rings meet one met2 vdd line above the row. The driver stands in the room between the buses and the rail, centred under COM, with its vss rail on the SPDT's. Its gates form columns of a pfet over an nfet, its resistors stand in the nfet row, and every net with more than one pin runs on a met4 track in the channel between the two rows. The four outputs rise on met3 to their buses, and vdd comes down on met4 between the two series1 FETs.
+
+The following table gives the ports of the top cell.
+
+==========  =======  ========================================================
+Port        Layer    Place
+==========  =======  ========================================================
+com         met5     top of the stub above the line, between the series1 FETs
+tx, rx      met5     line between series2 and shunt1 of each side
+tx_en       met4     input track of the driver
+vdd         met2     west end of the vdd line above the row
+vss         met5     west end of the rail
+==========  =======  ========================================================
+
+tr_switch is clean in KLayout's and Magic's rules and matches build/lvs/tr_switch.spice (54 devices, 6 ports), and ``signoff run signoff/spdt.toml`` ends in SIGNOFF PASS. spdt and tr_driver alone are clean and match their LVS netlists as well (scratch configurations, ``signoff run CONFIG --only drc,lvs``). The next table gives the figures of that run and of ``signoff extract``, each node's wiring being the sum of its extracted capacitors.
+
+=====================================  ==============================
+Figure                                 Value
+=====================================  ==============================
+area (tr_switch.area_um2)              15877 um2 (282.9 x 56.1 um)
+of it, the driver                      1807 um2 (77.9 x 23.2 um)
+wiring (tr_switch.wiring_fF)           1683.6 fF
+com                                    215.1 fF
+tx, rx                                 141.8 fF each
+across each series FET                 85.2 fF
+across each shunt1 FET                 25.8 fF
+com to vss and vdd                     6.0 fF, 6.4 fF
+=====================================  ==============================
+
+The spdt cell alone has the same outline, with the driver's room left empty. The picture doc/tr_switch_layout.png is made by ``make layout-png``.
+
+Nearly all of the port capacitance lies across the FETs, between the generator's stripes and the bands, as in the core's Ms (section 1.5). Leaving shunt1 out from under the line moved the return loss by 0.02 dB only.
+
+scripts/junctions.py finds the 8 isolated bodies of tr_switch through the instance xsw. A series FET's well measures 299.7 um2 and 95.6 um against the schematic's 306.8 um2 and 71.3 um, and a shunt FET's 100.2 um2 and 41.9 um against 121.6 um2 and 45.3 um. build/junctions/tr_switch.spice holds Magic's netlist with those diodes and the fingers merged, and signoff/minstep_drawn.toml simulates it with the core's.
+
+1.12 Traps of the T/R switch
+----------------------------
+
+A FET of the driver with fingers under 1.8 um has one via1 per stripe at its middle, which must measure 0.26 by 0.32 um (via.5a).
+
+The driver's met2 source bars first ended 0.2 um above the SPDT's wide met2 rail (m2.3ab asks 0.28 um). The driver now sits 0.2 um into the rail, so its bars meet the rail's met2 and its own via1 cuts stay clear of the rail's (via.2).
+
+A configuration of kind models that is run over several corners needs a schematic on every ``[[cell]]``, also one given by ``netlist``, and fails with "tr_switch has no schematic" where a run at one corner goes through. Each cell of signoff/minstep_drawn.toml therefore names its xschem netlist too.

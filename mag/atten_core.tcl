@@ -235,6 +235,13 @@ proc plan {sizes} {
         set reach [expr {max($reach, $piece / 2.0 + 2.3)}]
     }
     dict set p reach_y $reach
+    # resistors drawn below the FET: their centre line, and the lowest edge of their rpm
+    set low 0.0
+    foreach part {gate body} {
+        set low [expr {max($low, [lindex [dict get $p $part] 1] / 2.0 + 2.3)}]
+    }
+    dict set p chain_y [snap5 [expr {-([dict get $p edge_y] + $::chain_gap + $low)}]]
+    dict set p depth [expr {[dict get $p edge_y] + $::chain_gap + 2.0 * $low}]
     return $p
 }
 
@@ -258,11 +265,21 @@ proc chain {count piece start direction} {
     return [list $x $y]
 }
 
+# The same chain centred at y in the current frame
+proc chain_at {y count piece start direction} {
+    set frame_y $::frame_y
+    set ::frame_y [snap5 [expr {$frame_y + $y}]]
+    lassign [chain $count $piece $start $direction] x end
+    set ::frame_y $frame_y
+    return [list $x [expr {$end + $y}]]
+}
+
 # Drawn in the current frame with the FET at (0, 0). Band a joins the even diffusion
 # stripes and leaves at -x, band b the odd ones and leaves at +x, each on met2 to met4
 # and ending in a met5 pad over the n-well ring. The gate resistor lies at -x, the body
-# resistor at +x. Returns the pads' centres in absolute um.
-proc rf_fet {sizes body_name} {
+# resistor at +x, or with resistors "below" both lie under the FET, folded inward from
+# its sides. Returns the pads' centres in absolute um.
+proc rf_fet {sizes body_name {resistors beside}} {
     set p [plan $sizes]
     dict with p {}
 
@@ -314,26 +331,35 @@ proc rf_fet {sizes body_name} {
     erase nwell
     paint pwell
 
+    # gate resistor at -x and body resistor at +x, beside the FET or folded inward under it
+    set strip [expr {-($guard_y - 0.085)}]
+    if {$resistors eq "below"} {
+        lassign [list $chain_y [expr {-$edge_x + 0.6}] [expr {$edge_x - 0.6}] -1] level gate_start body_start way
+    } else {
+        lassign [list 0.0 [expr {-$edge_x - $::chain_gap}] [expr {$edge_x + $::chain_gap}] 1] level gate_start body_start way
+    }
+
     # gate resistor: from the gate bar out along y = 0, then down to its first end
     lassign $gate count piece
-    set gate_end [chain $count $piece [expr {-$edge_x - $::chain_gap}] -1]
-    set foot [expr {$piece / 2.0 + 1.75}]
+    set gate_end [chain_at $level $count $piece $gate_start [expr {-$way}]]
+    set foot [expr {-$level + $piece / 2.0 + 1.75}]
     rect m1 [expr {-$edge_x - 0.55}] -0.15 [expr {$bar + 0.3}] 0.15
     rect m1 [expr {-$edge_x - 0.55}] [expr {-$foot - 0.3}] [expr {-$edge_x - 0.25}] 0.15
-    rect m1 [expr {-$edge_x - $::chain_gap - 0.125}] [expr {-$foot - 0.3}] [expr {-$edge_x - 0.25}] -$foot
+    rect m1 [expr {$gate_start - $way * 0.125}] [expr {-$foot - 0.3}] [expr {-$edge_x - 0.25}] -$foot
 
     # body resistor: from the strip along the guard ring's lower side
     lassign $body count piece
-    set body_end [chain $count $piece [expr {$edge_x + $::chain_gap}] 1]
-    set foot [expr {$piece / 2.0 + 1.75}]
-    set strip [expr {-($guard_y - 0.085)}]
+    set body_end [chain_at $level $count $piece $body_start $way]
+    set foot [expr {-$level + $piece / 2.0 + 1.75}]
     rect m1 [expr {$guard_x - 0.3}] [expr {$strip - 0.115}] [expr {$edge_x + 0.55}] [expr {$strip + 0.115}]
     rect m1 [expr {$edge_x + 0.25}] [expr {-$foot - 0.3}] [expr {$edge_x + 0.55}] [expr {$strip + 0.115}]
-    rect m1 [expr {$edge_x + 0.25}] [expr {-$foot - 0.3}] [expr {$edge_x + $::chain_gap + 0.125}] -$foot
+    rect m1 [expr {$edge_x + 0.25}] [expr {-$foot - 0.3}] [expr {$body_start + $way * 0.125}] -$foot
 
     # the body is named inside its own well, where scripts/junctions.py finds it
     tag $body_name m1 -0.5 [expr {$strip - 0.115}] 0.5 [expr {$strip + 0.115}]
 
+    set top [expr {$resistors eq "below" ? $edge_y : $reach_y}]
+    set bottom [expr {$resistors eq "below" ? $depth : $reach_y}]
     return [dict create \
         a       [at [expr {-$edge_x + 0.8}] $band_mid] \
         b       [at [expr {$edge_x - 0.8}] -$band_mid] \
@@ -341,7 +367,8 @@ proc rf_fet {sizes body_name} {
         ground  [at {*}$body_end] \
         vdd     [at 0 $tap_y] \
         vdd_x   [expr {$tap_x - 0.11}] \
-        above   [fy [expr {[dict get $p reach_y] + $::space / 2.0}]]]
+        above   [fy [expr {$top + $::space / 2.0}]] \
+        below   [fy -$bottom]]
 }
 
 # ------------------------------------------------------------------------------
@@ -692,11 +719,11 @@ proc finish {name} {
 
 # A cell that Magic has once written comes out of its next GDS without its
 # resistor layers, so each GDS is written by a fresh Magic from the saved cells.
-proc write_gds {} {
+proc write_gds {{folder ../gds}} {
     set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set rc [file join $kit sky130A libs.tech magic sky130A.magicrc]
     foreach name $::drawn {
-        exec magic -dnull -noconsole -rcfile $rc << "drc off\nload $name\ngds write ../gds/$name.gds\nquit -noprompt\n" > $name.gds.log 2>@1
+        exec magic -dnull -noconsole -rcfile $rc << "drc off\nload $name\ngds write $folder/$name.gds\nquit -noprompt\n" > $name.gds.log 2>@1
         puts "GDS $name"
     }
 }
@@ -1125,6 +1152,9 @@ proc core {name} {
     apin vss m5 $core_west [expr {$row - 2.0}] [expr {$core_west + 2.0}] [expr {$row - 0.3}]
     finish $name
 }
+
+# mag/tr_switch.tcl sources the procedures above and draws cells of its own
+if {[info exists procedures_only]} { return }
 
 # ------------------------------------------------------------------------------
 # Bits
