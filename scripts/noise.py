@@ -41,7 +41,12 @@ def complex_point(folder, name):
 
 
 def state_figures(folder, state, temp_c):
-    """(noise figure at T0, noise figure at the circuit's temperature, available loss), dB."""
+    """(noise figure at T0, noise figure at the circuit's temperature, available loss), dB.
+
+    The first is referred to the standard 290 K, the second to the circuit's
+    own temperature, at which a passive path's noise figure equals its
+    available loss.
+    """
     s21 = complex_point(folder, f"s21_{state}.txt")
     s22 = complex_point(folder, f"s22_{state}.txt")
     _, _, inoise = single_row(folder, f"noise_{state}.txt", ("frequency", "onoise", "inoise"))
@@ -58,12 +63,19 @@ def state_figures(folder, state, temp_c):
     return nf_t0, nf_own, avail_loss
 
 
+def passive_nf(avail_loss_db, temp_c):
+    """Noise figure at 290 K of a passive path of this available loss at temp_c."""
+    loss = 10 ** (avail_loss_db / 10)
+    return 10 * math.log10(1 + (loss - 1) * (temp_c + 273.15) / T0_K)
+
+
 def figures(folder, temp_c):
     values, gaps = {}, []
     for label, state in STATES.items():
         nf_t0, nf_own, avail_loss = state_figures(folder, state, temp_c)
         values[f"nf_{label}_db"] = nf_t0
         values[f"avail_loss_{label}_db"] = avail_loss
+        values[f"nf_passive_{label}_db"] = passive_nf(avail_loss, temp_c)
         values[f"nf_gap_{label}_db"] = nf_own - avail_loss
         gaps.append(abs(nf_own - avail_loss))
     values["nf_gap_db"] = max(gaps)

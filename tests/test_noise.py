@@ -55,6 +55,7 @@ def test_passive_path_at_its_own_temperature(tmp_path):
     # Referred to 290 K, a hot passive path is noisier than its loss
     hot = 1 + (10 ** 0.35 - 1) * (95 + 273.15) / 290
     assert found["nf_ref_db"] == pytest.approx(10 * math.log10(hot), abs=1e-5)
+    assert found["nf_passive_ref_db"] == pytest.approx(found["nf_ref_db"], abs=1e-5)
 
 
 @pytest.mark.parametrize("first, second", [(0.8, 1.0), (1.0, 0.8)])
@@ -68,6 +69,9 @@ def test_worst_gap_either_state(tmp_path, first, second):
     assert found["nf_gap_31_db"] == pytest.approx(gap_31, abs=1e-5)
     assert found["nf_gap_db"] == pytest.approx(max(abs(gap_ref), abs(gap_31)), abs=1e-5)
     assert found["nf_gap_db"] > 0.2
+    # At 290 K the passive figure is the loss itself, whatever the noise read
+    cold = values(run(tmp_path, "16.85"))
+    assert cold["nf_passive_31_db"] == pytest.approx(19.0, abs=1e-5)
 
 
 def test_gain_is_no_passive_path(tmp_path):
