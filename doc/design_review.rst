@@ -5,7 +5,7 @@
 1 Design review
 ===============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the requirements and the plan alone. A second reading of the plan later added two cases on extraction (R-1 and R-2). The design as built was reviewed once more before the corners closed and the core was drawn, from the specification, the plan, the netlists and the files of a full five-corner run, which added DR-10 to DR-15. The table below holds every finding, the fix taken and the test or run that covers it. A row whose part is not built yet names the entry of the pending list that holds it open.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the requirements and the plan alone. A second reading of the plan later added two cases on extraction (R-1 and R-2). The design as built was reviewed once more before the corners closed and the core was drawn, from the specification, the plan, the netlists and the files of a full five-corner run, which added DR-10 to DR-15. The plan's later work (glitch-safe changes, break-before-make T/R switching, the T/R switch drawn, the control port and the phase shifter) was reviewed in the same way before any of it was built, which added DR-16 to DR-20. The table below holds every finding, the fix taken and the test or run that covers it. A row whose part is not built yet names the entry of the pending list that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - Rg of ten times the off-state reactance forces Rg Cg to at least 3 ns, and on a tx_en edge both series FETs of the SPDT conduct for about 3 ns.
      - minor
      - Rg is set from the off-state Cgs, settling is budgeted at 12 ns typical, and the settling bench prints the window in which both series FETs conduct. The datasheet states that tx_en changes with RF off.
-     - Stretch row settling and its figure both_on_ns.
+     - Project rows tr_leak and tr_settle (tr bench, every corner), which replace the overlap window that the settling bench printed before the driver became break-before-make.
    * - DR-8
      - The classic resistor equations ignore each bit's own reference loss, so every step is short and state 31 misses by 1.5 dB.
      - minor
@@ -95,9 +95,34 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The settling bench toggles d4 alone, so the 15 to 16 carry and any overshoot of the gain are not measured.
      - minor
      - The bench also changes state 15 to 16 and back, and prints the largest excursion above the final value.
-     - Stretch row settling and the script's tests.
+     - Stretch row settling and project row glitch (settling bench, ten changes, every corner), and the script's tests.
    * - DR-15
      - The schematics were written by a Python writer that overwrote any edit, with each resistor bank as up to 43 instances.
      - minor
      - The writer and its rebuilt check are gone. The committed .sch files are the sources, and each bank is one instance array, which keeps a mismatch draw per unit.
      - Row monotonic (mismatch bench, 20 samples).
+   * - DR-16
+     - On 16 to 15 at ss_hot the gain rises 2.0 dB above its final value and the rise decays with the gates' time constant of about 4 ns, so a one-sided delay long enough to hide it leaves the bypassing changes at about 20 ns, on the settling limit.
+     - serious
+     - Each bit driver moves its bit toward attenuation at once and toward bypass after a delay (att = in OR in delayed), and the gates' transitions are shortened first.
+     - Project row glitch and stretch row settling (settling bench, ten changes, every corner), the budget figures in doc/design_notes.rst, and the delay fault.
+   * - DR-17
+     - A latch that is transparent in serial mode loads every chip on a shared bus, and so do words of the wrong length or with nonzero top bits.
+     - serious
+     - Belongs to the control port. Only parallel mode has a transparent latch, and a serial word loads on the rising edge of le only when its count, address and top bits are right.
+     - Not built yet: the control port is open in signoff/pending.
+   * - DR-18
+     - The whole circuit with its logic ran at tt alone, so the tight timing of the drivers at ss_hot and ff_cold is unseen with the logic in the loop.
+     - serious
+     - Belongs to the control port. The function bench runs with the control port in the loop at every corner.
+     - Not built yet: the control port is open in signoff/pending.
+   * - DR-19
+     - Simulating the drawn SPDT in signoff/minstep.toml drops the specification's own case, and the drawn stacks spend return loss that no budget holds.
+     - serious
+     - signoff/minstep.toml stays as specified, with the core extracted and the T/R switch as schematic. signoff/minstep_drawn.toml runs the path with both drawn cells, and the drawn T/R switch may take at most 1 dB of return loss.
+     - Rows of signoff/minstep_drawn.toml (sparams and isolation benches on both drawn cells, every corner).
+   * - DR-20
+     - The CPU of the later work was counted at a third of its size, so CI could pass 30 minutes unnoticed.
+     - serious
+     - The CPU and wall time of every added bench are measured and recorded, and long transients are split into short decks that run side by side.
+     - The CPU table in doc/design_notes.rst and the CI wall time in the README.

@@ -13,6 +13,8 @@ C {devices/iopin.sym} -660 -1620 0 0 {name=p3 lab=att}
 C {devices/iopin.sym} -660 -1580 0 0 {name=p4 lab=att_b}
 C {devices/iopin.sym} -660 -1540 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -660 -1500 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} -660 -1460 0 0 {name=p7 lab=kick}
+C {devices/iopin.sym} -660 -1420 0 0 {name=p8 lab=kick_b}
 T {Sizes from the fit of design/fit.py, whole chain at the five sign-off corners
 and two crossings, with the passives at their own corners. Ron is about
 900 ohm um / W at tt. The capacitors marked as wiring are estimates from the
@@ -375,3 +377,247 @@ C {devices/lab_pin.sym} 2300 -1610 0 0 {name=l200 sig_type=std_logic lab=in}
 N 2300 -1520 2300 -1490 {lab=out}
 C {devices/lab_pin.sym} 2300 -1490 0 0 {name=l201 sig_type=std_logic lab=out}
 T {Ms drain to source, drawn finger stripes} 2330 -1570 0 0 0.25 0.25 {}
+T {---- Speed-up switches ----} -400 650 0 0 0.4 0.4 {}
+T {Each switched Rg has an n and a p switch across it, which conduct only while the driver's kick pulse
+lasts, 1.7 to 4 ns after every edge of att. The switches of the bit share their gate and body
+nets, and each net returns to its rail through a resistor, so the switches follow the gate nodes'
+RF and stay off at the RF peaks (design notes, 1.16).} -400 700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 950 0 0 {name=M11
+W=0.49
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -380 920 -380 890 {lab=att_b}
+C {devices/lab_pin.sym} -380 890 0 1 {name=l301 sig_type=std_logic lab=att_b}
+N -380 980 -380 1010 {lab=series_gate}
+C {devices/lab_pin.sym} -380 1010 0 1 {name=l302 sig_type=std_logic lab=series_gate}
+C {devices/lab_pin.sym} -420 950 0 0 {name=l303 sig_type=std_logic lab=kick_n_gate}
+C {devices/lab_pin.sym} -380 950 0 1 {name=l304 sig_type=std_logic lab=kick_n_body}
+T {W 0.49: W(M1) / 356, about Rg / 7 at tt. A larger switch
+rings the line on the gate edge at ff_cold} -340 930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 1250 0 0 {name=M12
+W=1.24
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -380 1220 -380 1190 {lab=att_b}
+C {devices/lab_pin.sym} -380 1190 0 1 {name=l305 sig_type=std_logic lab=att_b}
+N -380 1280 -380 1310 {lab=series_gate}
+C {devices/lab_pin.sym} -380 1310 0 1 {name=l306 sig_type=std_logic lab=series_gate}
+C {devices/lab_pin.sym} -420 1250 0 0 {name=l307 sig_type=std_logic lab=kick_p_gate}
+C {devices/lab_pin.sym} -380 1250 0 1 {name=l308 sig_type=std_logic lab=kick_p_body}
+T {W 1.24: W(M1) / 142, about Rg / 4 at tt} -340 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 950 0 0 {name=M13
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 520 920 520 890 {lab=att}
+C {devices/lab_pin.sym} 520 890 0 1 {name=l309 sig_type=std_logic lab=att}
+N 520 980 520 1010 {lab=shunt1_gate}
+C {devices/lab_pin.sym} 520 1010 0 1 {name=l310 sig_type=std_logic lab=shunt1_gate}
+C {devices/lab_pin.sym} 480 950 0 0 {name=l311 sig_type=std_logic lab=kick_n_gate}
+C {devices/lab_pin.sym} 520 950 0 1 {name=l312 sig_type=std_logic lab=kick_n_body}
+T {W 0.42: W(M4) / 356, held at the least width, about Rg / 55 at tt. A larger switch
+rings the line on the gate edge at ff_cold} 560 930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1250 0 0 {name=M14
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 520 1220 520 1190 {lab=att}
+C {devices/lab_pin.sym} 520 1190 0 1 {name=l313 sig_type=std_logic lab=att}
+N 520 1280 520 1310 {lab=shunt1_gate}
+C {devices/lab_pin.sym} 520 1310 0 1 {name=l314 sig_type=std_logic lab=shunt1_gate}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=l315 sig_type=std_logic lab=kick_p_gate}
+C {devices/lab_pin.sym} 520 1250 0 1 {name=l316 sig_type=std_logic lab=kick_p_body}
+T {W 0.42: W(M4) / 142, held at the least width, about Rg / 13 at tt} 560 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 950 0 0 {name=M15
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1420 920 1420 890 {lab=att}
+C {devices/lab_pin.sym} 1420 890 0 1 {name=l317 sig_type=std_logic lab=att}
+N 1420 980 1420 1010 {lab=shunt2_gate}
+C {devices/lab_pin.sym} 1420 1010 0 1 {name=l318 sig_type=std_logic lab=shunt2_gate}
+C {devices/lab_pin.sym} 1380 950 0 0 {name=l319 sig_type=std_logic lab=kick_n_gate}
+C {devices/lab_pin.sym} 1420 950 0 1 {name=l320 sig_type=std_logic lab=kick_n_body}
+T {W 0.42: W(M5) / 356, held at the least width, about Rg / 55 at tt. A larger switch
+rings the line on the gate edge at ff_cold} 1460 930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1250 0 0 {name=M16
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1420 1220 1420 1190 {lab=att}
+C {devices/lab_pin.sym} 1420 1190 0 1 {name=l321 sig_type=std_logic lab=att}
+N 1420 1280 1420 1310 {lab=shunt2_gate}
+C {devices/lab_pin.sym} 1420 1310 0 1 {name=l322 sig_type=std_logic lab=shunt2_gate}
+C {devices/lab_pin.sym} 1380 1250 0 0 {name=l323 sig_type=std_logic lab=kick_p_gate}
+C {devices/lab_pin.sym} 1420 1250 0 1 {name=l324 sig_type=std_logic lab=kick_p_body}
+T {W 0.42: W(M5) / 142, held at the least width, about Rg / 13 at tt} 1460 1230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1600 0 0 {name=R21
+W=0.35
+L=41.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+N -400 1570 -400 1540 {lab=kick}
+C {devices/lab_pin.sym} -400 1540 0 0 {name=l325 sig_type=std_logic lab=kick}
+N -400 1630 -400 1660 {lab=kick_n_gate}
+C {devices/lab_pin.sym} -400 1660 0 0 {name=l326 sig_type=std_logic lab=kick_n_gate}
+C {devices/lab_pin.sym} -420 1600 0 0 {name=l327 sig_type=std_logic lab=vss}
+T {42.6 kohm: about 3 x the reactance of the n switches' gates at 3.3 GHz} -370 1580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 500 1600 0 0 {name=R22
+W=0.35
+L=28.9
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 500 1570 500 1540 {lab=kick_b}
+C {devices/lab_pin.sym} 500 1540 0 0 {name=l328 sig_type=std_logic lab=kick_b}
+N 500 1630 500 1660 {lab=kick_p_gate}
+C {devices/lab_pin.sym} 500 1660 0 0 {name=l329 sig_type=std_logic lab=kick_p_gate}
+C {devices/lab_pin.sym} 480 1600 0 0 {name=l330 sig_type=std_logic lab=vss}
+T {29.7 kohm: about 3 x the reactance of the p switches' gates at 3.3 GHz} 530 1580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1600 0 0 {name=R23
+W=0.35
+L=41.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1400 1570 1400 1540 {lab=kick_n_body}
+C {devices/lab_pin.sym} 1400 1540 0 0 {name=l331 sig_type=std_logic lab=kick_n_body}
+N 1400 1630 1400 1660 {lab=vss}
+C {devices/lab_pin.sym} 1400 1660 0 0 {name=l332 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l333 sig_type=std_logic lab=vss}
+T {42.6 kohm: about 3 x the reactance of the n switches' bodies at 3.3 GHz} 1430 1580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 1600 0 0 {name=R24
+W=0.35
+L=28.9
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2300 1570 2300 1540 {lab=vdd}
+C {devices/lab_pin.sym} 2300 1540 0 0 {name=l334 sig_type=std_logic lab=vdd}
+N 2300 1630 2300 1660 {lab=kick_p_body}
+C {devices/lab_pin.sym} 2300 1660 0 0 {name=l335 sig_type=std_logic lab=kick_p_body}
+C {devices/lab_pin.sym} 2280 1600 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {29.7 kohm: about 3 x the reactance of the p switches' bodies at 3.3 GHz} 2330 1580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/diode.sym} 3200 1600 0 0 {name=D11
+model=model__parasitic__diode_pw2dn
+area=27
+perim=36
+spiceprefix=X
+lvs_ignore=open
+}
+N 3200 1570 3200 1540 {lab=vdd}
+C {devices/lab_pin.sym} 3200 1540 0 1 {name=l337 sig_type=std_logic lab=vdd}
+N 3200 1630 3200 1660 {lab=kick_n_body}
+C {devices/lab_pin.sym} 3200 1660 0 1 {name=l338 sig_type=std_logic lab=kick_n_body}
+T {pw2dn: 3 p-wells of 3 x 3 um} 3230 1580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/diode.sym} 4100 1600 0 0 {name=D12
+model=model__parasitic__diode_ps2dn
+area=36
+perim=42
+spiceprefix=X
+lvs_ignore=open
+}
+N 4100 1570 4100 1540 {lab=kick_p_body}
+C {devices/lab_pin.sym} 4100 1540 0 1 {name=l339 sig_type=std_logic lab=kick_p_body}
+N 4100 1630 4100 1660 {lab=vss}
+C {devices/lab_pin.sym} 4100 1660 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {ps2dn: 3 n-wells of 3 x 4 um to the substrate. The kit
+has no model of that junction, and ps2dn is the nearest} 4130 1580 0 0 0.25 0.25 {}
+T {---- Wiring of the switch nets ----} -400 1850 0 0 0.4 0.4 {}
+C {devices/capa.sym} -400 2050 0 0 {name=C21
+m=1
+value=6.7f
+lvs_ignore=open}
+N -400 2020 -400 1990 {lab=kick_n_gate}
+C {devices/lab_pin.sym} -400 1990 0 0 {name=l401 sig_type=std_logic lab=kick_n_gate}
+N -400 2080 -400 2110 {lab=vss}
+C {devices/lab_pin.sym} -400 2110 0 0 {name=l402 sig_type=std_logic lab=vss}
+T {kick_n_gate: 79 um of met1 across the bit} -370 2030 0 0 0.25 0.25 {}
+C {devices/capa.sym} 500 2050 0 0 {name=C22
+m=1
+value=6.7f
+lvs_ignore=open}
+N 500 2020 500 1990 {lab=kick_p_gate}
+C {devices/lab_pin.sym} 500 1990 0 0 {name=l403 sig_type=std_logic lab=kick_p_gate}
+N 500 2080 500 2110 {lab=vss}
+C {devices/lab_pin.sym} 500 2110 0 0 {name=l404 sig_type=std_logic lab=vss}
+T {kick_p_gate: 79 um of met1 across the bit} 530 2030 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1400 2050 0 0 {name=C23
+m=1
+value=6.7f
+lvs_ignore=open}
+N 1400 2020 1400 1990 {lab=kick_n_body}
+C {devices/lab_pin.sym} 1400 1990 0 0 {name=l405 sig_type=std_logic lab=kick_n_body}
+N 1400 2080 1400 2110 {lab=vss}
+C {devices/lab_pin.sym} 1400 2110 0 0 {name=l406 sig_type=std_logic lab=vss}
+T {kick_n_body: 79 um of met1 across the bit} 1430 2030 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2300 2050 0 0 {name=C24
+m=1
+value=6.7f
+lvs_ignore=open}
+N 2300 2020 2300 1990 {lab=kick_p_body}
+C {devices/lab_pin.sym} 2300 1990 0 0 {name=l407 sig_type=std_logic lab=kick_p_body}
+N 2300 2080 2300 2110 {lab=vss}
+C {devices/lab_pin.sym} 2300 2110 0 0 {name=l408 sig_type=std_logic lab=vss}
+T {kick_p_body: 79 um of met1 across the bit} 2330 2030 0 0 0.25 0.25 {}
