@@ -11,12 +11,16 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build"}]
 # FETs: width, fingers, gate resistor length, body resistor length (um)
 # R1 and R2 banks of res_high_po: unit count, unit length, unit width (um)
 # Cc: MIM side (um)
+# Speed-up switches, Ms first: nfet and pfet widths (um)
+# Their gate and body resistors: n gate, p gate, n body, p body lengths (um)
 set pi8(series)     {100.0  20  23.2   41.0}
 set pi8(track)      { 31.2   6  76.3   77.0}
 set pi8(shunt)      { 39.6   8  59.9   60.0}
 set pi8(r1)         {3 1.197}
 set pi8(r2)         {2 2.377}
 set pi8(cc)         7.27
+set pi8(kick)       {{0.42 0.70} {0.42 0.42} {0.42 0.42} {0.42 0.42} {0.42 0.42}}
+set pi8(kick_r)     {28.7 25.6 28.7 25.6}
 
 set pi4(series)     {131.0  26  17.5   41.0}
 set pi4(track)      { 65.0  13  36.2   41.0}
@@ -24,24 +28,32 @@ set pi4(shunt)      { 20.0   4 119.5  120.0}
 set pi4(r1)         {5 0.654}
 set pi4(r2)         {2 5.65}
 set pi4(cc)         4.43
+set pi4(kick)       {{0.42 0.92} {0.42 0.42} {0.42 0.42} {0.42 0.42} {0.42 0.42}}
+set pi4(kick_r)     {28.7 23.6 28.7 23.6}
 
 set t2(series)      {175.9  35  12.8   41.0}
 set t2(track)       {193.2  39  11.6   41.0}
 set t2(shunt)       { 20.0   4 119.5  120.0}
 set t2(r2)          {2 1.056 5.73}
 set t2(cc)          2.00
+set t2(kick)        {{0.49 1.24} {0.42 0.42} {0.42 0.42}}
+set t2(kick_r)      {41.8 28.9 41.8 28.9}
 
 set t1(series)      {102.2  20  22.7   41.0}
 set t1(track)       {301.1  60   7.1   41.0}
 set t1(shunt)       { 20.0   4 119.5  120.0}
 set t1(r2)          {2 6.049 5.73}
 set t1(cc)          6.13
+set t1(kick)        {{0.42 0.72} {0.42 0.42} {0.42 0.42}}
+set t1(kick_r)      {43.6 36.9 43.6 36.9}
 
 set t0p5(series)    {195.2  39  11.5   41.0}
 set t0p5(track)     {400.8  80   5.1   41.0}
 set t0p5(shunt)     {600.0 120   3.1   41.0}
 set t0p5(r2)        {1 2.701 2.85}
 set t0p5(cc)        5.70
+set t0p5(kick)      {{0.55 1.37} {1.69 4.23} {1.69 4.23}}
+set t0p5(kick_r)    {15.6 5.0 15.6 5.0}
 
 # ------------------------------------------------------------------------------
 # Layout constants
@@ -66,7 +78,7 @@ set space           1.00
 set deep_space      6.32
 set line_width      4.00
 set rail_width      2.00
-set margin          2.20
+set margin          3.00
 
 # met4 to met5 joins are this long, which holds three via4 cuts
 set via4_run        4.62
@@ -343,6 +355,7 @@ proc rf_fet {sizes body_name {resistors beside}} {
     lassign $gate count piece
     set gate_end [chain_at $level $count $piece $gate_start [expr {-$way}]]
     set foot [expr {-$level + $piece / 2.0 + 1.75}]
+    set foot_gate $foot
     rect m1 [expr {-$edge_x - 0.55}] -0.15 [expr {$bar + 0.3}] 0.15
     rect m1 [expr {-$edge_x - 0.55}] [expr {-$foot - 0.3}] [expr {-$edge_x - 0.25}] 0.15
     rect m1 [expr {$gate_start - $way * 0.125}] [expr {-$foot - 0.3}] [expr {-$edge_x - 0.25}] -$foot
@@ -362,6 +375,8 @@ proc rf_fet {sizes body_name {resistors beside}} {
     set bottom [expr {$resistors eq "below" ? $depth : $reach_y}]
     return [dict create \
         a       [at [expr {-$edge_x + 0.8}] $band_mid] \
+        node    [at [expr {-$edge_x - 0.4}] [expr {-$foot_gate - 0.15}]] \
+        edge    [ordered [list [fx -$edge_x] [fy -$edge_y] [fx $edge_x] [fy $edge_y]]] \
         b       [at [expr {$edge_x - 0.8}] -$band_mid] \
         control [at {*}$gate_end] \
         ground  [at {*}$body_end] \
@@ -465,11 +480,18 @@ proc tap_up {point upper} {
 # vss rail of substrate taps and met1 to met5, att rail above it on met2.
 # Above met1 the vss rail leaves the west margin free, where the driver's lines
 # and vdd come up into the bit.
-proc rails {west east vss_y att_y} {
+proc rails {west east vss_y att_y {gaps {}}} {
     set low [expr {$vss_y - $::rail_width / 2.0}]
     set high [expr {$vss_y + $::rail_width / 2.0}]
     arect m1 $west [expr {$low - 0.7}] $east $high
-    astack m1 m5 [expr {$west + $::margin}] $low $east $high
+    set start [expr {$west + $::margin}]
+    astack m1 m2 $start $low $east $high
+    astack m4 m5 $start $low $east $high
+    foreach x [concat [lsort -real $gaps] $east] {
+        set end [expr {$x == $east ? $east : $x - 0.7}]
+        astack m2 m4 $start $low $end $high
+        set start [expr {$x + 0.7}]
+    }
     ptap $west [expr {$low - 0.6}] $east [expr {$low - 0.43}]
     apin att m2 [expr {$west + 1.0}] [expr {$att_y - 0.25}] [expr {$east - 1.0}] [expr {$att_y + 0.25}]
     return [list $low $high]
@@ -568,8 +590,9 @@ proc pi_bit {name sizes} {
         set lower($side) [rf_fet $size(shunt) shunt_${side}2_body]
     }
 
-    # outline
+    # outline, at least as wide as the driver below
     set west [expr {min($r1_x - $r1_half, -$stack_x - [dict get $sh gate_span], -$r2_x - $r2_half) - 3.0}]
+    set west [expr {min($west, -$::bit_half)}]
     set east [expr {-$west}]
     set rail_top [expr {$lower_y - [dict get $sh reach_y] - $space}]
     set att_y [expr {$rail_top - 0.6}]
@@ -630,8 +653,9 @@ proc pi_bit {name sizes} {
         stack_tail $upper($side) $lower($side) $vss_y
     }
 
-    lassign [rails $west $east $vss_y $att_y] rail_low rail_high
-    set ::edges($name) [list $west $east $rail_low $rail_high $att_y [lindex [dict get $s control] 1]]
+    set switched [list $s $upper(in) $lower(in) $upper(out) $lower(out)]
+    set gaps [lmap fet [lrange $switched 1 end] {node_line $fet}]
+    lassign [rails $west $east $vss_y $att_y $gaps] rail_low rail_high
 
     # gate and body resistor ends
     set column_vdd [expr {$west + 0.5}]
@@ -686,6 +710,9 @@ proc pi_bit {name sizes} {
     }
 
     vdd_lines [list $s $t $upper(in) $upper(out) $lower(in) $lower(out)] $column_vdd
+    set bottom [speedup $switched {att_b att att att att} $size(kick) $size(kick_r) $west $rail_low \
+        $::vdd_low($name) $att_y [expr {[lindex [dict get $s control] 1] + 0.25}]]
+    set ::edges($name) [list $west $east $bottom $rail_low]
     finish $name
 }
 
@@ -790,8 +817,8 @@ proc t_bit {name sizes} {
     set reach [expr {max($track_x + [dict get $mt gate_span], [dict get $ms gate_span], [dict get $ms body_span], \
         -$arm_x + $r2_x + $r2_half, -$arm_x + $stack_x + max([dict get $sh gate_span], [dict get $sh body_span]), \
         $arm_x - $stack_x + [dict get $sh body_span])}]
-    set west [expr {-$reach - 3.0}]
-    set east [expr {$reach + 3.0}]
+    set west [expr {min(-$reach - 3.0, -$::bit_half)}]
+    set east [expr {-$west}]
     set rail_top [expr {$lower_y - [dict get $sh reach_y] - $space}]
     set att_y [expr {$rail_top - 0.6}]
     set vss_y [expr {$att_y - 0.6 - $space}]
@@ -837,8 +864,9 @@ proc t_bit {name sizes} {
 
     stack_tail $upper $lower $vss_y
 
-    lassign [rails $west $east $vss_y $att_y] rail_low rail_high
-    set ::edges($name) [list $west $east $rail_low $rail_high $att_y [lindex [dict get $s control] 1]]
+    set switched [list $s $upper $lower]
+    set gaps [lmap fet [lrange $switched 1 end] {node_line $fet}]
+    lassign [rails $west $east $vss_y $att_y $gaps] rail_low rail_high
 
     set column_vdd [expr {$west + 0.5}]
     set column_vss [expr {$east - 0.5}]
@@ -893,34 +921,360 @@ proc t_bit {name sizes} {
     arect m2 [expr {$x - 0.25}] $att_y [expr {$x + 0.25}] $y
 
     vdd_lines [list $s $ti $to $upper $lower] $column_vdd
+    set bottom [speedup $switched {att_b att att} $size(kick) $size(kick_r) $west $rail_low \
+        $::vdd_low($name) $att_y [expr {[lindex [dict get $s control] 1] + 0.25}]]
+    set ::edges($name) [list $west $east $bottom $rail_low]
     finish $name
 }
 
 # ------------------------------------------------------------------------------
-# Gate driver: two inverters, att_b from in and att from att_b
+# Speed-up switches: an n and a p switch across each switched Rg
 # ------------------------------------------------------------------------------
 
-set driver(pfet)    {18.0 4}
-set driver(nfet)    { 6.0 2}
-set driver(width)   9.0
+# The switches of a bit lie in a row under its rails, as transmission gates in
+# columns: the nfets in one p-well in deep n-well, the pfets below them in an
+# n-well of their own, which only the body resistor ties to vdd, 4.5 um under
+# the deep n-well (nwell.7). The driver's outputs come up at the x of the
+# driver's pins, the gate nodes come down from each FET through gaps in the
+# vss rail's met3, and the bit's own att and att_b lines keep to the margin.
 
-# Rows from the driver's lower left corner (um)
-set driver(nfet_y)  3.2
-set driver(pfet_y)  8.2
-set driver(vdd_y)   11.2
-set driver(att_y)   12.7
-set driver(top)     13.0
+set kick(column)    6.30
+set kick(pitch)     2.20
+set kick(level)     0.90
+set kick(gap)       4.55
+set kick(chain_gap) 1.00
+set kick(segment)   4.30
 
-# Riser columns, as the bits' west margin takes them: (x1, x2) from the bit's west edge
-set riser(att_b)    {0.00 0.60}
-set riser(vdd)      {0.20 0.80}
-set riser(att)      {1.35 1.85}
+# West margin columns (x from the bit's west edge): att_b and att rise on met3,
+# vdd on met2 and Ms's gate node comes down on met4
+set margin_line(att_b)  0.30
+set margin_line(att)    1.60
+set margin_line(vdd)    0.50
+set margin_line(gate)   2.40
 
-proc mos_cell {type width fingers} {
-    set name [string map {. p} ${::drawing}_${type}_${width}_$fingers]
+# Where a switched FET's gate node comes down on met3: 0.15 um further out
+# from the FET than its node, clear of the bands
+proc node_line {fet} {
+    lassign [dict get $fet node] x y
+    lassign [dict get $fet edge] x1 y1 x2 y2
+    set out [expr {$x < ($x1 + $x2) / 2.0 ? -0.15 : 0.15}]
+    return [snap5 [expr {$x + $out}]]
+}
+
+# p-tap or n-tap ring about (x, y), its centre line w by h, with met1 on one side
+proc tap_ring {type x y w h side} {
+    frame $x $y
+    fbox 0 0 0 0
+    if {$type eq "p"} {
+        set rules {plus_diff_type psd plus_contact_type psc sub_type pwell guard_sub_surround 0}
+    } else {
+        set rules {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_surround 0}
+    }
+    sky130::guard_ring $w $h [dict merge $sky130::ruleset $rules [list via$side 100]]
+    frame 0 0
+}
+
+# A one-finger switch at (x, y) with a via1 on each stripe; the gate contacts at
+# both ends. Returns the west and east stripes' x.
+proc kick_fet {type width x y} {
+    frame $x $y
+    place [mos_cell $type $width 1] 0 0
+    frame 0 0
+    set half [expr {$width / 2.0}]
+    foreach row {1 -1} {
+        arect m1 [expr {$x - 0.2}] [expr {$y + $row * ($half + 0.16)}] [expr {$x + 0.2}] [expr {$y + $row * ($half + 0.39)}]
+    }
+    foreach stripe [list [expr {$x - 0.24}] [expr {$x + 0.24}]] {
+        arect m1 [expr {$stripe - 0.16}] [expr {$y - 0.2}] [expr {$stripe + 0.16}] [expr {$y + 0.2}]
+        arect via1 [expr {$stripe - 0.13}] [expr {$y - 0.13}] [expr {$stripe + 0.13}] [expr {$y + 0.13}]
+    }
+    return [list [expr {$x - 0.24}] [expr {$x + 0.24}]]
+}
+
+# Chain of res_high_po at x, centred at y, folded east, its far end at the top
+# or the bottom. Returns both terminals, its width and its reach from y.
+proc kick_chain {length x y far_end} {
+    set count [expr {int(ceil($length / $::kick(segment) - 1e-9))}]
+    if {($count % 2 == 1) != ($far_end eq "top")} { incr count }
+    set piece [format %.2f [expr {double($length) / $count}]]
+    frame 0 $y
+    set far [chain $count $piece $x 1]
+    frame 0 0
+    lassign $far fx fy
+    return [list [list $x [expr {$y - $piece / 2.0 - 1.0}]] [list $fx [expr {$y + $fy}]] \
+        [expr {($count - 1) * $::segment_pitch + 0.3}] [expr {$piece / 2.0 + 2.1}]]
+}
+
+# The row under a bit's rails. fets and drives give each column's FET and
+# driver net, switches each column's nfet and pfet widths, chains the lengths
+# of the gate and body resistors {n gate, p gate, n body, p body}; att and
+# att_b rise in the margin to att_y and att_b_y. Returns the row's lowest y.
+proc speedup {fets drives switches chains west rail_low vdd_low att_y att_b_y} {
+    global kick margin_line
+    set count [llength $fets]
+    set top [expr {$rail_low - 0.7}]
+    set hn 0.0
+    set hp 0.0
+    foreach pair $switches {
+        lassign $pair n_width p_width
+        set hn [expr {max($hn, $n_width / 2.0)}]
+        set hp [expr {max($hp, $p_width / 2.0)}]
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        lappend columns [snap5 [expr {$west + $kick(column) + $k * $kick(pitch)}]]
+    }
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+    set mid [expr {($first + $last) / 2.0}]
+    set gx [expr {($last - $first) / 2.0 + 0.9}]
+
+    # levels of the gate lines under the rail: lines that come down among the
+    # columns take the upper levels, so that no line passes a landing
+    set order {}
+    for {set k 0} {$k < $count} {incr k} {
+        set fet [lindex $fets $k]
+        set x [expr {$k == 0 ? $west + $margin_line(gate) : [node_line $fet]}]
+        set inside [expr {$x > $first - 1.0 && $x < $last + 1.0}]
+        lappend order [list $k [expr {$inside ? 0 : 1}] $x]
+    }
+    set level 0
+    foreach entry [lsort -integer -index 1 $order] {
+        lassign $entry k inside x
+        set line_x($k) $x
+        set height($k) [snap5 [expr {$top - 1.0 - $level * $kick(level)}]]
+        incr level
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        for {set j 0} {$j < $count} {incr j} {
+            if {$height($k) < $height($j) && abs($line_x($k) - [lindex $columns $j] - 0.24) < 0.8} {
+                error "gate line $k passes the landing of column $j"
+            }
+        }
+    }
+
+    # nfets: the p-well, its ring and the deep n-well
+    set n_top [expr {$top - 1.0 - ($count - 1) * $kick(level) - 1.2}]
+    set yn [snap5 [expr {$n_top - 3.22 - $hn}]]
+    set ring_top [expr {$yn + $hn + 1.38}]
+    set ring_bottom [expr {$yn - $hn - 0.87}]
+    set ring_y [expr {($ring_top + $ring_bottom) / 2.0}]
+    set ring_h [expr {$ring_top - $ring_bottom}]
+    tap_ring p $mid $ring_y [expr {2.0 * $gx}] $ring_h gb
+    set hole_x [expr {$gx + $::tap_to_nwell}]
+    set hole_low [expr {$ring_bottom - $::tap_to_nwell}]
+    set hole_high [expr {$ring_top + $::tap_to_nwell}]
+    set inside [expr {$::ring_inside}]
+    tap_ring n $mid $ring_y [expr {2.0 * ($hole_x + $inside / 2.0)}] [expr {$hole_high - $hole_low + $inside}] gl
+    set deep_low [expr {$hole_low - $inside}]
+    arect dnwell [expr {$mid - $hole_x - $inside}] $deep_low [expr {$mid + $hole_x + $inside}] [expr {$hole_high + $inside}]
+    set edge_x [expr {$hole_x + $inside + $::ring_outside}]
+    arect nwell [expr {$mid - $edge_x}] [expr {$deep_low - $::ring_outside}] [expr {$mid + $edge_x}] [expr {$hole_high + $inside + $::ring_outside}]
+    frame 0 0
+    fbox [expr {$mid - $hole_x}] $hole_low [expr {$mid + $hole_x}] $hole_high
+    erase nwell
+    paint pwell
+    set n_east [expr {$mid + $edge_x}]
+    tag kick_n_body m1 [expr {$mid - 0.5}] [expr {$ring_bottom - 0.115}] [expr {$mid + 0.5}] [expr {$ring_bottom + 0.115}]
+
+    # pfets: their own n-well and n-tap ring, 4.5 um under the deep n-well
+    set p_top [expr {$deep_low - $kick(gap)}]
+    set ring_top_p [expr {$p_top - 0.6}]
+    set yp [snap5 [expr {$ring_top_p - 0.87 - $hp}]]
+    set ring_bottom_p [expr {$yp - $hp - 1.38}]
+    set ring_y [expr {($ring_top_p + $ring_bottom_p) / 2.0}]
+    tap_ring n $mid $ring_y [expr {2.0 * $gx}] [expr {$ring_top_p - $ring_bottom_p}] gt
+    set p_bottom [expr {$ring_bottom_p - 0.6}]
+    arect nwell [expr {$mid - $gx - 0.6}] $p_bottom [expr {$mid + $gx + 0.6}] $p_top
+    tag kick_p_body m1 [expr {$mid - 0.5}] [expr {$ring_top_p - 0.115}] [expr {$mid + 0.5}] [expr {$ring_top_p + 0.115}]
+
+    # transmission gates: gate rows to a bus above the nfets and below the pfets
+    set n_bus [list [expr {$yn + $hn + 0.55}] [expr {$yn + $hn + 0.78}]]
+    set p_bus [list [expr {$yp - $hp - 0.78}] [expr {$yp - $hp - 0.55}]]
+    set bus_east [expr {$mid + $edge_x + 0.6}]
+    arect m1 [expr {$first - 0.3}] [lindex $n_bus 0] $bus_east [lindex $n_bus 1]
+    arect m1 [expr {$first - 0.3}] [lindex $p_bus 0] $bus_east [lindex $p_bus 1]
+    set jog(att_b) [expr {$deep_low - 1.4}]
+    set jog(att) [expr {$deep_low - 2.6}]
+    foreach x $columns pair $switches drive $drives fet $fets k [lsort -integer [array names height]] {
+        lassign $pair n_width p_width
+        set n_half [expr {$n_width / 2.0}]
+        set p_half [expr {$p_width / 2.0}]
+        lassign [kick_fet nfet $n_width $x $yn] west_stripe east_stripe
+        kick_fet pfet $p_width $x $yp
+        arect m1 [expr {$x - 0.15}] [expr {$yn + $n_half + 0.16}] [expr {$x + 0.15}] [lindex $n_bus 1]
+        arect m1 [expr {$x - 0.15}] [lindex $p_bus 0] [expr {$x + 0.15}] [expr {$yp - $p_half - 0.16}]
+
+        # driver side: west stripes, tapped in the gap from a met4 line
+        set y $jog($drive)
+        arect m2 [expr {$west_stripe - 0.15}] [expr {$yp - 0.2}] [expr {$west_stripe + 0.15}] [expr {$yn + 0.2}]
+        arect m2 [expr {$x - 1.05}] [expr {$y - 0.15}] [expr {$west_stripe + 0.15}] [expr {$y + 0.15}]
+        via2_at [expr {$x - 0.8}] $y
+        via3_at [expr {$x - 0.8}] $y
+        lappend taps($drive) [expr {$x - 0.8}]
+
+        # gate node side: east stripes, up to the line's level
+        set h $height($k)
+        arect m2 [expr {$east_stripe - 0.15}] [expr {$yp - 0.2}] [expr {$east_stripe + 0.15}] $h
+        via2_at $east_stripe $h
+        via3_at $east_stripe $h
+        set lx $line_x($k)
+        arect m4 [expr {min($lx, $east_stripe) - 0.2}] [expr {$h - 0.2}] [expr {max($lx, $east_stripe) + 0.2}] [expr {$h + 0.2}]
+        if {$k == 0} {
+            # Ms: west on met4 from its node, down the margin
+            lassign [dict get $fet node] nx ny
+            via1_at $nx $ny
+            via2_at $nx $ny
+            via3_at $nx $ny
+            arect m4 [expr {$lx - 0.2}] [expr {$ny - 0.2}] $nx [expr {$ny + 0.2}]
+            arect m4 [expr {$lx - 0.2}] $h [expr {$lx + 0.2}] $ny
+        } else {
+            via3_at $lx $h
+            lassign [dict get $fet node] nx ny
+            via1_at $nx $ny
+            via2_at $nx $ny
+            arect m3 [expr {min($nx, $lx) - 0.2}] [expr {$ny - 0.2}] [expr {max($nx, $lx) + 0.2}] [expr {$ny + 0.2}]
+            arect m3 [expr {$lx - 0.2}] $h [expr {$lx + 0.2}] $ny
+        }
+    }
+
+    # driver lines: att_b and att from the driver's pins to the columns and west
+    # to the margin, where they rise into the bit
+    foreach net {att_b att} {
+        set y $jog($net)
+        set pin [expr {$west + $::driver_pin($net)}]
+        set mx [expr {$west + $margin_line($net)}]
+        set far [expr {max($pin, [tcl::mathfunc::max {*}$taps($net)])}]
+        arect m4 [expr {$mx - 0.3}] [expr {$y - 0.2}] [expr {$far + 0.2}] [expr {$y + 0.2}]
+        via3_at $pin $y
+        via3_at $mx $y
+        lappend risers $net $pin $y
+        lappend margin $net $mx $y
+    }
+
+    # resistors east of the switches: gates west of the bodies, n band over p
+    # band. The n gate's far end is at the top and the p gate's at the bottom,
+    # so that their lines to kick and kick_b keep clear of the gap's lines.
+    set x1 [expr {$n_east + 2.6}]
+    lassign $chains n_gate p_gate n_body p_body
+    lassign [kick_chain $n_gate $x1 $yn top] n_gate_a n_gate_b wide1
+    lassign [kick_chain $p_gate $x1 $yp bottom] p_gate_a p_gate_b wide2 reach2
+    set x2 [expr {$x1 + max($wide1, $wide2) + $kick(chain_gap)}]
+    lassign [kick_chain $n_body $x2 [expr {$yn - 1.0}] top] n_body_a n_body_b
+    lassign [kick_chain $p_body $x2 [expr {$yp - 1.0}] bottom] p_body_a p_body_b wide4 reach4
+    set chain_low [expr {min($yp - $reach2, $yp - 1.0 - $reach4)}]
+
+    # gate buses and bodies to the first terminals through met2 lanes; the
+    # gates take the east lane, so that neither lane's horizontal crosses the other
+    set lane1 [expr {$n_east + 1.8}]
+    set lane2 [expr {$n_east + 0.9}]
+    foreach bus [list $n_bus $p_bus] target [list $n_gate_a $p_gate_a] {
+        set y [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
+        arect m1 $bus_east [lindex $bus 0] [expr {$lane1 + 0.165}] [lindex $bus 1]
+        via1_at $lane1 $y
+        lassign $target tx ty
+        tap_up $target m2
+        arect m2 [expr {$lane1 - 0.15}] [expr {min($y, $ty)}] [expr {$lane1 + 0.15}] [expr {max($y, $ty)}]
+        arect m2 [expr {$lane1 - 0.15}] [expr {$ty - 0.15}] $tx [expr {$ty + 0.15}]
+    }
+    foreach y [list $ring_bottom $ring_top_p] target [list $n_body_a $p_body_a] {
+        arect m1 $mid [expr {$y - 0.115}] [expr {$lane2 + 0.165}] [expr {$y + 0.115}]
+        via1_at $lane2 $y
+        lassign $target tx ty
+        tap_up $target m2
+        arect m2 [expr {$lane2 - 0.15}] [expr {min($y, $ty)}] [expr {$lane2 + 0.15}] [expr {max($y, $ty)}]
+        arect m2 [expr {$lane2 - 0.15}] [expr {$ty - 0.15}] $tx [expr {$ty + 0.15}]
+    }
+
+    # gate resistors' far ends east on met4 to kick and kick_b
+    foreach net {kick kick_b} end [list $n_gate_b $p_gate_b] {
+        lassign $end ex ey
+        tap_up $end m3
+        via3_at $ex $ey
+        set pin [expr {$west + $::driver_pin($net)}]
+        arect m4 [expr {$ex - 0.3}] [expr {$ey - 0.2}] [expr {$pin + 0.2}] [expr {$ey + 0.2}]
+        via3_at $pin $ey
+        lappend risers $net $pin $ey
+    }
+
+    # n body's resistor to the vss rail, p body's to vdd along the bottom
+    lassign $n_body_b ex ey
+    tap_up $n_body_b m2
+    arect m2 [expr {$ex - 0.25}] $ey [expr {$ex + 0.25}] [expr {$rail_low + 0.5}]
+    set vdd_y [expr {min($chain_low, $p_bottom) - 0.6}]
+    lassign $p_body_b ex ey
+    tap_up $p_body_b m2
+    arect m2 [expr {$ex - 0.25}] $vdd_y [expr {$ex + 0.25}] $ey
+    set vx [expr {$west + $margin_line(vdd)}]
+    arect m2 [expr {$vx - 0.3}] [expr {$vdd_y - 0.25}] [expr {$ex + 0.25}] [expr {$vdd_y + 0.25}]
+
+    # the deep n-well's ring to vdd from the west
+    set ring_x [expr {$mid - $hole_x - $inside / 2.0}]
+    via1_at $ring_x $yn
+    arect m2 [expr {$ring_x - 0.25}] $vdd_y [expr {$ring_x + 0.25}] $yn
+
+    # driver lines up from the row's bottom edge
+    set bottom [expr {$vdd_y - 0.6}]
+    arect m2 [expr {$vx - 0.3}] $bottom [expr {$vx + 0.3}] $vdd_low
+    foreach {net x y} $risers {
+        arect m3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $y
+        if {[string match kick* $net]} {
+            apin $net m3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.5}]
+        }
+    }
+    foreach {net x y} $margin {
+        set target [expr {$net eq "att" ? $att_y : $att_b_y}]
+        arect m3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $target
+    }
+    return $bottom
+}
+
+# ------------------------------------------------------------------------------
+# Gate driver: gates in columns, joined through a channel of met4 tracks
+# ------------------------------------------------------------------------------
+
+# Columns from west to east:
+#   fet  {p width fingers drain source} {n width fingers drain source} gate
+#        a pfet over an nfet on one gate bar, either FET may be {}; the drain
+#        is the set of stripes toward the channel
+#   res  length segments a b      res_high_po 0.35 um wide, folded
+#   cap  width length gate        nfet with source, drain and body on vss
+set driver(columns) {
+    {fet {2.0 1 in_b vdd}         {1.0 1 in_b vss}      in}
+    {res 31.9 8 in_b hold}
+    {cap 8.0 4.0 hold}
+    {fet {2.0 1 delayed vdd}      {1.0 1 delayed vss}   hold}
+    {fet {36.0 8 att_b nor_mid}   {6.0 2 att_b vss}     late}
+    {fet {36.0 8 nor_mid vdd}     {6.0 2 att_b vss}     in}
+    {fet {72.0 16 att vdd}        {24.0 8 att vss}      att_b}
+    {res 13.8 4 att_b echo}
+    {cap 8.0 4.0 echo}
+    {fet {4.0 1 trail vdd}        {1.0 1 trail vss}     echo}
+    {fet {2.0 1 trail_b vdd}      {1.0 1 trail_b vss}   trail}
+    {fet {2.0 1 xor_p1 vdd}       {1.0 1 kick xor_n2}   att_b}
+    {fet {2.0 1 kick xor_p1}      {1.0 1 xor_n1 vss}    trail}
+    {fet {2.0 1 xor_p2 vdd}       {1.0 1 kick xor_n1}   att}
+    {fet {2.0 1 kick xor_p2}      {1.0 1 xor_n2 vss}    trail_b}
+    {fet {2.0 1 kick_b vdd}       {1.0 1 kick_b vss}    kick}
+}
+
+# Nets that rise through the top edge to the bit, and the nets whose tracks
+# run out to the west edge, where the level above joins late to delayed
+set driver(outputs)     {att_b att kick kick_b}
+set driver(west_nets)   {in delayed late}
+
+set driver(column_gap)  0.8
+set driver(track_pitch) 0.8
+set driver(west_room)   3.2
+
+# vdd rises from the rail at the west edge, in the bit's vdd column
+set riser(vdd)          {0.20 0.80}
+
+proc mos_cell {type width fingers {length 0.15}} {
+    set tail [expr {$length == 0.15 ? "" : "_l[string map {. p} $length]"}]
+    set name [string map {. p} ${::drawing}_${type}_${width}_$fingers]$tail
     if {[new_cell $name]} {
         sky130::sky130_fd_pr__${type}_01v8_draw [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
-            [list w [snap5 [expr {double($width) / $fingers}]] l 0.15 nf $fingers guard 0]]
+            [list w [snap5 [expr {double($width) / $fingers}]] l $length nf $fingers guard 0]]
         done_cell $name
     }
     return $name
@@ -938,6 +1292,12 @@ proc via2_at {x y} {
     arect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+proc via3_at {x y} {
+    arect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    arect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    arect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # n-well tap along a strip, with met1 over it
 proc ntap {x1 y1 x2 y2} {
     frame 0 0
@@ -951,116 +1311,400 @@ proc ntap {x1 y1 x2 y2} {
     sky130::mcon_draw
 }
 
-# One inverter centred at x. Every gate finger is contacted at one end only, the
-# ends alternating, so both rows of gate pads are joined by a met1 bar at -x.
-# Sources and drains leave on met2 through via1 bars that start 0.3 um from the
-# FET's middle, as in the switches. Returns the output column's x.
-proc inverter {x} {
-    global driver
-    set ny $driver(nfet_y)
-    set py $driver(pfet_y)
-    lassign $driver(nfet) nfet_width nfet_fingers
-    lassign $driver(pfet) pfet_width pfet_fingers
-    set nhalf [expr {$nfet_width / $nfet_fingers / 2.0}]
-    set phalf [expr {$pfet_width / $pfet_fingers / 2.0}]
-    frame $x $ny
-    place [mos_cell nfet $nfet_width $nfet_fingers] 0 0
-    frame $x $py
-    place [mos_cell pfet $pfet_width $pfet_fingers] 0 0
-    frame 0 0
-
-    # gates
-    set bar [expr {$x - 1.6}]
-    arect m1 $bar [expr {$ny - $nhalf - 0.39}] [expr {$x - 0.095}] [expr {$ny - $nhalf - 0.16}]
-    arect m1 $bar [expr {$py - $phalf - 0.435}] [expr {$x + 0.385}] [expr {$py - $phalf - 0.205}]
-    arect m1 $bar [expr {$py + $phalf + 0.205}] [expr {$x + 0.865}] [expr {$py + $phalf + 0.435}]
-    arect m1 $bar [expr {$ny - $nhalf - 0.39}] [expr {$bar + 0.25}] [expr {$py + $phalf + 0.435}]
-    arect m1 [expr {$x + 0.095}] [expr {$ny + $nhalf + 0.16}] [expr {$x + 0.385}] [expr {$py - $phalf - 0.205}]
-
-    # nfet: sources down to vss, drain up
-    set first [expr {-$nfet_fingers / 2.0 * $::finger_pitch}]
-    for {set k 0} {$k <= $nfet_fingers} {incr k} {
-        set stripe [expr {$x + $first + $k * $::finger_pitch}]
-        if {$k % 2 == 0} {
-            arect via1 [expr {$stripe - 0.13}] [expr {$ny - $nhalf + 0.2}] [expr {$stripe + 0.13}] [expr {$ny - 0.3}]
-        } else {
-            arect via1 [expr {$stripe - 0.13}] [expr {$ny + 0.3}] [expr {$stripe + 0.13}] [expr {$ny + $nhalf - 0.2}]
-        }
-    }
-    set reach [expr {-$first + 0.17}]
-    arect m2 [expr {$x - $reach}] 0.2 [expr {$x + $reach}] [expr {$ny - 0.3}]
-    arect via1 [expr {$x - 0.5}] 0.25 [expr {$x + 0.5}] 0.75
-
-    # pfet: drains down, sources up to vdd
-    set first [expr {-$pfet_fingers / 2.0 * $::finger_pitch}]
-    for {set k 0} {$k <= $pfet_fingers} {incr k} {
-        set stripe [expr {$x + $first + $k * $::finger_pitch}]
-        if {$k % 2 == 0} {
-            arect via1 [expr {$stripe - 0.13}] [expr {$py + 0.3}] [expr {$stripe + 0.13}] [expr {$py + $phalf - 0.2}]
-        } else {
-            arect via1 [expr {$stripe - 0.13}] [expr {$py - $phalf + 0.2}] [expr {$stripe + 0.13}] [expr {$py - 0.3}]
-        }
-    }
-    set reach [expr {-$first + 0.17}]
-    arect m2 [expr {$x - $reach}] [expr {$py + 0.3}] [expr {$x + $reach}] [expr {$driver(vdd_y) + 0.8}]
-    arect via1 [expr {$x - 0.5}] [expr {$driver(vdd_y) + 0.25}] [expr {$x + 0.5}] [expr {$driver(vdd_y) + 0.75}]
-    set reach [expr {-$first - $::finger_pitch + 0.17}]
-    arect m2 [expr {$x - $reach}] [expr {$py - $phalf + 0.1}] [expr {$x + $reach}] [expr {$py - 0.3}]
-
-    # output column from drain to drain
-    arect m2 [expr {$x - 0.25}] [expr {$ny + 0.3}] [expr {$x + 0.25}] [expr {$py - 0.3}]
-    return $x
+proc fet_half {fet} {
+    lassign $fet width fingers
+    return [expr {[snap5 [expr {double($width) / $fingers}]] / 2.0}]
 }
 
+proc fet_first {fet} {
+    return [expr {-[lindex $fet 1] / 2.0 * $::finger_pitch}]
+}
+
+# One FET at (x, y), its gate rows run west to a bar at bar_x. Drains (odd
+# stripes) meet on a met2 bar in the half toward the channel and sources (even
+# stripes) in the other half; a FET of fingers under 1.8 um has one via per
+# stripe at its middle instead. side is 1 for an nfet, whose channel lies above,
+# and -1 for a pfet. Returns the drain and source boxes on met2.
+proc driver_fet {type fet x y side bar_x} {
+    lassign $fet width fingers
+    set half [fet_half $fet]
+    set first [fet_first $fet]
+    frame $x $y
+    place [mos_cell $type $width $fingers] 0 0
+    frame 0 0
+
+    set last [expr {$x - $first - 0.24 + 0.145}]
+    foreach row {1 -1} {
+        arect m1 $bar_x [expr {$y + $row * ($half + 0.16)}] $last [expr {$y + $row * ($half + 0.39)}]
+    }
+
+    set reach [expr {-$first + 0.17}]
+    if {$half < 0.9} {
+        foreach k {0 1} {
+            set stripe [expr {$x + $first + $k * $::finger_pitch}]
+            set box($k) [list [expr {$stripe - 0.13}] [expr {$y - 0.16}] [expr {$stripe + 0.13}] [expr {$y + 0.16}]]
+            arect via1 {*}$box($k)
+        }
+        return [dict create drain $box(1) source $box(0)]
+    }
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set stripe [expr {$x + $first + $k * $::finger_pitch}]
+        set toward [expr {($k % 2 == 1) ? $side : -$side}]
+        arect via1 [expr {$stripe - 0.13}] [expr {$y + $toward * 0.3}] [expr {$stripe + 0.13}] [expr {$y + $toward * ($half - 0.2)}]
+    }
+    set drain [list [expr {$x - $reach}] [expr {$y + $side * 0.3}] [expr {$x + $reach}] [expr {$y + $side * ($half - 0.1)}]]
+    set source [list [expr {$x - $reach}] [expr {$y - $side * 0.3}] [expr {$x + $reach}] [expr {$y - $side * ($half - 0.1)}]]
+    arect m2 {*}$drain
+    arect m2 {*}$source
+    return [dict create drain $drain source $source]
+}
+
+# A source box taken on met2 to a rail at rail_y (the rail's lower edge)
+proc to_rail {box rail_y} {
+    lassign $box x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set half [expr {min(0.5, ($x2 - $x1) / 2.0)}]
+    arect m2 $x1 $y1 $x2 [expr {$rail_y + 0.8}]
+    arect m2 $x1 $y2 $x2 [expr {$rail_y + 0.2}]
+    arect via1 [expr {$x - $half}] [expr {$rail_y + 0.25}] [expr {$x + $half}] [expr {$rail_y + 0.75}]
+}
+
+proc box_centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc resistor_segments {column} {
+    lassign $column kind length count
+    return [list $count [format %.2f [expr {double($length) / $count}]]]
+}
+
+proc channel_stack {lower x y} {
+    if {$lower eq "m1"} {
+        via1_at $x $y
+    }
+    if {$lower ne "m3"} {
+        via2_at $x $y
+    }
+    via3_at $x $y
+}
+
+# Stripes of a one-finger cap FET sit at half its length plus 0.165 um
+proc cap_stripe {length} {
+    return [expr {$length / 2.0 + 0.165}]
+}
+
+# The nets of a fet column: which FET needs a lane for a source off its rail,
+# and where each drain meets the channel
+proc column_plan {column} {
+    lassign $column kind pfet nfet gate
+    set widest 0.0
+    foreach fet [list $pfet $nfet] {
+        if {$fet ne ""} { set widest [expr {min($widest, [fet_first $fet])}] }
+    }
+    set lane ""
+    if {$pfet ne "" && [lindex $pfet 3] ne "vdd"} { set lane p }
+    if {$nfet ne "" && [lindex $nfet 3] ne "vss"} { set lane n }
+    set apart [expr {$pfet ne "" && $nfet ne "" && [lindex $pfet 2] ne [lindex $nfet 2]}]
+    set single [expr {($pfet ne "" && [fet_half $pfet] < 0.9) || ($nfet ne "" && [fet_half $nfet] < 0.9)}]
+    set jog [expr {$apart && $single}]
+    return [dict create first $widest lane $lane apart $apart single $single jog $jog]
+}
+
+# West and east reach of a column from its centre
+proc driver_reach {column} {
+    lassign $column kind first second
+    switch $kind {
+        res {
+            return [list 0.9 [expr {($second - 1) * $::segment_pitch + 0.9}]]
+        }
+        cap {
+            set stripe [cap_stripe $second]
+            return [list [expr {$stripe + 1.1}] [expr {$stripe + 0.4}]]
+        }
+        fet {
+            set c [column_plan $column]
+            set first [dict get $c first]
+            set west [expr {-$first + 0.64 + ([dict get $c lane] ne "" ? 1.15 : 0.2)}]
+            set east [expr {[dict get $c jog] ? max(-$first + 0.2, 1.45) : -$first + 0.2}]
+            return [list $west $east]
+        }
+    }
+}
+
+# A source off its rail: via2 on the source, then met3 west to the column's
+# lane and along it to the channel. A one-via source first drops on met2 past
+# the gate row, away from the channel.
+proc lane_source {box lane y half side} {
+    lassign [box_centre $box] x yc
+    if {[lindex $box 2] - [lindex $box 0] < 0.5} {
+        set low [expr {$y - $side * ($half + 0.75)}]
+        arect m2 [expr {$x - 0.15}] [expr {min([lindex $box 1] - 0.05, $low)}] [expr {$x + 0.15}] [expr {max([lindex $box 3] + 0.05, $low)}]
+        arect m2 [expr {$lane - 0.25}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$low + 0.15}]
+        via2_at $lane $low
+        return $low
+    }
+    set x [expr {[lindex $box 0] + 0.3}]
+    via2_at $x $yc
+    arect m3 [expr {$lane - 0.2}] [expr {$yc - 0.2}] $x [expr {$yc + 0.2}]
+    return $yc
+}
+
+# The driver is drawn with its west edge on x = 0 and its vss rail at y = 0 to 1.
+# Every net meets the channel between the nfet and pfet rows at a gate bar (met1),
+# a drain riser (met2) or a lane (met3), and each net with more than one such
+# point gets a met4 track. The nets of west_nets take the lowest tracks and run
+# out to the west edge; the others are packed from the west.
 proc driver_cell {name} {
     global driver riser
     set ::drawing $name
     load $name
-    set width $driver(width)
-    set mid [expr {$driver(nfet_y) + 1.8}]
+    set columns $driver(columns)
 
-    # rails: vss with substrate taps, vdd with n-well taps
-    arect m1 0 0 $width 1.0
-    ptap 0.6 0.33 [expr {$width - 0.6}] 0.67
-    set vdd_y $driver(vdd_y)
-    arect m1 0 $vdd_y $width [expr {$vdd_y + 1.0}]
-    ntap 0.6 [expr {$vdd_y + 0.33}] [expr {$width - 0.6}] [expr {$vdd_y + 0.67}]
-    arect nwell 0.2 [expr {$driver(nfet_y) + 1.84}] [expr {$width - 0.2}] [expr {$vdd_y + 1.2}]
+    # rows
+    set reach 0.0
+    set pfet_reach 0.0
+    foreach column $columns {
+        lassign $column kind first second
+        switch $kind {
+            res {
+                lassign [resistor_segments $column] count piece
+                set reach [expr {max($reach, $piece / 2.0 + 2.3)}]
+            }
+            cap {
+                set reach [expr {max($reach, $first / 2.0 + 0.39)}]
+            }
+            fet {
+                if {$second ne ""} { set reach [expr {max($reach, [fet_half $second] + 0.39)}] }
+                if {$first ne ""} { set pfet_reach [expr {max($pfet_reach, [fet_half $first] + 0.39)}] }
+            }
+        }
+    }
+    set ny [snap5 [expr {1.6 + $reach}]]
+    set channel [snap5 [expr {$ny + $reach + 0.6}]]
 
-    set first [inverter 3.0]
-    set second [inverter 6.8]
+    # column centres
+    set cursor $driver(west_room)
+    set centres {}
+    foreach column $columns {
+        lassign [driver_reach $column] west east
+        lappend centres [snap5 [expr {$cursor + $west}]]
+        set cursor [expr {$cursor + $west + $east + $driver(column_gap)}]
+    }
+    set cell_width [snap5 [expr {$cursor - $driver(column_gap) + 0.6}]]
 
-    # att_b: to the second inverter's gates, and west to its riser on met3
-    arect m2 $first [expr {$mid - 0.15}] [expr {$second - 1.475}] [expr {$mid + 0.15}]
-    via1_at [expr {$second - 1.475}] $mid
-    via2_at $first $mid
-    lassign $riser(att_b) x1 x2
-    arect m3 $x1 [expr {$mid - 0.3}] $first [expr {$mid + 0.3}]
-    arect m3 $x1 [expr {$mid - 0.3}] $x2 $driver(top)
+    # nfets, caps and resistors; pfets wait for the channel's height
+    set points {}
+    set later {}
+    foreach column $columns x $centres {
+        lassign $column kind first second third
+        switch $kind {
+            fet {
+                set c [column_plan $column]
+                set bar [expr {$x + [dict get $c first] - 0.64}]
+                set lane [expr {$bar - 0.8}]
+                lappend points [list $third [expr {$bar + 0.125}] m1 $x]
+                set column_x [expr {[dict get $c single] ? $x + 0.24 : $x}]
+                set n ""
+                if {$second ne ""} {
+                    lassign $second width fingers drain source
+                    set n [driver_fet nfet [list $width $fingers] $x $ny 1 $bar]
+                    if {$source eq "vss"} {
+                        to_rail [dict get $n source] 0.0
+                    } else {
+                        set low [lane_source [dict get $n source] $lane $ny [fet_half $second] 1]
+                        lappend points [list $source $lane m3 $x $low]
+                    }
+                    if {[dict get $c apart]} {
+                        set dx [expr {[dict get $c single] ? $x + 0.24 : $x - 0.45}]
+                        set box [dict get $n drain]
+                        set from [expr {[dict get $c single] ? [lindex $box 1] - 0.05 : [lindex $box 3]}]
+                        lappend points [list $drain $dx m2 $x $from n]
+                    }
+                }
+                if {![dict get $c apart]} {
+                    lappend points [list [lindex [expr {$first ne "" ? $first : $second}] 2] $column_x m2 $x]
+                }
+                if {$first ne "" && [lindex $first 3] ne "vdd"} {
+                    lappend at([lindex $first 3]) $lane
+                }
+                if {[dict get $c apart]} {
+                    lappend at([lindex $first 2]) [expr {[dict get $c jog] ? $x + 1.14 : $x + 0.45}]
+                }
+                lappend later [list $x $first $second $bar $lane $column_x $n $c]
+            }
+            cap {
+                lassign $column kind width length gate
+                set stripe [cap_stripe $length]
+                set half [expr {$width / 2.0}]
+                set bar [expr {$x - $stripe - 0.85}]
+                frame $x $ny
+                place [mos_cell nfet $width 1 $length] 0 0
+                frame 0 0
+                foreach row {1 -1} {
+                    arect m1 $bar [expr {$ny + $row * ($half + 0.16)}] [expr {$x - $stripe + 0.6}] [expr {$ny + $row * ($half + 0.39)}]
+                }
+                arect m1 $bar [expr {$ny - $half - 0.39}] [expr {$bar + 0.25}] [expr {$ny + $half + 0.39}]
+                foreach edge [list -$stripe $stripe] {
+                    set sx [expr {$x + $edge}]
+                    arect m1 [expr {$sx - 0.16}] [expr {$ny - $half + 0.2}] [expr {$sx + 0.16}] [expr {$ny + $half - 0.2}]
+                    arect via1 [expr {$sx - 0.13}] [expr {$ny - $half + 0.25}] [expr {$sx + 0.13}] [expr {$ny + $half - 0.25}]
+                    to_rail [list [expr {$sx - 0.16}] [expr {$ny - $half + 0.2}] [expr {$sx + 0.16}] [expr {$ny + $half - 0.2}]] 0.0
+                }
+                lappend points [list $gate [expr {$bar + 0.125}] m1 $x]
+                lappend later [list $x "" "" $bar "" "" "" ""]
+            }
+            res {
+                lassign $column kind length count a b
+                lassign [resistor_segments $column] count piece
+                frame 0 $ny
+                set far [lindex [chain $count $piece $x 1] 0]
+                frame 0 0
+                set low [expr {$ny - $piece / 2.0 - 1.0}]
+                foreach net [list $a $b] end [list $x $far] {
+                    tap_up [list $end $low] m2
+                    lappend points [list $net $end m2 $x $low r]
+                }
+            }
+        }
+    }
 
-    # att: up over the second inverter and west to its riser on met3
-    via2_at $second $mid
-    lassign $riser(att) x1 x2
-    arect m3 [expr {$second - 0.3}] $mid [expr {$second + 0.3}] [expr {$driver(att_y) + 0.25}]
-    arect m3 $x1 [expr {$driver(att_y) - 0.25}] [expr {$second + 0.3}] [expr {$driver(att_y) + 0.25}]
-    arect m3 $x1 [expr {$driver(att_y) - 0.25}] $x2 $driver(top)
+    # tracks: the west nets first, from the west edge; the rest by their west end
+    foreach point $points {
+        lassign $point net x
+        lappend at($net) $x
+    }
+    set order {}
+    set ends {}
+    foreach net $driver(west_nets) {
+        set index [llength $ends]
+        lappend ends [tcl::mathfunc::max {*}$at($net)]
+        set track($net) [snap5 [expr {$channel + 0.4 + $index * $driver(track_pitch)}]]
+        set start [expr {[lsearch $driver(west_nets) $net] == 1 ? 1.6 : 0.3}]
+        set west_end($net) $start
+        arect m4 $start [expr {$track($net) - 0.2}] [expr {[lindex $ends end] + 0.3}] [expr {$track($net) + 0.2}]
+    }
+    foreach net [array names at] {
+        if {[llength $at($net)] > 1 && [lsearch $driver(west_nets) $net] < 0} {
+            lappend order [list $net [tcl::mathfunc::min {*}$at($net)] [tcl::mathfunc::max {*}$at($net)]]
+        }
+    }
+    set reserved [llength $ends]
+    set ends [lrepeat $reserved 1e9]
+    foreach entry [lsort -real -index 1 $order] {
+        lassign $entry net low high
+        set index $reserved
+        while {$index < [llength $ends] && [lindex $ends $index] > $low - 1.0} { incr index }
+        if {$index == [llength $ends]} { lappend ends $high } else { lset ends $index $high }
+        set track($net) [snap5 [expr {$channel + 0.4 + $index * $driver(track_pitch)}]]
+        arect m4 [expr {$low - 0.3}] [expr {$track($net) - 0.2}] [expr {$high + 0.3}] [expr {$track($net) + 0.2}]
+    }
+    set channel_top [expr {$channel + 0.4 + [llength $ends] * $driver(track_pitch)}]
+    set py [snap5 [expr {$channel_top + $pfet_reach}]]
+    set vdd_y [snap5 [expr {$py + $pfet_reach + 0.3}]]
+    set top [expr {$vdd_y + 1.4}]
+
+    # pfets, gate bars and drain columns
+    set rising {}
+    foreach entry $later {
+        lassign $entry x pfet nfet bar lane column_x n c
+        if {$c eq ""} {
+            # a cap's gate bar reaches into the channel
+            arect m1 $bar $ny [expr {$bar + 0.25}] $channel_top
+            continue
+        }
+        set low [expr {$nfet ne "" ? $ny - [fet_half $nfet] - 0.39 : $channel}]
+        set high $channel_top
+        set p ""
+        if {$pfet ne ""} {
+            lassign $pfet width fingers drain source
+            set p [driver_fet pfet [list $width $fingers] $x $py -1 $bar]
+            set high [expr {$py + [fet_half $pfet] + 0.39}]
+            if {$source eq "vdd"} {
+                to_rail [dict get $p source] $vdd_y
+            } else {
+                set from [lane_source [dict get $p source] $lane $py [fet_half $pfet] -1]
+                lappend points [list $source $lane m3 $x $from]
+            }
+        }
+        arect m1 $bar $low [expr {$bar + 0.25}] $high
+        if {[dict get $c apart]} {
+            lassign $pfet width fingers drain
+            set box [dict get $p drain]
+            if {[dict get $c jog]} {
+                set dx [expr {$x + 1.14}]
+                set y [expr {$py - [fet_half $pfet] - 0.6}]
+                arect m2 [expr {$x + 0.1}] $y [expr {[lindex $box 2]}] [lindex $box 1]
+                arect m2 [expr {$x + 0.1}] [expr {$y - 0.15}] [expr {$dx + 0.15}] [expr {$y + 0.15}]
+                lappend points [list $drain $dx m2 $x $y p]
+            } else {
+                lappend points [list $drain [expr {$x + 0.45}] m2 $x [lindex $box 1] p]
+            }
+        } else {
+            set net [lindex [expr {$pfet ne "" ? $pfet : $nfet}] 2]
+            set y1 [expr {$n ne "" ? [lindex [dict get $n drain] 1] : $channel}]
+            set y2 [expr {$p ne "" ? [lindex [dict get $p drain] 1] : $channel_top}]
+            arect m2 [expr {$column_x - 0.15}] $y1 [expr {$column_x + 0.15}] $y2
+            if {[dict get $c lane] ne "p"} { lappend rising $net $column_x }
+        }
+        if {[dict get $c apart] && [dict get $c lane] ne "p" && $nfet ne ""} {
+            set dx [expr {[dict get $c single] ? $x + 0.24 : $x - 0.45}]
+            lappend rising [lindex $nfet 2] $dx
+        }
+    }
+
+    # risers of the apart drains and lanes to their tracks, and the stacks
+    foreach point $points {
+        lassign $point net x lower column from kind
+        if {![info exists track($net)]} { continue }
+        set y $track($net)
+        if {$kind eq "n" || $kind eq "p" || $kind eq "r"} {
+            arect m2 [expr {$x - 0.15}] [expr {min($from, $y)}] [expr {$x + 0.15}] [expr {max($from, $y)}]
+        } elseif {$lower eq "m3"} {
+            arect m3 [expr {$x - 0.2}] [expr {min($from, $y)}] [expr {$x + 0.2}] [expr {max($from, $y)}]
+        }
+        channel_stack $lower $x $y
+    }
+
+    # outputs rise on met3 from a drain through the top edge
+    foreach net $driver(outputs) {
+        set x [dict get $rising $net]
+        if {[info exists track($net)]} {
+            set from $track($net)
+        } else {
+            set from [expr {$channel + 0.4}]
+            via2_at $x $from
+        }
+        arect m3 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $top
+        set ::driver_pin($net) $x
+    }
+
+    # rails and the n-well of the pfet row
+    arect m1 0 0 $cell_width 1.0
+    ptap 0.6 0.33 [expr {$cell_width - 0.6}] 0.67
+    arect m1 0 $vdd_y $cell_width [expr {$vdd_y + 1.0}]
+    ntap 0.6 [expr {$vdd_y + 0.33}] [expr {$cell_width - 0.6}] [expr {$vdd_y + 0.67}]
+    arect nwell 0.2 $channel_top [expr {$cell_width - 0.2}] [expr {$vdd_y + 1.2}]
 
     # vdd riser from the rail
     lassign $riser(vdd) x1 x2
     astack m1 m2 $x1 [expr {$vdd_y + 0.2}] $x2 [expr {$vdd_y + 0.8}]
-    arect m2 $x1 [expr {$vdd_y + 0.2}] $x2 $driver(top)
+    arect m2 $x1 [expr {$vdd_y + 0.2}] $x2 $top
 
-    # in: the first inverter's gates, west on met2
-    set bar [expr {$first - 1.475}]
-    via1_at $bar $driver(nfet_y)
-    arect m2 0.9 [expr {$driver(nfet_y) - 0.25}] $bar [expr {$driver(nfet_y) + 0.25}]
-
-    set top $driver(top)
-    apin in    m2 0.9 [expr {$driver(nfet_y) - 0.25}] 1.5 [expr {$driver(nfet_y) + 0.25}]
-    apin att_b m3 [lindex $riser(att_b) 0] [expr {$top - 0.5}] [lindex $riser(att_b) 1] $top
-    apin att   m3 [lindex $riser(att) 0] [expr {$top - 0.5}] [lindex $riser(att) 1] $top
-    apin vdd   m2 [lindex $riser(vdd) 0] [expr {$top - 0.5}] [lindex $riser(vdd) 1] $top
-    apin vss   m1 0 0 1.0 1.0
+    foreach net $driver(outputs) {
+        set x $::driver_pin($net)
+        apin $net m3 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top
+    }
+    foreach net $driver(west_nets) {
+        set x $west_end($net)
+        apin $net m4 $x [expr {$track($net) - 0.2}] [expr {$x + 0.6}] [expr {$track($net) + 0.2}]
+        set ::driver_track($net) [list $x $track($net)]
+    }
+    apin vdd m2 $x1 [expr {$top - 0.5}] $x2 $top
+    apin vss m1 0 0 1.0 1.0
+    set driver(width) $cell_width
+    set driver(top) $top
+    set driver(vdd_y) $vdd_y
     finish $name
 }
 
@@ -1096,12 +1740,12 @@ proc core {name} {
     set cursor 0.0
     set bottom 0.0
     foreach {bit id control} $chain {
-        lassign $::edges($bit) west east
+        lassign $::edges($bit) west east low
         set offset($bit) [expr {$cursor - $west}]
         set cursor [expr {$offset($bit) + $east + $bit_gap}]
-        set bottom [expr {min($bottom, [lindex $::outline($bit) 1])}]
+        set bottom [expr {min($bottom, $low)}]
     }
-    set row [expr {$bottom - $driver_gap - $driver(top)}]
+    set row [snap5 [expr {$bottom - $driver_gap - $driver(top)}]]
     set first [lindex $chain 0]
     set last [lindex $chain end-2]
     set core_west [expr {$offset($first) + [lindex $::edges($first) 0]}]
@@ -1112,21 +1756,26 @@ proc core {name} {
 
     set previous ""
     foreach {bit id control} $chain {
-        lassign $::edges($bit) west east rail_low rail_high att_y att_b_y
+        lassign $::edges($bit) west east low rail_low
         set x $offset($bit)
         set west [expr {$x + $west}]
         set east [expr {$x + $east}]
         use $bit $id $x 0
         use driver xdrv[string range $control 1 end] $west $row
 
-        # driver lines up the west margin
+        # driver lines up to the bit's lower edge
         set top [expr {$row + $driver(top) - 0.5}]
-        lassign $riser(att_b) x1 x2
-        arect m3 [expr {$west + $x1}] $top [expr {$west + $x2}] [expr {$att_b_y + 0.25}]
-        lassign $riser(att) x1 x2
-        arect m3 [expr {$west + $x1}] $top [expr {$west + $x2}] $att_y
+        foreach net $driver(outputs) {
+            set pin [expr {$west + $::driver_pin($net)}]
+            arect m3 [expr {$pin - 0.2}] $top [expr {$pin + 0.2}] $low
+        }
         lassign $riser(vdd) x1 x2
-        arect m2 [expr {$west + $x1}] $top [expr {$west + $x2}] $::vdd_low($bit)
+        arect m2 [expr {$west + $x1}] $top [expr {$west + $x2}] $low
+
+        # the delay's output to the NOR's delayed input
+        lassign $::driver_track(delayed) dx dy
+        lassign $::driver_track(late) lx ly
+        arect m4 [expr {$west + $dx}] [expr {$row + $dy - 0.2}] [expr {$west + $dx + 0.6}] [expr {$row + $ly + 0.2}]
 
         # vss rail down to the bus
         arect m5 [expr {$east - 1.0 - $strap_width}] [expr {$row - 1.0}] [expr {$east - 1.0}] [expr {$rail_low + 1.0}]
@@ -1137,7 +1786,8 @@ proc core {name} {
         }
         set previous $east
 
-        apin $control m2 [expr {$west + 0.9}] [expr {$row + $driver(nfet_y) - 0.25}] [expr {$west + 1.5}] [expr {$row + $driver(nfet_y) + 0.25}]
+        lassign $::driver_track(in) ix iy
+        apin $control m4 [expr {$west + $ix}] [expr {$row + $iy - 0.2}] [expr {$west + $ix + 0.6}] [expr {$row + $iy + 0.2}]
     }
 
     # supplies: vss bus under the driver row on met1 to met5, vdd on the drivers' met1 rail
@@ -1168,12 +1818,13 @@ cd $out/mag
 # Magic would load an old cell of the same name and draw over it
 foreach old [glob -nocomplain *.mag] { file delete $old }
 
+driver_cell driver
+set bit_half [expr {$driver(width) / 2.0 + 0.1}]
 pi_bit bit_pi8 pi8
 pi_bit bit_pi4 pi4
 t_bit bit_t2 t2
 t_bit bit_t1 t1
 t_bit bit_t0p5 t0p5
-driver_cell driver
 core atten_core
 write_gds
 

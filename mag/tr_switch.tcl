@@ -186,69 +186,6 @@ set tr_driver(input)        tx_en
 set tr_driver(column_gap)   0.8
 set tr_driver(track_pitch)  0.8
 
-proc fet_half {fet} {
-    lassign $fet width fingers
-    return [expr {[snap5 [expr {double($width) / $fingers}]] / 2.0}]
-}
-
-proc fet_first {fet} {
-    return [expr {-[lindex $fet 1] / 2.0 * $::finger_pitch}]
-}
-
-# One FET at (x, y), its gate rows run west to a bar at bar_x. Drains (odd
-# stripes) meet on a met2 bar in the half toward the channel and sources (even
-# stripes) in the other half; a FET of fingers under 1.8 um has one via per
-# stripe at its middle instead. side is 1 for an nfet, whose channel lies above,
-# and -1 for a pfet. Returns the drain and source boxes on met2.
-proc driver_fet {type fet x y side bar_x} {
-    lassign $fet width fingers
-    set half [fet_half $fet]
-    set first [fet_first $fet]
-    frame $x $y
-    place [mos_cell $type $width $fingers] 0 0
-    frame 0 0
-
-    set last [expr {$x - $first - 0.24 + 0.145}]
-    foreach row {1 -1} {
-        arect m1 $bar_x [expr {$y + $row * ($half + 0.16)}] $last [expr {$y + $row * ($half + 0.39)}]
-    }
-
-    set reach [expr {-$first + 0.17}]
-    if {$half < 0.9} {
-        foreach k {0 1} {
-            set stripe [expr {$x + $first + $k * $::finger_pitch}]
-            set box($k) [list [expr {$stripe - 0.13}] [expr {$y - 0.16}] [expr {$stripe + 0.13}] [expr {$y + 0.16}]]
-            arect via1 {*}$box($k)
-        }
-        return [dict create drain $box(1) source $box(0)]
-    }
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set stripe [expr {$x + $first + $k * $::finger_pitch}]
-        set toward [expr {($k % 2 == 1) ? $side : -$side}]
-        arect via1 [expr {$stripe - 0.13}] [expr {$y + $toward * 0.3}] [expr {$stripe + 0.13}] [expr {$y + $toward * ($half - 0.2)}]
-    }
-    set drain [list [expr {$x - $reach}] [expr {$y + $side * 0.3}] [expr {$x + $reach}] [expr {$y + $side * ($half - 0.1)}]]
-    set source [list [expr {$x - $reach}] [expr {$y - $side * 0.3}] [expr {$x + $reach}] [expr {$y - $side * ($half - 0.1)}]]
-    arect m2 {*}$drain
-    arect m2 {*}$source
-    return [dict create drain $drain source $source]
-}
-
-# A source box taken on met2 to a rail at rail_y (the rail's lower edge)
-proc to_rail {box rail_y} {
-    lassign $box x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    set half [expr {min(0.5, ($x2 - $x1) / 2.0)}]
-    arect m2 $x1 $y1 $x2 [expr {$rail_y + 0.8}]
-    arect m2 $x1 $y2 $x2 [expr {$rail_y + 0.2}]
-    arect via1 [expr {$x - $half}] [expr {$rail_y + 0.25}] [expr {$x + $half}] [expr {$rail_y + 0.75}]
-}
-
-proc box_centre {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 # West and east reach of a column from its centre
 proc column_reach {column} {
     lassign $column kind first second
@@ -265,20 +202,6 @@ proc column_reach {column} {
             return [list [expr {-$first + 0.64}] [expr {-3.0 * $first + 1.4}]]
         }
     }
-}
-
-proc resistor_segments {column} {
-    lassign $column kind length count
-    return [list $count [format %.2f [expr {double($length) / $count}]]]
-}
-
-proc channel_stack {lower x y} {
-    if {$lower eq "m1"} {
-        via1_at $x $y
-    }
-    via2_at $x $y
-    arect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    arect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # The driver is drawn centred on x = 0 with its vss rail at y = 0 to 1. Every

@@ -22,9 +22,20 @@ class FingerError(Exception):
     """A line that can't be read or merged."""
 
 
+# Magic writes large areas and perimeters with a scale letter (1.52976k)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 def value(word, path):
+    lower = word.lower()
+    for suffix in sorted(SCALES, key=len, reverse=True):
+        if lower.endswith(suffix):
+            number, scale = lower[:-len(suffix)], SCALES[suffix]
+            break
+    else:
+        number, scale = lower, 1.0
     try:
-        return float(word)
+        return float(number) * scale
     except ValueError:
         raise FingerError(f"{path}: cannot read the value {word}") from None
 

@@ -61,6 +61,14 @@ def test_other_lines_kept_in_place(tmp_path):
     assert lines[-1] == ".ends"
 
 
+def test_scale_letters_read(tmp_path):
+    code, lines = run(tmp_path, NETLIST.replace("as=0.6 ps=3", "as=0.6 ps=0.003k").replace("pd=4 as", "pd=4000m as"))
+    assert code == 0
+    _, params = device(lines, "X0")
+    assert float(params["ps"]) == pytest.approx(10 + 5 + 3)
+    assert float(params["pd"]) == pytest.approx(5 + 6 + 4)
+
+
 def test_garbled_width_fails(tmp_path, capsys):
     code, _ = run(tmp_path, NETLIST.replace("w=3 l=0.15", "w=three l=0.15"))
     assert code == 1

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -10,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "junctions.py"
+sys.path.insert(0, str(ROOT / "scripts"))
 
 _spec = importlib.util.spec_from_file_location("junctions", SCRIPT)
 junctions = importlib.util.module_from_spec(_spec)
@@ -96,7 +98,7 @@ def test_command_line_writes_the_netlist(tmp_path):
     target = tmp_path / "out.spice"
     assert junctions.main([str(source), gds, "cell", "-o", str(target)]) == 0
     text = target.read_text()
-    assert text.startswith("* cell, extracted by Magic, with its p-well junctions\n")
+    assert text.startswith("* cell, extracted by Magic, with its well junctions\n")
     assert "XDJ0 body vdd" in text
 
 
@@ -140,3 +142,100 @@ def test_schematic_diodes_named_by_their_path(tmp_path):
     diodes = junctions.schematic_diodes(str(schematic), "top")
     assert diodes == {"xa_body": ("xa_XD1", 40.0, 28.0), "xb_body": ("xb_XD1", 40.0, 28.0)}
     assert set(junctions.schematic_diodes(str(schematic))) == {"body"}
+
+
+# n-well of 6 x 4 um clear of the deep n-well, holding a pfet whose body is
+# tied to vdd only through a resistor
+NWELL_AREA = 24.0
+NWELL_PERIMETER = 20.0
+
+PNETLIST = """* cell, extracted by Magic
+.subckt cell d s g vdd vss
+X0 d g s body sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X1 vss body vss sky130_fd_pr__res_high_po_0p35 l=41
+X2 s g d pbody sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X3 pbody vdd vss sky130_fd_pr__res_high_po_0p35 l=25
+X4 d g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Cw0 body vdd 6.0e-15
+Cw1 d vdd 1.0e-15
+Cw2 pbody vss 4.0e-15
+Cw3 vss pbody_other 1.0e-15
+.ends cell
+"""
+
+
+def write_nwell_gds(path, labels, tied=()):
+    """The p-well fixture, a floating n-well at x = 20 to 26 and a vdd n-well at x = 40 to 46."""
+    write_gds(path, [("body", 0, -1.5)] + list(labels))
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("cell")
+    nwell = layout.layer(64, 20)
+    cell.shapes(nwell).insert(db.Box(20000, -2000, 26000, 2000))
+    cell.shapes(nwell).insert(db.Box(40000, -2000, 46000, 2000))
+    for text, x, y in tied:
+        cell.shapes(layout.layer(68, 5)).insert(db.Text(text, round(x * 1000), round(y * 1000)))
+    layout.write(str(path))
+    return str(path)
+
+
+def test_floating_nwell_gets_a_ps2dn_from_the_substrate(tmp_path):
+    gds = write_nwell_gds(tmp_path / "n.gds", [("pbody", 23, 1)], [("vdd", 43, 1)])
+    nwells = junctions.floating_nwells(gds, "cell")
+    assert sorted(labels for _, _, labels in nwells) == [["pbody"], ["vdd"]]
+    wells = junctions.isolated_wells(gds, "cell")
+    text, sizes = junctions.with_junctions(PNETLIST, wells, "vdd", None, nwells, "vss")
+    assert sizes["pbody"] == pytest.approx((NWELL_AREA, NWELL_PERIMETER))
+    assert sizes["body"] == pytest.approx((HOLE_AREA, HOLE_PERIMETER))
+    lines = text.splitlines()
+    diode = next(line for line in lines if junctions.NWELL_DIODE in line)
+    assert diode.split()[1:4] == ["vss", "pbody", junctions.NWELL_DIODE]
+    assert "area=24 perim=20" in diode
+    cap = next(line for line in lines if line.startswith("Cw2"))
+    assert float(cap.split()[3]) == pytest.approx(4.0e-15 - 0.120 * NWELL_AREA * 1e-15)
+    assert "Cw3 vss pbody_other 1.0e-15" in lines
+    assert sum(junctions.NWELL_DIODE in line for line in lines) == 1
+
+
+def test_nwell_with_two_bodies_fails(tmp_path):
+    netlist = PNETLIST.replace("X4 d g vdd vdd", "X4 d g vdd pbody2")
+    gds = write_nwell_gds(tmp_path / "n.gds", [("pbody", 22, 1), ("pbody2", 24, 1)])
+    wells = junctions.isolated_wells(gds, "cell")
+    with pytest.raises(junctions.JunctionError, match="n-well of 24.00 um2 holds 2 labels"):
+        junctions.with_junctions(netlist, wells, "vdd", None, junctions.floating_nwells(gds, "cell"))
+
+
+def test_nwell_label_missing_is_caught_by_the_schematic(tmp_path):
+    gds = write_nwell_gds(tmp_path / "n.gds", [])
+    wells = junctions.isolated_wells(gds, "cell")
+    nwells = junctions.floating_nwells(gds, "cell")
+    text, sizes = junctions.with_junctions(PNETLIST, wells, "vdd", None, nwells)
+    assert set(sizes) == {"body"}
+    with pytest.raises(junctions.JunctionError, match="the schematic has diodes on body pbody"):
+        junctions.with_junctions(PNETLIST, wells, "vdd", {"body": "XD1", "pbody": "XD2"}, nwells)
+
+
+def test_nwell_capacitor_under_its_share_fails(tmp_path):
+    gds = write_nwell_gds(tmp_path / "n.gds", [("pbody", 23, 1)])
+    wells = junctions.isolated_wells(gds, "cell")
+    with pytest.raises(junctions.JunctionError, match="under the 2.880 fF"):
+        junctions.with_junctions(PNETLIST.replace("4.0e-15", "2.0e-15"), wells, "vdd", None,
+                                 junctions.floating_nwells(gds, "cell"))
+
+
+def test_nwell_over_deep_nwell_is_not_floating(tmp_path):
+    assert junctions.floating_nwells(write_gds(tmp_path / "a.gds", [("body", 0, -1.5)]), "cell") == []
+
+
+def test_schematic_ps2dn_body_is_its_cathode(tmp_path):
+    schematic = tmp_path / "top.spice"
+    schematic.write_text(
+        ".subckt leaf a b vdd vss\n"
+        "XM1 a g b pbody sky130_fd_pr__pfet_01v8 L=0.15 W=1\n"
+        f"XD2 vss pbody {junctions.NWELL_DIODE} area=36 perim=42\n"
+        ".ends\n"
+        ".subckt top p q vdd vss\n"
+        "xa p q vdd vss leaf\n"
+        ".ends\n")
+    assert junctions.schematic_diodes(str(schematic), "top") == {"xa_pbody": ("xa_XD2", 36.0, 42.0)}
+    assert set(junctions.schematic_diodes(str(schematic))) == {"pbody"}
