@@ -26,7 +26,7 @@ Its main figures, worst over the five sign-off corners and 3.3 to 3.8 GHz, are:
 2 Block diagram
 ===============
 
-The core (atten_core) holds the five bits and their gate drivers and is drawn in Magic. Two shunt inductors outside it resonate the switch capacitance at each end and hold the RF path at 0 V DC. The SPDT and its driver follow at COM.
+The core (atten_core) holds the five bits and their gate drivers and is drawn in Magic. Two shunt inductors outside it resonate the switch capacitance at each end and hold the RF path at 0 V DC. The T/R switch (tr_switch) follows at COM. It holds the SPDT and its break-before-make driver and is drawn in Magic as one cell.
 
 ::
 
@@ -36,11 +36,11 @@ The core (atten_core) holds the five bits and their gate drivers and is drawn in
              |       |       |       |       |                  |
     RFC -+-[0.5 T]-[4 pi]--[1 T]--[8 pi]--[2 T]-+- COM --[ SPDT ]-+-- TX
          |                                      |                 +-- RX
-       [Lrfc]          atten_core             [Lcom]
+       [Lrfc]          atten_core             [Lcom]      tr_switch
          |                                      |
         vss                                    vss
 
-The inductors are lumped models with a Q of 15 at 3.55 GHz (spice/ind_q15.spice) of 3.60 nH at RFC and 2.48 nH at COM. Every RF FET sits in its own p-well in deep n-well at vdd, with its body returned to vss through a resistor, and every FET that is off in the reference state or in either T/R mode is a stack of two.
+The inductors are lumped models with a Q of 15 at 3.55 GHz (spice/ind_q15.spice) of 3.60 nH at RFC and 2.25 nH at COM. Every RF FET sits in its own p-well in deep n-well at vdd, with its body returned to vss through a resistor, and every FET that is off in the reference state or in either T/R mode is a stack of two.
 
 3 Ports
 =======

@@ -92,6 +92,45 @@ Every row still holds with this upper bound. The figures count contact resistanc
 
 The model's first block runs fed the core through the 50 ohm ports alone. At ff_hot its cascade then differed from the whole path by up to 0.36 degrees at 3.5 GHz, and its RMS phase error over the band read 1.49 degrees against the path's 1.67. In state 24 at ff_hot, the core run with the RFC inductor added differed by 2e-3 in S from the cascade of the core run and that inductor, and a 1 H inductor at RFC (open at RF, a short at DC) moved the core's S-parameters by 7e-4, while the operating point moved by under 1 uV at every node. The switch FETs sit at 0 V drain to source, where the transistor model's small-signal response depends on picovolts of leakage. The block runs of the core and of the T/R switch now return each port to ground through 1 H where the path has a shunt inductor, and the difference at ff_hot fell to 0.14 degrees and 0.004 dB. What remains is of the same kind and lies far inside the 0.2 dB row.
 
+1.16 The drawn T/R switch took 1.04 dB of return loss
+------------------------------------------------------
+
+With the core and the T/R switch both drawn and extracted with their well junctions, the worst return loss falls from 11.82 dB to 10.78 dB at ss_hot (sparams bench of signoff/minstep_drawn.toml against that of signoff/minstep.toml with the switch as schematic). The worst case moves from RFC in state 16 to the TX and RX ports in state 9 at 3.8 GHz, where the return loss falls from 12.25 dB to 10.78 dB. The plan allows the drawn switch 1 dB. Each drawn 400 um series FET carries 85.2 fF between drain and source, and each shunt1 FET 25.8 fF from its port to the shunt mid node, most of it between the generator's stripes and the bands, while the schematic holds only its 15 fF wire loads at COM, TX and RX. Running the line clear of shunt1 gave back 0.02 dB. Every row of the path still held, at 10.78 dB against 10 dB, but the drawn switch had taken more than the 1 dB it is allowed. The COM inductor was therefore retuned on the drawn switch. The sparams bench of both configurations, with l_com swept from 2.25 to 2.70 nH at ss_hot on the core as drawn at commit 7aeba42, gave the best return loss at the low end, and 2.25 nH gave 11.81 dB with the switch drawn and 11.89 dB with it as schematic (worst of the five corners in each), so the drawn switch now takes 0.08 dB. The same value lowered the RMS phase error of the schematic path from 1.67 to 1.52 deg (ff_hot) and left the RMS amplitude error at 0.13 dB.
+
+1.17 Both arms of the T/R switch conducted during a tx_en edge
+--------------------------------------------------------------
+
+With the plain two-inverter driver, both series stacks of the SPDT conducted for about 4 ns after each tx_en edge, and a tone at TX reached RX at -13.3 dB of its available power while the edge passed, against 38.8 dB of steady isolation (tr bench at tt, with that driver). One arm's gates fell through Rg while the other's rose, and each FET conducts until its gate has fallen through most of the gate time constant. tr_driver now drives the switch break-before-make. The on-going series drive rises only once the off-going drive has fallen and a replica of the off-going gate has dropped below the FET threshold. The replica is a res_high_po of 8.4 times Rg into a dummy FET of a tenth of the series width, whose own drain flips at 0.59 to 0.63 V, about 0.1 V under the threshold. It is fed from the driver's output ahead of Rg, never from the gate node that swings with RF, and it follows the gate's RC over process, temperature and passives, where a MIM capacitor would not. The shunt stacks now have controls of their own, which change at the edge itself, so the off-going shunt conducts and the on-going shunt is off before the on-going series arm starts. When the on-going gate passes 0.5 V the off-going one stands at 0.12 to 0.31 V, at every corner and crossing.
+
+With sharp driver edges the step of gate current into the switch FETs, about vdd over Rg, reached RX at -22.2 dB at ff_cold with no RF through the switch (tr bench at ff_cold, before the ramp resistors), close to the -20 dB of the leak row. A 21 kohm res_high_po ahead of each output stage now ramps its edge over about 1 ns, which brought that peak to -27.8 dB for 0.8 ns more switching time at ss_hot. The table below gives the tr bench at the sign-off corners (signoff/minstep.toml) and at the crossings (runs/crossings.toml), with the extracted core and the T/R switch as schematic.
+
+===============  ==========  ===============  ==============
+Corner           Leak (dB)   Isolation (dB)   Switching (ns)
+===============  ==========  ===============  ==============
+tt               -31.7       38.8             10.8
+ss_hot           -32.6       36.4             13.9
+ss_cold          -33.2       38.7             13.1
+ff_hot           -28.9       37.6             10.2
+ff_cold          -27.8       42.0             8.7
+ff_hot_1v62      -31.0       36.9             11.4
+ss_hot_rc_low    -30.9       36.5             11.0
+ff_cold_rc_high  -31.4       41.9             11.3
+tt_rc_high       -32.2       38.8             12.1
+tt_rc_low        -30.1       38.8             9.4
+===============  ==========  ===============  ==============
+
+In every run the two series arms never conducted together, and no series arm conducted before the shunts had changed. Switching takes at most 13.9 ns against 20 ns, so the SPDT gates need no switch across Rg to speed them up.
+
+1.18 Fast gate edges rang the line
+----------------------------------
+
+The speed-up switches across Rg were first sized for about a fifteenth of Rg at tt (the n switch at W/178 and the p switch at W/71 of the FET it serves). At ff_cold they turned the gates in a few hundred picoseconds, and the edges coupled through the switch FETs' gate capacitance into the line. For one RF cycle, 0.2 ns after the pin edge, the RX envelope rose 0.82 dB above the higher of the two end gains on the change from 16 to 15 and 0.60 dB on 0 to 31 (settling decks of the ten changes at ff_cold, on a netlist of those sizes). Halving both widths (W/356 and W/142, at least 0.42 um) brought the worst rise to 0.13 dB, and the estimated wiring of the switches' gate nets, which slows their turn-on, brought it to 0.035 dB. The attenuating bits still reach their loss within 2.2 ns at ss_hot. The output stage of att was widened four times at the same step. Through the switches it charges all the shunt gates of a bit at once, 2.4 pF in the 0.5 dB bit, and the former inverter let att sag to 1.16 V at ss_hot.
+
+1.19 The schematic core's transients stalled on the well diodes
+---------------------------------------------------------------
+
+The transient benches include build/diode_series.inc, which sets the series resistance of each pw2dn diode by its instance name. It is written for the extracted core that signoff/minstep.toml simulates, whose names are flat (xdut.xcore.xb0p5_xd1). On the schematic core of runs/schematic.toml every one of its lines fails, the diodes keep their picoohm series resistance, and the p1db bench reached 48 ns of its 756 ns in 5 minutes at ss_hot. signoff also voids such a run on the error lines. The transient figures of section 3 were therefore taken with copies of the benches whose include is written by scripts/diode_series.py from runs/schematic.toml. The ps2dn diodes of the switches' n-wells are never forward biased, and leaving their series resistance unset did not change the run time (16 to 15 at ss_hot, 19.5 s either way).
+
 2 Crossings
 ===========
 
@@ -150,3 +189,42 @@ The shortest bench of each block was run once at the crossings of process, suppl
      - 0.019
 
 Every row of the specification holds at every crossing, in both runs, so no crossing was added to the sign-off corners. The RMS phase error is the row closest to its limit, at 2.55 deg with ss at 95 C and the passives low, where the MIM capacitors are 13 % small and every Cc under-corrects. On the schematic the worst crossing figures were 0.132 dB of RMS amplitude error, 1.90 deg of RMS phase error and 12.8 dB of return loss. Static power is specified at tt, 1.8 V and 27 C alone. At ff and 95 C the drivers' leakage gives 4.2 uW at 1.62 V and 10.4 uW at 1.98 V (power bench at ff_hot, commit c88c5d3), recorded here for users of those corners. The smallest systematic step is 0.30 dB, at ff with 1.62 V and 95 C, so the step stays positive with margin before mismatch.
+
+3 Glitch-safe state changes
+===========================
+
+Each bit's driver raises att with its pin at once and lowers it only after a delay D, so att is the pin OR the pin delayed, and a bit reaches bypass only after the bits that attenuate on the same change have arrived. D comes from 32.7 kohm of res_high_po into the gate of an nfet_01v8 of 8 by 4 um, and an inverter threshold. A second delay of 14.7 kohm into the same kind of gate gives a late copy of att, and kick (att XOR that copy) is high for 1.7 to 4.0 ns after every edge of att. kick closes an n and a p switch across each switched Rg, 19 pairs in all, so the gates cross most of their swing in 1 to 2 ns and then keep Rg alone. The switches of one bit share a gate net and a body net of each type, returned to kick, kick_b, vss and vdd through res_high_po of about three times their reactance at 3.3 GHz, and each net carries 5.0 to 6.8 fF of estimated wiring across the bit. Each switch sits in a well of its own, the n switches in p-wells in deep n-well, so gate and body follow the RF of the gate node and the switch stays off at the RF peaks. The bits gain 38 switch FETs and 20 resistors, and each driver 22 FETs and 2 resistors.
+
+The table below gives the ten changes of the settling bench (0 to 31 and back, and both directions of 1-2, 3-4, 7-8 and 15-16, at 3.55 GHz from RFC to RX) on the schematic core, at the sign-off corners and at the two crossings of the passives that bound D (runs/schematic.toml, with the decks of section 1.19). The rise is the largest excursion of the gain above the higher of its two end gains, and settling is to within 0.1 dB. The longest settling is that of 31 to 0 at every corner. The attenuating transition is the time after which the gain of 0 to 31 stays within 0.25 dB of its final value, and the bypass transition is the rest of the settling of 31 to 0 after D.
+
+===============  =========  =============  ======  ================  ===========
+Corner           Rise (dB)  Settling (ns)  D (ns)  Attenuating (ns)  Bypass (ns)
+===============  =========  =============  ======  ================  ===========
+tt               0.015      7.94           5.21    3.24              2.73
+ss_hot           0.026      11.61          6.84    2.18              4.77
+ss_cold          0.012      12.31          6.54    4.40              5.77
+ff_hot           0.009      7.65           4.94    2.69              2.71
+ff_cold          0.020      5.97           3.95    2.85              2.02
+ss_hot_rc_low    0.035      10.31          5.52    2.10              4.79
+ff_cold_rc_high  0.012      7.65           4.99    3.71              2.66
+===============  =========  =============  ======  ================  ===========
+
+Every change holds the rise under 0.5 dB and settles within 20 ns. With the former driver the same bench gave a rise of 1.74 dB at ss_hot and 1.51 dB at ff_cold, both on 16 to 15, and settling of up to 13.7 ns at ss_hot. The gain of 0 to 31 falls to within 0.25 dB above its final value in 1.31 to 2.18 ns at every corner. While kick lasts it then stays up to 0.4 dB below that value, because the closed switches tie the gates to the driver at RF, so the attenuating transition reads up to 4.40 ns at ss_cold, where kick is longest. That excursion lies on the safe side of the hazard. D runs from 3.95 ns at ff_cold to 6.84 ns at ss_hot, shorter than the 5 to 7 ns of the plan at ff, because the poly resistor and the inverter both speed up with the FETs. The switches speed up with them, so at ff_cold D is still three times the 1.31 ns in which the gain of 0 to 31 comes within 0.25 dB above its final value.
+
+The static rows were run on the same configuration before and after the change, as the table below gives.
+
+=============================  =========  ========  =============  ============
+Row                            tt before  tt after  ss_hot before  ss_hot after
+=============================  =========  ========  =============  ============
+RMS phase error (deg)          0.746      0.714     1.040          1.025
+RMS amplitude error (dB)       0.0409     0.0409    0.1106         0.1101
+Reference-state loss (dB)      3.748      3.748     4.673          4.683
+Return loss (dB)               15.83      15.86     12.13          12.10
+Isolation (dB)                 37.97      37.97     35.07          35.07
+Function, RMS step error (dB)  0.0334     0.0398    0.0814         0.0963
+Input P1dB (dBm)               above 17   16.43     above 17       15.19
+=============================  =========  ========  =============  ============
+
+Static power at tt rises from 0.025 to 0.086 uW, against the 2 uW of its row. The function bench measures each state 15 to 20 ns after its change. The bypass FETs' gates then still climb their last 0.1 V through Rg, since kick has ended (the 8 dB bit's Ms at 1.53 V of 1.62 V, 12 ns after its edge at ss_hot), and the steps move by up to 0.03 dB. Input P1dB falls because of the switches across the bypass FETs' Rg, and at +5 dBm the gain has fallen only 0.04 dB (ss_hot). Before the change the sweep ran to its top at +17 dBm with 0.53 dB of compression at tt and 0.64 dB at ss_hot. An on bypass gate swings with the line around vdd, about 2 V at the top of the sweep, and its switches see that swing against att_b. Without those switches the sweep at ss_hot ends at +17 dBm with 0.78 dB of compression, where the full set gives +15.38 dBm, and gate nets of their own, in place of the shared ones, left P1dB at +15.36 dBm (p1db bench at ss_hot on the same sizes without the wiring of the switch nets, with the T/R switch as it stood before its break-before-make driver). ff_hot gives +16.56 dBm. Static power at ff, 1.98 V and 95 C rises from 13.1 to 44.3 uW (power bench at ff_hot), most of it the leakage of the wider output stages in state 0.
+
+Each settling change now costs 17 to 21 s of CPU on the schematic core against 6 to 9 s before, so the ten changes take about 3.3 CPU minutes a corner.
