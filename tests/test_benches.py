@@ -603,8 +603,20 @@ def test_settling_bad_change_argument(tmp_path):
 # settling_bench.py
 # ------------------------------------------------------------------------------
 
-def test_settling_bench_deck(tmp_path):
+def test_settling_bench_deck(tmp_path, monkeypatch):
     bench = load("settling_bench")
+
+    # A project tree of the deck's sources, with the include that make netlist writes
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "settling.inc").write_text((ROOT / "benches" / "settling.inc").read_text())
+    (root / "spice").mkdir()
+    for source in (ROOT / "spice").glob("*.spice"):
+        (root / "spice" / source.name).write_text(source.read_text())
+    (root / "build").mkdir()
+    (root / "build" / "diode_series.inc").write_text("* diode series resistance\n")
+    monkeypatch.setattr(bench, "ROOT", root)
+
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt atten_core rfc com d0 d1 d2 d3 d4 vdd vss\n.ends\n")
     deck = bench.write_deck(tmp_path / "change_7_8", (7, 8), "header.spice", str(netlist),
@@ -615,6 +627,7 @@ def test_settling_bench_deck(tmp_path):
     # The hand-written levels are inlined, less the cell that the netlist supplies
     assert ".subckt minstep " in text and ".subckt atten_core " not in text
     assert "wrdata settling.txt" in text
+    assert "* diode series resistance" in text
     assert (deck.parent / ".spiceinit").read_text() == bench.SPICEINIT
 
 
