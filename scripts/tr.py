@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from settling import envelope
+from settling import edges, envelope
 from waveform import BenchError, report
 
 RF_HZ = 3.55e9
@@ -29,20 +29,6 @@ COLUMNS = ("v(rfc)", "v(rx)", "v(tx)", "v(tx_src)", "v(rx_src)", "v(txen_src)", 
            "tx_shunt_gate1", "tx_shunt_gate2", "tx_shunt_mid",
            "rx_shunt_gate1", "rx_shunt_gate2", "rx_shunt_mid")
 DATA_FILE = "tr.txt"
-
-
-def edges(time, pin):
-    """[(time of the 50 % crossing, +1 rising or -1 falling)] of the tx_en source."""
-    high = pin.max()
-    if high < 0.5:
-        raise BenchError(f"tx_en never rises above 0.5 V (highest {high:.3g} V)")
-    above = pin > high / 2
-    found = []
-    for index in np.flatnonzero(above[1:] != above[:-1]):
-        v0, v1 = pin[index], pin[index + 1]
-        t0, t1 = time[index], time[index + 1]
-        found.append((t0 + (high / 2 - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
-    return found
 
 
 def tone_window(centres, amplitude, name):
@@ -154,7 +140,7 @@ def order(table, found):
 def figures(table):
     """{name: value}: leak and settling per edge, isolation per mode, the worst of each, and the switching order."""
     time = table["time"]
-    found = edges(time, table["v(txen_src)"])
+    found = edges(time, table["v(txen_src)"], "tx_en")
     if tuple(sense for _, sense in found) != EDGES:
         pattern = ", ".join("rise" if sense > 0 else "fall" for _, sense in found) or "none"
         raise BenchError(f"tx_en edges are {pattern}; expected fall, rise, fall")
