@@ -16,11 +16,13 @@ The switch capacitance of a plain pi or T bit shifts insertion phase whenever th
 Its main figures, worst over the five sign-off corners and 3.3 to 3.8 GHz, are:
 
 - 32 states, 0 to 15.5 dB of relative attenuation in 0.5 dB steps, monotonic under mismatch
-- RMS phase error 1.67 degrees and RMS amplitude error 0.132 dB, untrimmed
-- reference-state insertion loss 3.56 dB at tt and 4.64 dB worst, return loss at least 11.8 dB in every state
-- isolation of the off arm 35.1 dB, input P1dB above +17 dBm
-- static supply power 0.020 uW
-- attenuator core of 46623 um2
+- RMS phase error 1.88 degrees and RMS amplitude error 0.137 dB, untrimmed
+- reference-state insertion loss 3.61 dB at tt and 4.70 dB worst, return loss at least 11.3 dB in every state
+- isolation of the off arm 35.1 dB, input P1dB +15.6 dBm
+- glitch-safe state changes: no change raises the gain more than 0.16 dB above both of its end states, and every change settles within 13.4 ns
+- break-before-make T/R switching: at most -27.8 dB from TX to RX during a tx_en edge, and 14.0 ns to the new path
+- static supply power 0.086 uW
+- attenuator core of 65359 um2 and T/R switch of 15877 um2, both drawn
 - a real-number SystemVerilog model with one parameter set per corner, within 0.004 dB of the transistors
 
 2 Block diagram
@@ -79,19 +81,19 @@ d3       4 dB             pi           2
 d4       8 dB             pi           4
 =======  ===============  ===========  ====================
 
-State 0 (every pin low) is the reference state, with the least loss. The pins are static, and a new state settles to within 0.1 dB in at most 14.7 ns after a pin edge. On the change from state 16 to state 15, which moves every bit, the gain rises up to 2.3 dB above its final value for about 2 ns.
+State 0 (every pin low) is the reference state, with the least loss. Each bit's driver moves the bit toward attenuation as soon as its pin rises, and toward bypass only after a delay of 4 to 7 ns once its pin falls. On a change that moves several bits the gain therefore passes through the union of the two states, never above both of them, and a major carry such as 16 to 15 gives no gain burst. A short pulse after every driver edge closes a small switch across each gate resistor, so the gates move in 1 to 2 ns, and the resistors alone hold the gates once they have settled. Section 6 gives the settling and the gain rise of each change.
 
 4.2 T/R mode
 ------------
 
-tx_en high connects RFC to TX and turns the RX arm off, and tx_en low connects RFC to RX. tx_en must change with RF off, because both series FETs of the SPDT conduct for 4.1 to 4.4 ns after its edge.
+tx_en high connects RFC to TX and turns the RX arm off, and tx_en low connects RFC to RX. The driver of the T/R switch is break-before-make. On either edge it first turns the off-going shunt stack on and the on-going one off, and it raises the on-going series gates only once a replica of the off-going series gate, fed from the driver ahead of its gate resistor, has fallen below the FET threshold. tx_en must still change with RF off in normal use. The order protects the LNA when it does not, because a PA tone at TX reaches RX at no more than the leak of section 6 while the edge passes.
 
 5 Electrical characteristics
 ============================
 
-Every figure below is the worst over the five sign-off corners and over 3.3 to 3.8 GHz unless the conditions say otherwise. The corners are tt (1.8 V, 27 C), ss with passives high at 1.62 V and -40 and 95 C, and ff with passives low at 1.98 V and -40 and 95 C. Phase and amplitude errors are taken relative to state 0, against the ideal 0.5 dB step, untrimmed, as RMS over the 32 states in both modes. The source column says what was simulated: the extracted core is Magic's capacitance extraction of atten_core with a well diode on each isolated body, with the SPDT and its driver as schematics, and the model is the real-number model of section 7.
+Every figure below is the worst over the five sign-off corners and over 3.3 to 3.8 GHz unless the conditions say otherwise. The corners are tt (1.8 V, 27 C), ss with passives high at 1.62 V and -40 and 95 C, and ff with passives low at 1.98 V and -40 and 95 C. Phase and amplitude errors are taken relative to state 0, against the ideal 0.5 dB step, untrimmed, as RMS over the 32 states in both modes. The source column says what was simulated: the extracted core is Magic's capacitance extraction of atten_core with a well diode on each isolated body, with the SPDT and its driver as schematics, and the model is the real-number model of section 8.
 
-The table is from ``signoff run signoff/minstep.toml`` on commit 2a12f02 (section 9).
+The table is from ``signoff run signoff/minstep.toml`` on commit 5dff96f (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -106,25 +108,25 @@ The table is from ``signoff run signoff/minstep.toml`` on commit 2a12f02 (sectio
    * - RMS phase error
      - 32 states
      - at most 3 deg
-     - 1.67 deg
+     - 1.88 deg
      - ff_hot
      - extracted core
    * - RMS amplitude error
      - 32 states
      - at most 0.4 dB
-     - 0.132 dB
+     - 0.137 dB
      - ss_cold
      - extracted core
    * - Insertion loss
      - state 0
      - at most 8 dB
-     - 4.64 dB
+     - 4.70 dB
      - ss_hot
      - extracted core
    * - Return loss
      - every state, RFC and TX or RX
      - at least 10 dB
-     - 11.82 dB
+     - 11.31 dB
      - ss_hot
      - extracted core
    * - Isolation
@@ -136,53 +138,53 @@ The table is from ``signoff run signoff/minstep.toml`` on commit 2a12f02 (sectio
    * - Input P1dB
      - state 0, 3.5 GHz, transient power sweep to +17 dBm
      - at least +5 dBm
-     - above +17 dBm
-     - every corner
+     - +15.6 dBm
+     - ss_hot
      - extracted core
    * - Static supply power
      - tt, 1.8 V, 27 C
      - at most 2 uW
-     - 0.020 uW
+     - 0.086 uW
      - tt
      - extracted core
    * - Smallest step
      - 20 mismatch samples, 3.3, 3.55 and 3.8 GHz
      - above 0 dB
-     - 0.377 dB
+     - 0.374 dB
      - tt
      - extracted core
    * - Whole circuit in transient
      - drivers switching, 3.5 GHz, RMS step error, tt
      - at most 0.4 dB
-     - 0.066 dB
+     - 0.059 dB
      - tt
      - extracted core
    * - Whole circuit in transient
      - as above, every corner
      - at most 0.4 dB
-     - 0.095 dB
-     - ss_hot
+     - 0.101 dB
+     - ff_cold
      - extracted core
    * - Model against transistors
      - relative attenuation, 3.5 GHz, 32 states, both modes
      - at most 0.2 dB
-     - 0.0039 dB
+     - 0.0036 dB
      - ff_hot
      - model
    * - IIP3 (stretch)
      - state 0, two-tone transient
      - at least +15 dBm
-     - +30.3 dBm
+     - +29.3 dBm
      - ss_hot
      - extracted core
    * - Settling (stretch)
-     - state-pin edge to 0.1 dB of final value
+     - ten changes of state, to 0.1 dB of the final value
      - at most 20 ns
-     - 14.7 ns
+     - 13.4 ns
      - ss_hot
      - extracted core
 
-Three more rows are the project's own. The next table gives them from the same run.
+The project's own rows follow. The next table gives them from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -194,42 +196,142 @@ Three more rows are the project's own. The next table gives them from the same r
      - Worst
      - At
      - Source
+   * - Gain rise during a change
+     - ten changes of state, above the higher end state
+     - at most 0.5 dB
+     - 0.162 dB
+     - ff_hot
+     - extracted core
+   * - T/R leak
+     - peak TX to RX gain during either tx_en edge
+     - at most -20 dB
+     - -27.8 dB
+     - ff_cold
+     - schematic T/R switch
+   * - T/R switching time
+     - tx_en edge to 0.1 dB of the final path gain
+     - at most 20 ns
+     - 14.0 ns
+     - ss_hot
+     - schematic T/R switch
    * - RMS phase error of the model
      - 32 states, both modes, 51 points
      - at most 3 deg
-     - 1.62 deg
+     - 1.83 deg
      - ff_hot
      - model
    * - RMS amplitude error of the core
      - core and its two inductors between 50 ohm ports
      - at most 0.4 dB
-     - 0.225 dB
+     - 0.268 dB
      - ss_hot
      - extracted core
    * - Mean 15 to 16 step (printed only)
      - 20 mismatch samples
      - above 0 dB
-     - 0.660 dB
+     - 0.710 dB
      - tt
      - extracted core
+   * - Noise figure against loss (printed only)
+     - RX mode, states 0 and 31, 3.55 GHz
+     - at most 0.2 dB
+     - 0.545 dB
+     - ff_cold
+     - extracted core
 
-The P1dB bench sweeps the input up to +17 dBm, and at the top of the sweep the gain has compressed by at most 0.56 dB (ss_hot), so the figure is a lower bound. The core's own row in signoff/atten_core.toml, which simulates Magic's netlist without the well diodes, is 0.207 dB at ss_cold.
+The P1dB bench sweeps the input up to +17 dBm. The speed-up switches across the bypass FETs' gate resistors see the line's swing at the top of the sweep, so the gain now compresses by 1 dB at +15.6 to +16.7 dBm, and at ff_cold by 0.89 dB at +17 dBm, which is printed as a lower bound (design notes, section 3). The core's own row in signoff/atten_core.toml, which simulates Magic's netlist without the well diodes, is 0.194 dB at ss_cold.
 
 The following table gives the typical figures at tt, 3.3 to 3.8 GHz, from the same run.
 
 =================================  ==============
 Parameter                          Value at tt
 =================================  ==============
-Insertion loss, state 0            3.56 dB
-RMS amplitude error                0.099 dB
-RMS phase error                    0.92 deg
-Return loss, every state           14.9 dB
+Insertion loss, state 0            3.61 dB
+RMS amplitude error                0.101 dB
+RMS phase error                    1.11 deg
+Return loss, every state           14.09 dB
 =================================  ==============
 
-6 Typical performance curves
+5.1 Noise figure
+----------------
+
+In RX mode the path from RX to RFC is passive, so its noise factor referred to 290 K is 1 + (L - 1) T / 290 K, where L is its available loss and T its temperature. The following table gives the available loss at 3.55 GHz from the noise bench (noiseless 50 ohm at every port) and the noise figure that it gives at each corner's temperature.
+
+=========  ===============================  ==============================  ===============================  ==============================
+Corner     Available loss, state 0 (dB)     Noise figure, state 0 (dB)      Available loss, state 31 (dB)    Noise figure, state 31 (dB)
+=========  ===============================  ==============================  ===============================  ==============================
+tt         3.54                             3.63                            19.02                            19.17
+ss_hot     4.43                             5.13                            19.99                            21.01
+ss_cold    3.57                             3.06                            19.13                            18.19
+ff_hot     4.00                             4.66                            19.48                            20.50
+ff_cold    2.80                             2.37                            18.32                            17.39
+=========  ===============================  ==============================  ===============================  ==============================
+
+The .noise figure (nf_ref_db and nf_31_db in the bench) reads 0.21 to 0.54 dB lower than the noise figure of the table, because the kit's nfet_01v8 model makes about 22 % less channel noise than 4kT/Ron in a conducting switch at zero drain voltage (design notes, section 1.20). The table's figures are the ones to use.
+
+5.2 With the T/R switch drawn
+-----------------------------
+
+signoff/minstep.toml simulates the T/R switch as schematic, as the specification states. signoff/minstep_drawn.toml runs the same rows with the core and the T/R switch both drawn and extracted with their well diodes, so that only the two inductors stay lumped. The following table gives its figures from the same commit.
+
+==============================  ===============  ==========  ==========
+Row                             Limit            Worst       At
+==============================  ===============  ==========  ==========
+RMS phase error                 at most 3 deg    2.01 deg    ff_hot
+RMS amplitude error             at most 0.4 dB   0.167 dB    ss_cold
+Insertion loss, state 0         at most 8 dB     4.80 dB     ss_hot
+Return loss, every state        at least 10 dB   11.24 dB    ss_hot
+Isolation of the off arm        at least 25 dB   31.0 dB     ss_hot
+==============================  ===============  ==========  ==========
+
+The drawn T/R switch's own row in signoff/spdt.toml, isolation of the off arm on Magic's netlist without the well diodes, is 28.9 dB at ss_hot.
+
+6 Switching
+===========
+
+6.1 State changes
+-----------------
+
+The settling bench runs ten short transients at 3.55 GHz from RFC to RX, one for each change of the table below, and measures the gain with a sliding one-cycle window. Settling runs from the pin edge to the last moment the gain lies more than 0.1 dB from its final value, and the rise is the largest excursion of the gain above the higher of its two end gains. The following table gives the worst of each over the five corners.
+
+===========  ====================  ==========  ================  ==========
+Change       Settling (ns)         At          Rise (dB)         At
+===========  ====================  ==========  ================  ==========
+0 to 31      6.11                  ss_cold     0.162             ff_hot
+31 to 0      13.43                 ss_hot      0.014             ff_hot
+1 to 2       11.28                 ss_hot      0.047             ff_hot
+2 to 1       11.01                 ss_hot      0.001             ff_hot
+3 to 4       12.98                 ss_hot      0.084             ff_hot
+4 to 3       11.78                 ss_hot      0.009             ff_cold
+7 to 8       13.27                 ss_hot      0.057             ff_hot
+8 to 7       12.24                 ss_hot      0.002             ff_hot
+15 to 16     13.32                 ss_hot      0.122             ff_hot
+16 to 15     12.70                 ss_hot      0.001             ff_hot
+===========  ====================  ==========  ================  ==========
+
+Changes that bypass a bit settle last, because they wait for the bypass delay. The gain dips toward the union of the two states while the delay lasts, and it rises at most 0.16 dB above both of them.
+
+6.2 T/R switching
+-----------------
+
+The tr bench feeds a tone at TX (3.55 GHz, -10 dBm) through both tx_en edges, and a tone at RX through a second falling edge, with every port at 50 ohm. The leak is the largest TX-to-RX gain while an edge passes, against the steady isolation in the same run, and the switching time runs from the edge to within 0.1 dB of the final gain of the path that the new mode selects. The following table gives the figures at each corner.
+
+=========  ==========  ===============  ==============
+Corner     Leak (dB)   Isolation (dB)   Switching (ns)
+=========  ==========  ===============  ==============
+tt         -31.7       38.9             10.8
+ss_hot     -32.8       36.5             14.0
+ss_cold    -33.4       38.8             13.1
+ff_hot     -28.9       37.6             10.2
+ff_cold    -27.8       42.1             8.8
+=========  ==========  ===============  ==============
+
+The leak comes from the step of gate current at the driver's edges, not from RF through both arms, which never conduct together.
+
+7 Typical performance curves
 ============================
 
-The curves come from the real-number model, which makes the fine frequency sweep of every state at every corner that a transistor run cannot make in CI. Its parameter sets were written by ``make model`` on commit cb20299 and the plots by ``make datasheet`` from them. Each plot shows tt beside the corner that is worst for the figure plotted.
+The curves come from the real-number model, which makes the fine frequency sweep of every state at every corner that a transistor run cannot make in CI. Its parameter sets were written by ``make model`` on commit 5dff96f and the plots by ``make datasheet`` from them. Each plot shows tt beside the corner that is worst for the figure plotted.
 
 .. figure:: datasheet_attenuation.png
 
@@ -247,10 +349,10 @@ The curves come from the real-number model, which makes the fine frequency sweep
 
    The model against the whole path on transistors, relative attenuation at 3.5 GHz, every state, both modes and every corner.
 
-7 Real-number model
+8 Real-number model
 ===================
 
-model/minstep.sv is a real-number SystemVerilog model of the whole path. Each block is a two-port given by its S-parameters at 11 frequencies from 3.3 to 3.8 GHz: the core in each of its 32 states, the two shunt inductors, and the SPDT in each mode with its off port at 50 ohm. The core is drawn as one flat cell whose bits couple through the drawn line, so the model takes the whole core as one block in each state rather than a bit at a time. For the asked frequency the model interpolates each block linearly in its real and imaginary parts, cascades the four blocks of the path as ABCD matrices, and turns the product back into S-parameters.
+model/minstep.sv is a real-number SystemVerilog model of the whole path. Each block is a two-port given by its S-parameters at 11 frequencies from 3.3 to 3.8 GHz: the core in each of its 32 states, the two shunt inductors, and the T/R switch in each mode with its off port at 50 ohm. The core is drawn as one flat cell whose bits couple through the drawn line, so the model takes the whole core as one block in each state rather than a bit at a time. For the asked frequency the model interpolates each block linearly in its real and imaginary parts, cascades the four blocks of the path as ABCD matrices, and turns the product back into S-parameters.
 
 The following table lists the model's parameters and ports.
 
@@ -276,44 +378,62 @@ The parameter sets model/params/tt.params, ss_hot.params, ss_cold.params, ff_hot
     iverilog -g2012 -o sweep.vvp model/sweep_tb.sv model/minstep.sv
     vvp -n sweep.vvp +params=model/params/tt.params +fstart=3.3e9 +fstop=3.8e9 +points=51
 
-The model bench (``model`` in signoff/minstep.toml, scripts/model_bench.py) makes its own parameter set at each corner and never reads the committed ones. It simulates the extracted core in every state, the inductors, and the SPDT with its driver in each mode, writes the set, runs the model in Icarus over the 32 states in both modes, and simulates the whole path on transistors at 3.5 GHz. Its figure error_db is the largest difference of relative attenuation between the two. Each block run returns the ports to ground at DC as the path does, because the switch FETs sit at 0 V drain to source, where their small-signal response follows the DC state closely (design notes, section 1.15). The following table gives the bench's figures at each corner from ``make model`` on commit cb20299.
+The model bench (``model`` in signoff/minstep.toml, scripts/model_bench.py) makes its own parameter set at each corner and never reads the committed ones. It simulates the extracted core in every state, the inductors, and the T/R switch with its driver in each mode, writes the set, runs the model in Icarus over the 32 states in both modes, and simulates the whole path on transistors at 3.5 GHz. Its figure error_db is the largest difference of relative attenuation between the two. Each block run returns the ports to ground at DC as the path does, because the switch FETs sit at 0 V drain to source, where their small-signal response follows the DC state closely (design notes, section 1.15). The following table gives the bench's figures at each corner from ``make model`` on commit 5dff96f.
 
 =========  =================  ==================  ======================  ====================
 Corner     error_db (dB)      Phase diff. (deg)   RMS amp. error (dB)     RMS phase error (deg)
 =========  =================  ==================  ======================  ====================
-tt         0.0015             0.035               0.100                   0.92
-ss_hot     0.0013             0.076               0.114                   0.86
-ss_cold    0.0011             0.004               0.132                   1.08
-ff_hot     0.0039             0.143               0.081                   1.62
-ff_cold    0.0026             0.007               0.125                   0.84
+tt         0.0015             0.045               0.101                   1.11
+ss_hot     0.0014             0.082               0.117                   0.87
+ss_cold    0.0012             0.003               0.137                   1.00
+ff_hot     0.0036             0.153               0.076                   1.83
+ff_cold    0.0027             0.008               0.130                   0.91
 =========  =================  ==================  ======================  ====================
 
-The RMS errors in this table are the model's over 51 points of the band. At ff_hot the model's RMS phase error of 1.62 degrees lies 0.05 degrees under the transistor figure of section 5, which is the size of the difference left at that corner. Every ngspice run of the project, the model bench's too, uses the sign-off's settings (num_threads=1, ng_nomodcheck, norefvalue, numdgt=10, ngbehavior=hsa). Without ngbehavior=hsa the m=1 that the kit's xschem symbol writes on each res_high_po replaces the model's own m=0.5 and doubles its poly capacitance, so a plain ngspice run of the netlists gives other figures.
+The RMS errors in this table are the model's over 51 points of the band. At ff_hot the model's RMS phase error of 1.83 degrees lies within 0.06 degrees of the transistor figure of section 5, which is the size of the difference left at that corner. Every ngspice run of the project, the model bench's too, uses the sign-off's settings (num_threads=1, ng_nomodcheck, norefvalue, numdgt=10, ngbehavior=hsa). Without ngbehavior=hsa the m=1 that the kit's xschem symbol writes on each res_high_po replaces the model's own m=0.5 and doubles its poly capacitance, so a plain ngspice run of the netlists gives other figures.
 
-8 Layout
+9 Layout
 ========
 
-atten_core is drawn by mag/atten_core.tcl, a Magic script that places the kit's device generators and wires them (``make layout``). It measures 428.1 by 108.9 um, an area of 46623 um2 (atten_core.area_um2 from ``signoff run signoff/atten_core.toml`` on commit 2a12f02), and is clean in KLayout's and Magic's rules with an LVS match in the same run. The bits lie from RFC in the west to COM in the east along a met5 line, with their drivers in one row below.
+atten_core is drawn by mag/atten_core.tcl, a Magic script that places the kit's device generators and wires them (``make layout``). It measures 453.8 by 143.9 um, an area of 65359 um2 (atten_core.area_um2 from ``signoff run signoff/atten_core.toml`` on commit 5dff96f), and is clean in KLayout's and Magic's rules with an LVS match in the same run. The bits lie from RFC in the west to COM in the east along a met5 line. Under each bit's rails a row holds the speed-up switches across its gate resistors, and the drivers lie in one row below.
 
 .. figure:: atten_core_layout.png
 
    atten_core as drawn (``make layout-png``).
 
-The SPDT, its driver and the inductors are not drawn. doc/layout_notes.rst gives the drawn figures and the wiring.
+The T/R switch is drawn by mag/tr_switch.tcl, which uses the same procedures, as one cell (tr_switch) of 282.9 by 56.1 um, an area of 15877 um2 (tr_switch.area_um2 from ``signoff run signoff/spdt.toml`` on commit 5dff96f), clean in both rule decks with an LVS match in the same run. Its eight FETs lie in one row under the met5 line, COM in the middle and TX and RX at the ends, with their gate and body resistors folded below them, the shunt stacks dropping to a ground rail, and the break-before-make driver in the middle of the lowest row.
 
-9 Sign-off
-==========
+.. figure:: tr_switch_layout.png
 
-``signoff run`` judges two configurations, and CI (.ci/run) runs both on a clean clone after the product tests. signoff/atten_core.toml judges the drawn core (DRC, LVS and the core's row on Magic's extraction). signoff/minstep.toml judges every row of section 5 at the five corners on the extracted core with its well diodes. The following table gives the three faults that are planted in a copy of the project to show that the checks can fail.
+   tr_switch as drawn (``make layout-png``).
 
-=====================  ======================================================  ============================
-Fault                  Slip                                                    Caught by
-=====================  ======================================================  ============================
-gate_swap              TX shunt gates of the SPDT on tx_on in place of rx_on   whole circuit at tt
-missing_cc             8 dB bit drawn and netlisted without its two Cc         RMS phase error of the model
-missing_ground_via     a ground via left out of the drawn core                 LVS
-=====================  ======================================================  ============================
+The two inductors are not drawn. doc/layout_notes.rst gives the drawn figures and the wiring.
 
-Without its Cc the 8 dB bit raises the model's RMS phase error to 3.63 degrees at ff_hot and past 3 degrees at four of the five corners (2.89 degrees at ff_cold), in the same run.
+10 Sign-off
+===========
 
-On commit 2a12f02 both configurations end in SIGNOFF PASS. One item stays open in signoff/pending, which CI prints, because it is a limit of the sign-off tool rather than of the design. signoff judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the core's well diodes and signoff/minstep.toml simulates that netlist in its place. signoff therefore labels those rows as met on the schematic, although the core in them is the extracted one.
+``signoff run`` judges four configurations, and CI (.ci/run) runs each on a clean clone after the product tests. The following table lists them.
+
+==========================  ======================================================================================
+Configuration               What it judges
+==========================  ======================================================================================
+signoff/minstep.toml        every row of section 5 and the switching rows of section 6, at the five corners, on the extracted core with its well diodes and the T/R switch as schematic
+signoff/atten_core.toml     the drawn core: DRC, LVS and the core's row on Magic's extraction
+signoff/spdt.toml           the drawn T/R switch: DRC, LVS and its isolation on Magic's extraction
+signoff/minstep_drawn.toml  the path's rows with the core and the T/R switch both drawn and extracted with their well diodes
+==========================  ======================================================================================
+
+The following table gives the faults that are planted in a copy of the project to show that the checks can fail.
+
+=====================  ===========================================================================  ============================
+Fault                  Slip                                                                         Caught by
+=====================  ===========================================================================  ============================
+gate_swap              TX shunt gates of the SPDT on tx_on in place of tx_shunt_on                  whole circuit at tt
+missing_cc             8 dB bit drawn and netlisted without its two Cc                              RMS phase error of the model
+missing_ground_via     a ground via left out of the drawn core                                      LVS
+delay_left_out         8 dB bit's driver drawn and netlisted with its delay's input on its own pin  gain rise (glitch row)
+=====================  ===========================================================================  ============================
+
+The gate-swap fault sits in the SPDT's schematic (xschem/spdt.sch), which signoff/minstep.toml simulates from its source. The delay fault changes the drawing and the netlist alike, so LVS still matches and only the glitch row can catch it. In the same run each of the four faults turned its row from passing to failing.
+
+On commit 5dff96f every configuration ends in SIGNOFF PASS. signoff/pending, which CI prints, keeps two items open. The printed noise row is unmet for the reason of section 5.1, and the other is a limit of the sign-off tool rather than of the design. signoff judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the well diodes of both drawn cells, and signoff/minstep.toml and signoff/minstep_drawn.toml simulate those netlists in their place. signoff therefore labels their rows as met on the schematic, although the cells in them are the extracted ones. The serial control port and the phase shifter, which the specification names as later work, are listed there as not built yet.

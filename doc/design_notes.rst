@@ -131,6 +131,11 @@ The speed-up switches across Rg were first sized for about a fifteenth of Rg at 
 
 The transient benches include build/diode_series.inc, which sets the series resistance of each pw2dn diode by its instance name. It is written for the extracted core that signoff/minstep.toml simulates, whose names are flat (xdut.xcore.xb0p5_xd1). On the schematic core of runs/schematic.toml every one of its lines fails, the diodes keep their picoohm series resistance, and the p1db bench reached 48 ns of its 756 ns in 5 minutes at ss_hot. signoff also voids such a run on the error lines. The transient figures of section 3 were therefore taken with copies of the benches whose include is written by scripts/diode_series.py from runs/schematic.toml. The ps2dn diodes of the switches' n-wells are never forward biased, and leaving their series resistance unset did not change the run time (16 to 15 at ss_hot, 19.5 s either way).
 
+1.20 The simulated noise figure reads under the available loss
+---------------------------------------------------------------
+
+In RX mode the path is passive and at one temperature, so its noise figure referred to that temperature must equal its available loss. The noise bench (RX to RFC at 3.55 GHz, noiseless 50 ohm at every port) gave a noise figure at the circuit's own temperature of 3.20 dB against an available loss of 3.48 dB in the reference state, and 18.63 dB against 18.94 dB in state 31 (noise bench at tt, on the core as drawn before its speed-up switches), 0.29 and 0.32 dB short. Every resistor, inductor and FET of the path appears in ngspice's list of noise sources, so none is silent. One conducting nfet_01v8 of 100 um between a 50 ohm port and ground (tt, gate at 1.8 V, drain and source at 0 V) showed the cause. It gives 7.4e-20 V2/Hz at the port where 4kT/Ron with its measured 7.6 ohm gives 9.5e-20 V2/Hz, so the kit's model makes about 22 % less channel noise than a resistor of the same value. The model uses BSIM4's holistic thermal noise (tnoimod = 1, with rnoia = 0.94), which at zero drain voltage falls short of the long-channel value. The FETs carry about half of the path's loss in the reference state and more in state 31, which accounts for the shortfall. The datasheet therefore quotes the noise figure that the available loss gives at the corner's temperature, with the .noise figure beside it, and the printed row noise_against_loss stays unmet in signoff/pending.
+
 2 Crossings
 ===========
 
@@ -228,3 +233,23 @@ Input P1dB (dBm)               above 17   16.43     above 17       15.19
 Static power at tt rises from 0.025 to 0.086 uW, against the 2 uW of its row. The function bench measures each state 15 to 20 ns after its change. The bypass FETs' gates then still climb their last 0.1 V through Rg, since kick has ended (the 8 dB bit's Ms at 1.53 V of 1.62 V, 12 ns after its edge at ss_hot), and the steps move by up to 0.03 dB. Input P1dB falls because of the switches across the bypass FETs' Rg, and at +5 dBm the gain has fallen only 0.04 dB (ss_hot). Before the change the sweep ran to its top at +17 dBm with 0.53 dB of compression at tt and 0.64 dB at ss_hot. An on bypass gate swings with the line around vdd, about 2 V at the top of the sweep, and its switches see that swing against att_b. Without those switches the sweep at ss_hot ends at +17 dBm with 0.78 dB of compression, where the full set gives +15.38 dBm, and gate nets of their own, in place of the shared ones, left P1dB at +15.36 dBm (p1db bench at ss_hot on the same sizes without the wiring of the switch nets, with the T/R switch as it stood before its break-before-make driver). ff_hot gives +16.56 dBm. Static power at ff, 1.98 V and 95 C rises from 13.1 to 44.3 uW (power bench at ff_hot), most of it the leakage of the wider output stages in state 0.
 
 Each settling change now costs 17 to 21 s of CPU on the schematic core against 6 to 9 s before, so the ten changes take about 3.3 CPU minutes a corner.
+
+4 CPU of the benches
+====================
+
+The table below gives the CPU and wall time of the benches that the glitch-safe changes, the break-before-make driver and the drawn T/R switch added or changed, each measured on this machine (8 cores) with ``signoff sim`` or ``signoff run`` on the final netlists. The settling bench runs its ten decks five at a time, so its CPU is about five times its wall time.
+
+===================================================  ================  ============  ===========
+Bench or run                                         Corner            Wall (s)      CPU (s)
+===================================================  ================  ============  ===========
+settling, ten changes on the extracted core          ss_hot            99            480
+settling, ten changes on the extracted core          tt                88            425
+settling, former single deck (four changes)          ss_hot            92            92
+tr, three tx_en edges                                each corner       53 to 60      52 to 58
+noise, two states                                    tt                2.7           2.4
+signoff/spdt.toml, whole (DRC, LVS, five corners)    all               12            24
+signoff/minstep_drawn.toml, whole                    all               25            46
+p1db on the new core                                 ss_hot            323           323
+===================================================  ================  ============  ===========
+
+The whole of CI on a clean clone of commit 5dff96f took 2800 s of wall time. Its longest part is signoff/minstep.toml, whose rows took 1791 s and whose four faults took 577 s, of which the delay fault reruns the settling bench at the five corners on a redrawn copy of the core. A run of the same design two commits earlier, which stopped at the gate-swap fault's build, took 998 s for the rows, so the machine's other load in the final run, a model and a plot run for about 2.5 minutes, does not explain all of the difference. The settling bench is the largest new cost, about 38 CPU minutes at the five corners and as much again in the delay fault.

@@ -179,8 +179,8 @@ atten_core is clean in both rule decks and matches build/lvs/atten_core.spice, a
 =====================================  ============================  ============================
 Figure                                 Value                         Before
 =====================================  ============================  ============================
-area (atten_core.area_um2)             65359 um2 (453.8 x 143.9)  46623 um2 (428.1 x 108.9)
-wiring (atten_core.wiring_fF)          5417.1 fF                3772.2 fF
+area (atten_core.area_um2)             65359 um2 (453.8 x 143.9)     46623 um2 (428.1 x 108.9)
+wiring (atten_core.wiring_fF)          5417.1 fF                     3772.2 fF
 rfc                                    167.3 fF                      166.9 fF
 n1 (bit_t0p5 to bit_pi4)               235.6 fF                      233.5 fF
 n2 (bit_pi4 to bit_t1)                 187.0 fF                      185.4 fF

@@ -2,14 +2,16 @@
 
 Minstep is a 5-bit digital step attenuator with 0.5 dB steps and a series-shunt SPDT transmit/receive switch, for one element of a 3.3 to 3.8 GHz phased-array transceiver. It is built from SKY130 nfet_01v8 switches, the kit's res_high_po resistors and cap_mim_m3_1 capacitors, and runs from one supply of 1.62 to 1.98 V. Each bit carries a phase-correction capacitor across its shunt resistor, which cancels the phase lead of the bypass switch's off capacitance, so insertion phase holds over the 32 states without calibration. Always-on FETs in each bit's series arm (the whole arm in the T bits) make the attenuating loss track the bypass switch across process and temperature.
 
+State changes are glitch-safe. Each bit's driver attenuates at once and bypasses only after a delay that tracks the gates, and a pulse after each driver edge closes small switches across the gate resistors, so a major carry gives no gain burst and every change settles quickly. The T/R switch's driver is break-before-make.
+
 ```
          d0      d3      d1      d4      d2                tx_en
           |       |       |       |       |                  |
-       [drv]   [drv]   [drv]   [drv]   [drv]               [drv]
+       [drv]   [drv]   [drv]   [drv]   [drv]            [bbm drv]
           |       |       |       |       |                  |
  RFC -+-[0.5 T]-[4 pi]--[1 T]--[8 pi]--[2 T]-+- COM --[ SPDT ]-+-- TX
       |                                      |                 +-- RX
-    [Lrfc]          atten_core             [Lcom]
+    [Lrfc]          atten_core             [Lcom]      tr_switch
       |                                      |
      vss                                    vss
 ```
@@ -27,44 +29,52 @@ The top level is the subcircuit minstep in spice/minstep.spice.
 | tx_en | CMOS input | 1 connects RFC to TX, 0 connects RFC to RX |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
-The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC. tx_en must change with RF off, because both series FETs of the SPDT conduct for about 4 ns after its edge.
+The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC. tx_en should change with RF off. The T/R switch's driver is break-before-make, so a PA tone at TX that is still on during an edge reaches RX at no more than the leak given in section 2.
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` on commit 2a12f02 (signoff 1.6c, 2026-12-20), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a pw2dn diode on each isolated body sized from its drawn well (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The SPDT and its driver are schematic. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
+The table below is from `signoff run signoff/minstep.toml` in the CI run of commit 5dff96f (signoff 1.6c, 2026-12-21), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a diode on each isolated well sized from the drawing (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The T/R switch is schematic, as the specification states. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| RMS phase error, 32 states | at most 3 deg | 1.67 deg | ff_hot | extracted core |
-| RMS amplitude error, 32 states | at most 0.4 dB | 0.132 dB | ss_cold | extracted core |
-| Reference-state insertion loss | at most 8 dB | 4.64 dB | ss_hot | extracted core |
-| Return loss, every state | at least 10 dB | 11.82 dB | ss_hot | extracted core |
+| RMS phase error, 32 states | at most 3 deg | 1.88 deg | ff_hot | extracted core |
+| RMS amplitude error, 32 states | at most 0.4 dB | 0.137 dB | ss_cold | extracted core |
+| Reference-state insertion loss | at most 8 dB | 4.70 dB | ss_hot | extracted core |
+| Return loss, every state | at least 10 dB | 11.31 dB | ss_hot | extracted core |
 | Isolation of the off SPDT arm | at least 25 dB | 35.1 dB | ss_hot | schematic |
-| Input P1dB, reference state | at least +5 dBm | above +17 dBm | every corner | extracted core; a lower bound, the top of the sweep, with at most 0.56 dB of compression there (ss_hot) |
-| Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.020 uW | tt | extracted core |
-| Smallest step under mismatch, 20 samples | above 0 dB | 0.377 dB | tt | extracted core |
-| Whole circuit in transient, tt | at most 0.4 dB | 0.066 dB | tt | extracted core |
-| Whole circuit in transient, every corner | at most 0.4 dB | 0.095 dB | ss_hot | extracted core |
-| Model against transistors, 3.5 GHz | at most 0.2 dB | 0.0039 dB | ff_hot | model |
-| Model's RMS phase error (project row) | at most 3 deg | 1.62 deg | ff_hot | model |
-| Core alone with its junctions (project row) | at most 0.4 dB | 0.225 dB | ss_hot | extracted core |
-| IIP3 (stretch) | at least +15 dBm | +30.3 dBm | ss_hot | extracted core |
-| Settling (stretch) | at most 20 ns | 14.7 ns | ss_hot | extracted core |
-| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.660 dB | tt | extracted core |
+| Input P1dB, reference state | at least +5 dBm | +15.6 dBm | ss_hot | extracted core |
+| Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.086 uW | tt | extracted core |
+| Smallest step under mismatch, 20 samples | above 0 dB | 0.374 dB | tt | extracted core |
+| Whole circuit in transient, tt | at most 0.4 dB | 0.059 dB | tt | extracted core |
+| Whole circuit in transient, every corner | at most 0.4 dB | 0.101 dB | ff_cold | extracted core |
+| Model against transistors, 3.5 GHz | at most 0.2 dB | 0.0036 dB | ff_hot | model |
+| Gain rise during a change of state (project row) | at most 0.5 dB | 0.162 dB | ff_hot | extracted core |
+| T/R leak during a tx_en edge (project row) | at most -20 dB | -27.8 dB | ff_cold | schematic T/R switch |
+| T/R switching time (project row) | at most 20 ns | 14.0 ns | ss_hot | schematic T/R switch |
+| Model's RMS phase error (project row) | at most 3 deg | 1.83 deg | ff_hot | model |
+| Core alone with its junctions (project row) | at most 0.4 dB | 0.268 dB | ss_hot | extracted core |
+| IIP3 (stretch) | at least +15 dBm | +29.3 dBm | ss_hot | extracted core |
+| Settling, ten changes of state (stretch) | at most 20 ns | 13.4 ns | ss_hot | extracted core |
+| Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.710 dB | tt | extracted core |
+| Noise figure less available loss, RX mode (printed only) | at most 0.2 dB | 0.545 dB, unmet | ff_cold | extracted core |
 
-The drawn core alone is signed off by `signoff run signoff/atten_core.toml`, which ended in SIGNOFF PASS on commit 2a12f02: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports, 32 states) at 0.207 dB of RMS amplitude error against 0.4 dB (worst at ss_cold). That configuration simulates Magic's netlist, which has no p-well to deep n-well junction, so the same bench also runs with the junctions in signoff/minstep.toml (the project row above). This limit of the tool stays listed in signoff/pending.
+The noise row is unmet and listed in signoff/pending. The path is passive, so its noise figure is its available loss (3.54 dB at tt in state 0), but the kit's FET model makes less channel noise than a resistor of its on-resistance, and .noise reads up to 0.54 dB low (doc/design_notes.rst, section 1.20).
 
-The same runs planted three faults in copies of the project, and each was caught: the SPDT's TX shunt gates on the wrong control (whole circuit at tt), the 8 dB bit drawn and netlisted without its phase-correction capacitors (the model's RMS phase error, 3.63 deg at ff_hot), and a ground via left out of the drawn core (LVS).
+Three more configurations sign off the drawn cells, and each ended in SIGNOFF PASS in the same CI run. `signoff run signoff/atten_core.toml` judges the drawn core: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports) at 0.194 dB of RMS amplitude error against 0.4 dB (ss_cold). `signoff run signoff/spdt.toml` judges the drawn T/R switch the same way, with its isolation at 28.9 dB (ss_hot) against 25 dB. Both simulate Magic's netlist, which has no well junctions, so the same benches also run with the junctions (the core row above, and the isolation row below). This limit of the tool stays listed in signoff/pending. `signoff run signoff/minstep_drawn.toml` runs the path's rows with both cells drawn and extracted with their junctions: RMS phase error 2.01 deg (ff_hot), RMS amplitude error 0.167 dB (ss_cold), insertion loss 4.80 dB (ss_hot), return loss 11.24 dB (ss_hot) and isolation 31.0 dB (ss_hot).
 
-At tt the reference-state loss is 3.56 dB, the RMS amplitude error 0.099 dB and the RMS phase error 0.92 deg. Both series FETs of the SPDT conduct for 4.1 to 4.4 ns after a tx_en edge, and on the change from state 16 to 15 the gain rises up to 2.3 dB above its final value for about 2 ns (settling bench, every corner). The crossings of process, supply, temperature and passives hold every row, and the wiring resistance of the drawing, counted with every contact, adds 1.0 dB of loss at tt and still holds every row, as doc/design_notes.rst records. The last full CI run, on a clean clone of commit 9b0fb6c with an empty HOME, passed in 838 s of wall time on 8 cores, with both configurations at SIGNOFF PASS.
+The same runs planted four faults in copies of the project, and each was caught: the SPDT's TX shunt gates on the wrong control (whole circuit at tt), the 8 dB bit drawn and netlisted without its phase-correction capacitors (the model's RMS phase error), a ground via left out of the drawn core (LVS), and the 8 dB bit's driver drawn and netlisted without its bypass delay (the glitch row).
+
+At tt the reference-state loss is 3.61 dB, the RMS amplitude error 0.101 dB and the RMS phase error 1.11 deg. Each change of state settles within 13.4 ns, and the gain never rises more than 0.16 dB above both of its end states (it rose 2.3 dB on the change from 16 to 15 before the drivers became glitch-safe). The T/R switch's driver is break-before-make, and the series arms never conduct together. The crossings of process, supply, temperature and passives were last run in full on the core before its speed-up switches, where every row held. On the new circuits only the settling set (on the schematic core) and the tr bench were run at the crossings, and both held (doc/design_notes.rst, sections 1.17 and 3). The CI run on a clean clone of commit 5dff96f with an empty HOME passed in 2800 s of wall time on 8 cores.
 
 ## 3 Layout
 
-atten_core is drawn by mag/atten_core.tcl, a Magic script that places the kit's device generators and wires them (`make layout`). It measures 428.1 by 108.9 um, 46623 um2 (atten_core.area_um2). The picture below is made by `make layout-png`.
+atten_core is drawn by mag/atten_core.tcl, a Magic script that places the kit's device generators and wires them (`make layout`). It measures 453.8 by 143.9 um, 65359 um2 (atten_core.area_um2). The T/R switch is drawn by mag/tr_switch.tcl with the same procedures, as one cell tr_switch of 282.9 by 56.1 um, 15877 um2 (tr_switch.area_um2). The pictures below are made by `make layout-png`.
 
 ![atten_core](doc/atten_core_layout.png)
 
-The bits lie from RFC (west) to COM (east) in the order 0.5, 4, 1, 8 and 2 dB along a met5 line, with their drivers in one row below. Every RF FET sits in its own p-well inside deep n-well, ringed by n-well tied to vdd. doc/layout_notes.rst gives the drawn figures, the wiring and the traps met.
+![tr_switch](doc/tr_switch_layout.png)
+
+The bits lie from RFC (west) to COM (east) in the order 0.5, 4, 1, 8 and 2 dB along a met5 line. Under each bit a row holds the speed-up switches across its gate resistors, and the drivers lie in one row below. Every RF FET sits in its own p-well inside deep n-well, ringed by n-well tied to vdd. In tr_switch the eight FETs lie in one row under the line, with COM in the middle, and the break-before-make driver lies below them. doc/layout_notes.rst gives the drawn figures, the wiring and the traps met.
 
 ## 4 Use
 
@@ -74,29 +84,29 @@ Two commands set up a fresh machine and run the work. Both install the Python pa
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics with xschem, draws and extracts the core, and runs `signoff run signoff/minstep.toml` (the main job) |
+| `make` | netlists the schematics with xschem, draws and extracts the core and the T/R switch, and runs `signoff run signoff/minstep.toml` (the main job) |
 | `make test` | runs the product tests of the measurement scripts and of the model with pytest |
 
 One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .ci/run, which calls `make test` and then `signoff run` on every configuration in signoff/. Three more targets serve the design and are not part of CI. `make fit` prints fitted sizes from the nodal model, `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (runs/crossings.toml), and `make branch-run` puts the wiring resistance of the drawn bits into their netlists and runs the sparams bench without and with it (runs/branch_*.toml).
 
-The real-number model, model/minstep.sv, runs in Icarus Verilog with one parameter set per corner from model/params/, and doc/datasheet.rst (section 7) gives its ports and use. Two targets renew what is committed from it. `make model` runs the model bench at the five corners and copies the parameter set that each run wrote into model/params/, and `make datasheet` runs the model over every state, mode and corner and draws the datasheet's plots in doc/. The model bench in CI makes its own parameter sets and never reads the committed ones.
+The real-number model, model/minstep.sv, runs in Icarus Verilog with one parameter set per corner from model/params/, and doc/datasheet.rst (section 8) gives its ports and use. Two targets renew what is committed from it. `make model` runs the model bench at the five corners and copies the parameter set that each run wrote into model/params/, and `make datasheet` runs the model over every state, mode and corner and draws the datasheet's plots in doc/. The model bench in CI makes its own parameter sets and never reads the committed ones.
 
-Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing. `make netlist` also extracts the drawn core and writes build/junctions/atten_core.spice, the netlist that signoff/minstep.toml simulates.
+Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing. `make netlist` also extracts the drawn core and the drawn T/R switch and writes build/junctions/atten_core.spice and build/junctions/tr_switch.spice, the netlists with well junctions that signoff/minstep.toml and signoff/minstep_drawn.toml simulate. runs/schematic.toml simulates the path with every cell as schematic, for design runs.
 
 ## 5 Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics (bits, SPDT, driver), edited in xschem |
+| xschem/ | leaf schematics (bits, bit driver, SPDT, T/R driver), edited in xschem |
 | design/ | the sizes, the floorplan's wire loads, the nodal model of the chain and the fit (`make fit`) |
-| runs/ | configurations of the design runs outside CI (crossings, branch resistance) |
-| spice/ | hand-written levels above the leaves (atten_core, minstep) and the inductor model ind_q15 |
-| mag/ | the Magic script that draws the core, and the study of one switch FET |
+| runs/ | configurations of the design runs outside CI (crossings, branch resistance, the schematic path) |
+| spice/ | hand-written levels above the leaves (atten_core, tr_switch, minstep) and the inductor model ind_q15 |
+| mag/ | the Magic scripts that draw the core and the T/R switch, and the study of one switch FET |
 | benches/ | ngspice decks of the sign-off benches |
 | scripts/ | measurement scripts, and the scripts that turn the extraction into the simulated netlist |
 | tests/ | product tests, their inputs (tests/cases/) and planted faults (tests/faults/) |
-| signoff/ | the sign-off configurations (whole path and drawn core), the locked limits and the open items |
+| signoff/ | the sign-off configurations (whole path, drawn core, drawn T/R switch, path with both drawn), the locked limits and the open items |
 | model/ | the real-number SystemVerilog model, its sweep testbench and its parameter sets (`make model`) |
-| doc/ | datasheet and its plots (`make datasheet`), design review, design notes, layout notes and the layout picture |
+| doc/ | datasheet and its plots (`make datasheet`), design review, design notes, layout notes and the layout pictures |
 
 scikit-rf reads the Touchstone files of the S-parameter bench, the klayout package reads the drawn wells from the GDS, and matplotlib draws the datasheet's plots.
