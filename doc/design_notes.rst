@@ -198,7 +198,7 @@ Every row of the specification holds at every crossing, in both runs, so no cros
 3 Glitch-safe state changes
 ===========================
 
-Each bit's driver raises att with its pin at once and lowers it only after a delay D, so att is the pin OR the pin delayed, and a bit reaches bypass only after the bits that attenuate on the same change have arrived. D comes from 32.7 kohm of res_high_po into the gate of an nfet_01v8 of 8 by 4 um, and an inverter threshold. A second delay of 14.7 kohm into the same kind of gate gives a late copy of att, and kick (att XOR that copy) is high for 1.7 to 4.0 ns after every edge of att. kick closes an n and a p switch across each switched Rg, 19 pairs in all, so the gates cross most of their swing in 1 to 2 ns and then keep Rg alone. The switches of one bit share a gate net and a body net of each type, returned to kick, kick_b, vss and vdd through res_high_po of about three times their reactance at 3.3 GHz, and each net carries 5.0 to 6.8 fF of estimated wiring across the bit. Each switch sits in a well of its own, the n switches in p-wells in deep n-well, so gate and body follow the RF of the gate node and the switch stays off at the RF peaks. The bits gain 38 switch FETs and 20 resistors, and each driver 22 FETs and 2 resistors.
+Each bit's driver raises att with its pin at once and lowers it only after a delay D, so att is the pin OR the pin delayed, and a bit reaches bypass only after the bits that attenuate on the same change have arrived. D comes from 32.7 kohm of res_high_po into the gate of an nfet_01v8 of 8 by 4 um, and an inverter threshold. A second delay of 14.7 kohm into the same kind of gate gives a late copy of att, and kick (att XOR that copy) is high for 1.7 to 4.0 ns after every edge of att. kick closes an n and a p switch across each switched Rg, 19 pairs in all, so the gates cross most of their swing in 1 to 2 ns and then keep Rg alone. The switches of one bit share a gate net and a body net of each type, returned to kick, kick_b, vss and vdd through res_high_po of about three times their reactance at 3.3 GHz, and each net carries 5.0 to 6.8 fF of estimated wiring across the bit. The n switches sit in p-wells in deep n-well and the p switches in n-wells tied to vdd only through their resistor, so gate and body follow the RF of the gate node and the switch stays off at the RF peaks. The schematic counts a well for each switch, while the drawing gives each bit one well of each type, whose junctions the sign-off simulates as drawn (layout notes). The bits gain 38 switch FETs and 20 resistors, and each driver 22 FETs and 2 resistors.
 
 The table below gives the ten changes of the settling bench (0 to 31 and back, and both directions of 1-2, 3-4, 7-8 and 15-16, at 3.55 GHz from RFC to RX) on the schematic core, at the sign-off corners and at the two crossings of the passives that bound D (runs/schematic.toml, with the decks of section 1.19). The rise is the largest excursion of the gain above the higher of its two end gains, and settling is to within 0.1 dB. The longest settling is that of 31 to 0 at every corner. The attenuating transition is the time after which the gain of 0 to 31 stays within 0.25 dB of its final value, and the bypass transition is the rest of the settling of 31 to 0 after D.
 
