@@ -314,7 +314,7 @@ Changes that bypass a bit settle last, because they wait for the bypass delay. T
 6.2 T/R switching
 -----------------
 
-The tr bench feeds a tone at TX (3.55 GHz, -10 dBm) through both tx_en edges, and a tone at RX through a second falling edge, with every port at 50 ohm. The leak is the largest TX-to-RX gain while an edge passes, against the steady isolation in the same run, and the switching time runs from the edge to within 0.1 dB of the final gain of the path that the new mode selects. The following table gives the figures at each corner.
+The tr bench takes tx_en low, high and low again (tx_en through 1 kohm with 100 ps edges). A tone at RX (3.55 GHz, -10 dBm) is on through the first falling edge, and a tone at TX through the rising edge and the second falling edge, each source behind its 50 ohm, with RFC at 50 ohm. The leak is the largest TX-to-RX gain while an edge passes, against the steady isolation in the same run, and the switching time runs from the edge to within 0.1 dB of the final gain of the path that the new mode selects. The following table gives the figures at each corner.
 
 =========  ==========  ===============  ==============
 Corner     Leak (dB)   Isolation (dB)   Switching (ns)

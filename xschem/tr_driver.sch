@@ -140,6 +140,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+T {W 2: the NAND's other pull-up, as M5} 360 -720 0 0 0.25 0.25 {}
 N 320 -730 320 -760 {lab=vdd}
 C {devices/lab_pin.sym} 320 -760 0 1 {name=l21 sig_type=std_logic lab=vdd}
 N 320 -670 320 -640 {lab=tx_on_b}
@@ -160,6 +161,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {W 2, in series with M8: the NAND pulls
+down through both, 2 to 4 kohm beside 21 kohm} -140 -520 0 0 0.25 0.25 {}
 N -180 -530 -180 -560 {lab=tx_on_b}
 C {devices/lab_pin.sym} -180 -560 0 1 {name=l25 sig_type=std_logic lab=tx_on_b}
 N -180 -470 -180 -440 {lab=tx_stack}
@@ -180,6 +183,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {W 2, in series with M7} -140 -320 0 0 0.25 0.25 {}
 N -180 -330 -180 -360 {lab=tx_stack}
 C {devices/lab_pin.sym} -180 -360 0 1 {name=l29 sig_type=std_logic lab=tx_stack}
 N -180 -270 -180 -240 {lab=vss}
@@ -280,6 +284,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+T {W 2: the NAND's other pull-up, as M11} 2160 -720 0 0 0.25 0.25 {}
 N 2120 -730 2120 -760 {lab=vdd}
 C {devices/lab_pin.sym} 2120 -760 0 1 {name=l48 sig_type=std_logic lab=vdd}
 N 2120 -670 2120 -640 {lab=rx_on_b}
@@ -300,6 +305,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {W 2, in series with M14: the NAND pulls
+down through both, 2 to 4 kohm beside 21 kohm} 1660 -520 0 0 0.25 0.25 {}
 N 1620 -530 1620 -560 {lab=rx_on_b}
 C {devices/lab_pin.sym} 1620 -560 0 1 {name=l52 sig_type=std_logic lab=rx_on_b}
 N 1620 -470 1620 -440 {lab=rx_stack}
@@ -320,6 +327,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {W 2, in series with M13} 1660 -320 0 0 0.25 0.25 {}
 N 1620 -330 1620 -360 {lab=rx_stack}
 C {devices/lab_pin.sym} 1620 -360 0 1 {name=l56 sig_type=std_logic lab=rx_stack}
 N 1620 -270 1620 -240 {lab=vss}
