@@ -17,7 +17,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver atten_core
 
-.PHONY: all setup netlist test model-lint sim signoff model fit crossings branch-run layout layout-png study clean
+.PHONY: all setup netlist schematic-benches test model-lint sim signoff model fit crossings branch-run layout layout-png study clean
 
 all: signoff
 
@@ -98,6 +98,23 @@ build/diode_series.inc: signoff/minstep.toml scripts/diode_series.py $(NETLISTS)
 
 netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice build/diode_series.inc \
         build/junctions/tr_switch.spice
+
+# runs/schematic.toml simulates the schematic core, whose diodes have other
+# names, so its transient benches are copies whose include names its own
+# diodes. The copies sit two folders deeper than benches/.
+SCHEMATIC_DECKS := p1db.sp function.sp iip3.sp power.sp tr.sp settling.inc
+
+build/schematic/diode_series.inc: runs/schematic.toml scripts/diode_series.py $(NETLISTS) \
+        build/xschem/atten_core.spice $(wildcard spice/*.spice)
+	@mkdir -p build/schematic
+	$(PYTHON) scripts/diode_series.py runs/schematic.toml $@
+
+build/schematic/benches/%: benches/%
+	@mkdir -p build/schematic/benches
+	sed -e 's|^\.include \.\./build/diode_series\.inc|.include ../diode_series.inc|' \
+	    -e 's|^\.include \.\./spice/|.include ../../../spice/|' $< > $@
+
+schematic-benches: netlist build/schematic/diode_series.inc $(SCHEMATIC_DECKS:%=build/schematic/benches/%)
 
 # ------------------------------------------------------------------------------
 # Layout
