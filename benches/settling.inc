@@ -8,14 +8,13 @@
 
 .param prf_dbm = -10
 .param vrf     = {sqrt(8 * 50 * 1m * pwr(10, prf_dbm / 10))}
-.param t_edge  = 8n
 .param t_rise  = 100p
 
 * ------------------------------------------------------------------------------
 * State pins
 * ------------------------------------------------------------------------------
 
-* from_state and to_state come from the deck that includes this file
+* from_state, to_state and t_edge come from the deck that includes this file
 .param from0 = {floor(from_state / 1)  - 2 * floor(from_state / 2)}
 .param from1 = {floor(from_state / 2)  - 2 * floor(from_state / 4)}
 .param from2 = {floor(from_state / 4)  - 2 * floor(from_state / 8)}
@@ -57,11 +56,11 @@ xdut rfc tx rx d0 d1 d2 d3 d4 tx_en vdd vss minstep
 
 .save v(rx) v(d0_src) v(d1_src) v(d2_src) v(d3_src) v(d4_src)
 
-* 40 ns after the edge leaves 20 cycles for the final value past a 20 ns settling
+* tstep and tstop come from the deck, as t_edge does
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 48n 0 5p
+tran $tstep $tstop 0 $tstep
 wrdata settling.txt v(rx) v(d0_src) v(d1_src) v(d2_src) v(d3_src) v(d4_src)
 .endc

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# settling.py   Settling and overshoot after a change of state
+# settling.py   Settling, rise and dip after a change of state
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -14,6 +14,7 @@ from waveform import BenchError, read_table, resample
 
 RF_HZ = 3.55e9
 BAND_DB = 0.1
+DIP_DB = 1.0
 FINAL_CYCLES = 10
 STEP_DB = 0.5
 POINTS_PER_CYCLE = 32
@@ -81,12 +82,14 @@ def envelope(time, wave, freq=RF_HZ):
 
 
 def settle(centres, amplitude, edge, until, expected_db, freq=RF_HZ):
-    """(settling time, overshoot in dB) of the output after a state edge.
+    """(settling time, overshoot in dB, dip in dB, dip time) of the output after a state edge.
 
     The settling time runs from the edge to the last moment the amplitude lies
     outside the band of its final value, the mean over the last FINAL_CYCLES
     cycles before until. The overshoot is the largest excursion of the gain
-    above the higher of its starting and final values.
+    above the higher of its starting and final values, and the dip the deepest
+    fall under the lower of them. The dip time adds up every moment that the
+    gain lies more than DIP_DB under that lower value.
     """
     period = 1 / freq
     half = period / 2
@@ -119,15 +122,21 @@ def settle(centres, amplitude, edge, until, expected_db, freq=RF_HZ):
     # above the starting level, so the step itself is not counted.
     overshoot_db = max(0.0, 20 * math.log10(peak / max(start, final)))
 
+    # Dip under the lower end gain
+    lowest = max(amplitude[inside].min(), 1e-30)
+    dip_db = max(0.0, 20 * math.log10(min(start, final) / lowest))
+    deep = amplitude[inside] < min(start, final) * 10 ** (-DIP_DB / 20)
+    dip_s = np.count_nonzero(deep) * (centres[1] - centres[0])
+
     error_db = np.abs(20 * np.log10(np.maximum(amplitude[inside], 1e-30) / final))
     outside = np.flatnonzero(error_db > BAND_DB)
     if outside.size == 0:
-        return 0.0, overshoot_db
+        return 0.0, overshoot_db, dip_db, dip_s
     last = centres[inside][outside[-1]]
     if last > until - FINAL_CYCLES * period:
         raise BenchError(f"the output has not settled within {BAND_DB:g} dB by "
                          f"{until * 1e9:.3f} ns, after the edge at {edge * 1e9:.3f} ns")
-    return last - edge, overshoot_db
+    return last - edge, overshoot_db, dip_db, dip_s
 
 
 # ------------------------------------------------------------------------------
@@ -135,7 +144,7 @@ def settle(centres, amplitude, edge, until, expected_db, freq=RF_HZ):
 # ------------------------------------------------------------------------------
 
 def figures(table, change=None):
-    """{name: value}: settling and overshoot after each state edge of one run.
+    """{name: value}: settling, overshoot and dip after each state edge of one run.
 
     change, where given, is the (before, after) pair of states that the run
     must show, as its only change.
@@ -153,24 +162,30 @@ def figures(table, change=None):
     values = {}
     untils = [moment for moment, _, _ in changes[1:]] + [time[-1]]
     for (edge, before, after), until in zip(changes, untils):
-        settled, overshoot = settle(centres, amplitude, edge, until, -STEP_DB * (after - before))
+        settled, overshoot, dip, dip_time = settle(centres, amplitude, edge, until,
+                                                   -STEP_DB * (after - before))
         values[f"settle_{before}_{after}_ns"] = 1e9 * settled
         values[f"overshoot_{before}_{after}_db"] = overshoot
+        values[f"dip_{before}_{after}_db"] = dip
+        values[f"dip_{before}_{after}_ns"] = 1e9 * dip_time
     return values
 
 
 def worst(values):
-    """The longest settling and the largest overshoot among per-change figures."""
-    times = [value for name, value in values.items() if name.startswith("settle_")]
-    rises = [value for name, value in values.items() if name.startswith("overshoot_")]
-    if not times or len(times) != len(rises):
+    """The worst of each per-change figure: longest settling, largest rise, deepest and longest dip."""
+    groups = {"settle_ns": ("settle_", "_ns"), "overshoot_db": ("overshoot_", "_db"),
+              "dip_db": ("dip_", "_db"), "dip_ns": ("dip_", "_ns")}
+    found = {name: [value for key, value in values.items() if key.startswith(head) and key.endswith(tail)]
+             for name, (head, tail) in groups.items()}
+    counts = {len(items) for items in found.values()}
+    if len(counts) != 1 or not found["settle_ns"]:
         raise BenchError("no complete set of per-change figures")
-    return {"settle_ns": max(times), "overshoot_db": max(rises)}
+    return {name: max(items) for name, items in found.items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="settling.py",
-                                     description="Settling and overshoot of one settling run")
+                                     description="Settling, overshoot and dip of one settling run")
     parser.add_argument("folder", help="run folder holding " + DATA_FILE)
     parser.add_argument("--change", help="the run's change of state, as BEFORE,AFTER")
     args = parser.parse_args(argv)

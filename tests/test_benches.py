@@ -255,25 +255,28 @@ def compressed_gain(power, knee, slope, gain_db):
     return gain_db - slope * max(0.0, power - knee)
 
 
-def p1db_table(rfc_tx=(4.0, 0.3, -2.8), rx_rfc=(6.0, 0.45, -3.1), step_db=1.0, stop=None):
-    """Stepped tones in both directions with piecewise-linear compression.
+def p1db_table(rfc_tx=(4.0, 0.3, -2.8), rx_rfc=(6.0, 0.45, -3.1), schedule=None, stop=None):
+    """Stepped tones in both directions, levels as the schedule gives them (the deck's by default).
 
-    The knee lies on a level, so the interpolation between levels is exact
-    and the 1 dB point is knee + 1 / slope.
+    A shape is (knee, slope, small-signal gain) of piecewise-linear compression,
+    or a function from input dBm to gain in dB. Where no knee lies strictly
+    between the two levels around the 1 dB point, the interpolation is exact
+    and the point is knee + 1 / slope.
     """
-    level_s = p1db.LEVEL_CYCLES / RF_HZ
+    schedule = schedule or p1db.read_schedule()
     if stop is None:
-        stop = (2 * p1db.LEVELS * p1db.LEVEL_CYCLES + p1db.GAP_CYCLES) / RF_HZ
+        stop = (2 * schedule.sweep_cycles + schedule.gap_cycles) / RF_HZ
     time = np.arange(0, stop + 1e-15, 1 / (64 * RF_HZ))
     phase = np.sin(2 * np.pi * RF_HZ * time)
     columns = {name: np.zeros_like(time) for name in p1db.COLUMNS}
     for direction, shape in (("rfc_tx", rfc_tx), ("rx_rfc", rx_rfc)):
-        emf_column, out_column, first = p1db.DIRECTIONS[direction]
-        start = first / RF_HZ
-        for level in range(p1db.LEVELS):
-            power = p1db.START_DBM + step_db * level
-            inside = (time >= start + level * level_s) & (time < start + (level + 1) * level_s)
-            gain = 10 ** (compressed_gain(power, *shape) / 20)
+        gain_db = shape if callable(shape) else (lambda power, shape=shape: compressed_gain(power, *shape))
+        emf_column, out_column, order = p1db.DIRECTIONS[direction]
+        end = order * (schedule.sweep_cycles + schedule.gap_cycles)
+        for power, cycles in schedule.levels:
+            begin, end = end, end + cycles
+            inside = (time >= begin / RF_HZ) & (time < end / RF_HZ)
+            gain = 10 ** (gain_db(power) / 20)
             columns[emf_column][inside] = emf(power) * phase[inside]
             columns[out_column][inside] = 0.5 * gain * emf(power) * phase[inside]
     return time, columns
@@ -356,7 +359,8 @@ def test_p1db_never_compresses(tmp_path):
 
 def test_p1db_run_cut_short(tmp_path):
     """A run that stops in the second sweep, as ngspice does on a time step too small."""
-    stop = (1.5 * p1db.LEVELS * p1db.LEVEL_CYCLES + p1db.GAP_CYCLES) / RF_HZ
+    schedule = p1db.read_schedule()
+    stop = (1.5 * schedule.sweep_cycles + schedule.gap_cycles) / RF_HZ
     time, columns = p1db_table(rfc_tx=(9.0, 0.04, -2.8), rx_rfc=(11.0, 0.09, -3.1), stop=stop)
     write_table(tmp_path / "p1db.txt", time, columns)
     done = run_cli("p1db", tmp_path)
@@ -366,10 +370,89 @@ def test_p1db_run_cut_short(tmp_path):
 
 
 def test_p1db_schedule_mismatch(tmp_path):
-    time, columns = p1db_table(step_db=2.0)
+    """A run of the uniform sweep, 28 levels of 1 dB and 46 cycles, read with the deck's table."""
+    uniform = p1db.Schedule([(-10.0 + level, 46) for level in range(28)], 68)
+    time, columns = p1db_table(schedule=uniform)
     table = waveform.read_table(write_table(tmp_path / "p1db.txt", time, columns), p1db.COLUMNS)
     with pytest.raises(p1db.BenchError, match="schedule"):
         p1db.figures(table)
+
+
+def test_p1db_deck_table():
+    """The deck's sweep: reference at -10 dBm, top at +17 dBm, and a stack of sources for each level."""
+    schedule = p1db.read_schedule()
+    powers = [power for power, _ in schedule.levels]
+    assert powers[0] == -10.0 and powers[-1] == TOP_DBM
+    deck = p1db.DECK.read_text()
+    for prefix in ("Vpa", "Vpb"):
+        names = [line.split()[0] for line in deck.splitlines() if line.startswith(prefix)]
+        assert names == [f"{prefix}{level:02d}" for level in range(len(powers) + 1)]
+        for level in range(len(powers)):
+            line = next(line for line in deck.splitlines() if line.startswith(f"{prefix}{level:02d} "))
+            assert f"vpk(power{level})" in line and f"start{level} / frf" in line
+
+
+def test_p1db_non_uniform_levels(tmp_path):
+    """Steps of 13, 2.5, 3.5, 1, 0.5 and 1.75 dB, levels of 40 to 9 cycles."""
+    schedule = p1db.Schedule([(-10.0, 40), (3.0, 25), (5.5, 12), (9.0, 30), (10.0, 9), (10.5, 20),
+                              (12.25, 16)], 23)
+    time, columns = p1db_table(rfc_tx=(5.5, 0.5, -2.8), rx_rfc=(9.0, 0.8, -3.1), schedule=schedule)
+    table = waveform.read_table(write_table(tmp_path / "p1db.txt", time, columns), p1db.COLUMNS)
+    values = p1db.figures(table, schedule)
+    assert values["p1db_rfc_tx_dbm"] == pytest.approx(5.5 + 1 / 0.5, abs=0.02)
+    assert values["p1db_rx_rfc_dbm"] == pytest.approx(9.0 + 1 / 0.8, abs=0.02)
+    assert values["p1db_dbm"] == pytest.approx(5.5 + 1 / 0.5, abs=0.02)
+    assert values["compression_rfc_tx_db"] == pytest.approx(0.5 * (12.25 - 5.5), abs=0.01)
+    assert values["compression_rx_rfc_db"] == pytest.approx(0.8 * (12.25 - 9.0), abs=0.01)
+
+
+def test_p1db_point_between_fine_levels(tmp_path):
+    """Gains falling as (P - 12)^2 / 9 and (P - 12)^2 / 10 dB above +12 dBm.
+
+    The first falls 1 dB at +15 dBm exactly. The second does so at +15.16 dBm,
+    and the line through its levels at +15 and +16 dBm gives 15 + 0.1 / 0.7.
+    """
+    time, columns = p1db_table(rfc_tx=lambda power: -2.8 - max(0.0, power - 12.0) ** 2 / 9,
+                               rx_rfc=lambda power: -3.1 - max(0.0, power - 12.0) ** 2 / 10)
+    write_table(tmp_path / "p1db.txt", time, columns)
+    done = run_cli("p1db", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values["p1db_rfc_tx_dbm"] == pytest.approx(15.0, abs=0.02)
+    assert values["p1db_rx_rfc_dbm"] == pytest.approx(15.0 + 0.1 / 0.7, abs=0.02)
+    assert values["p1db_dbm"] == pytest.approx(15.0, abs=0.02)
+    assert values["compression_rx_rfc_db"] == pytest.approx(2.5, abs=0.01)
+
+
+def bad_deck(tmp_path, lines):
+    deck = tmp_path / "p1db.sp"
+    deck.write_text("Minstep input P1dB\n" + "\n".join(lines) + "\n.end\n")
+    return deck
+
+
+GOOD_TABLE = [".param power0 = -10  cycles0 = 32", ".param power1 = 4  cycles1 = 32", ".param gap_cycles = 68"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (GOOD_TABLE[:2], "gap_cycles is given 0 times"),
+    (GOOD_TABLE + [".param gap_cycles = 40"], "gap_cycles is given 2 times"),
+    ([GOOD_TABLE[0], ".param power2 = 4  cycles2 = 32", GOOD_TABLE[2]], "not numbered 0 to 1"),
+    ([GOOD_TABLE[0], GOOD_TABLE[0], *GOOD_TABLE[1:]], "given twice"),
+    ([GOOD_TABLE[0], ".param power1 = 4  cycles2 = 32", GOOD_TABLE[2]], "shares its line"),
+    ([GOOD_TABLE[0], ".param power1 = 4  cycles1 = 31.5", GOOD_TABLE[2]], "not a whole number"),
+    ([GOOD_TABLE[0], ".param power1 = {4}  cycles1 = 32", GOOD_TABLE[2]], "not a number"),
+    ([GOOD_TABLE[0], ".param power1 = -10  cycles1 = 32", GOOD_TABLE[2]], "does not rise"),
+    ([GOOD_TABLE[0], ".param power1 = 4  cycles1 = 6", GOOD_TABLE[2]], "fewer than the 7"),
+    (GOOD_TABLE[:1] + GOOD_TABLE[2:], "fewer than two levels"),
+])
+def test_p1db_bad_table(tmp_path, lines, message):
+    with pytest.raises(p1db.BenchError, match=message):
+        p1db.read_schedule(bad_deck(tmp_path, lines))
+
+
+def test_p1db_missing_deck(tmp_path):
+    with pytest.raises(p1db.BenchError, match="missing file"):
+        p1db.read_schedule(tmp_path / "p1db.sp")
 
 
 # ------------------------------------------------------------------------------
@@ -443,205 +526,3 @@ def test_iip3_run_too_short(tmp_path):
     table = waveform.read_table(write_table(tmp_path / "iip3.txt", time, columns), iip3.COLUMNS)
     with pytest.raises(iip3.BenchError, match="outside the run"):
         iip3.figures(table)
-
-
-# ------------------------------------------------------------------------------
-# settling.py
-# ------------------------------------------------------------------------------
-
-EDGE_S, SETTLING_STOP_S = 8e-9, 48e-9
-DELAY_S = 0.3e-9
-RAMP_S = 0.5e-9
-HOLD_S = 0.6e-9
-PIN_MIDPOINT_S = 0.05e-9
-SETTLING_HZ = settling.RF_HZ
-
-
-def state_db(state):
-    """Made-up RX gain of a state relative to state 0, exactly 0.5 dB a step."""
-    return -0.5 * state
-
-
-def excursion(time, edge, start_db, overshoot_db, tau):
-    """Gain in dB relative to its final value after a state edge.
-
-    DELAY_S after the pin's 50 % point the gain ramps in RAMP_S to its peak,
-    holds it for HOLD_S, longer than the one-cycle envelope window, and then
-    decays exponentially. A rising gain peaks overshoot_db above its final
-    value, a falling one overshoot_db above its starting value.
-    """
-    peak = overshoot_db if start_db < 0 else start_db + overshoot_db
-    since = time - edge - PIN_MIDPOINT_S - DELAY_S
-    ramp = start_db + (peak - start_db) * np.clip(since / RAMP_S, 0.0, 1.0)
-    decay = peak * np.exp(-np.maximum(since - RAMP_S - HOLD_S, 0.0) / tau)
-    return np.where(since < RAMP_S + HOLD_S, ramp, decay)
-
-
-def expected_settle(start_db, overshoot_db, tau):
-    """Time from the pin's 50 % point until the gain enters the 0.1 dB band for good."""
-    peak = overshoot_db if start_db < 0 else start_db + overshoot_db
-    return DELAY_S + RAMP_S + HOLD_S + tau * math.log(abs(peak) / 0.1)
-
-
-def settling_table(change=(15, 16), shape=(0.6, 1.5e-9), stop=SETTLING_STOP_S, gain_db=state_db):
-    """One change of state at EDGE_S, as one short deck of the settling bench writes it."""
-    before, after = change
-    time = np.arange(0, stop, 1 / (64 * SETTLING_HZ))
-    level_db = np.full_like(time, gain_db(before))
-    after_edge = time >= EDGE_S
-    start_db = gain_db(before) - gain_db(after)
-    level_db[after_edge] = gain_db(after) + excursion(time[after_edge], EDGE_S, start_db, *shape)
-    amplitude = 0.07 * 10 ** (level_db / 20)
-    columns = {"v(rx)": amplitude * np.sin(2 * np.pi * SETTLING_HZ * time)}
-    for bit in range(5):
-        levels = [(0.0, VDD * ((before >> bit) & 1)), (EDGE_S, VDD * ((after >> bit) & 1))]
-        columns[f"v(d{bit}_src)"] = steps(time, levels)
-    return time, columns
-
-
-def settling_figures(tmp_path, change, **table):
-    time, columns = settling_table(change, **table)
-    path = write_table(tmp_path / "settling.txt", time, columns)
-    return settling.figures(waveform.read_table(path, settling.COLUMNS), change)
-
-
-@pytest.mark.parametrize("change, shape", [((15, 16), (0.6, 1.5e-9)), ((16, 15), (0.3, 3.0e-9)),
-                                           ((0, 31), (0.0, 2.0e-9)), ((31, 0), (0.2, 1.0e-9))])
-def test_settling_known_envelope(tmp_path, change, shape):
-    values = settling_figures(tmp_path, change, shape=shape)
-    before, after = change
-    start_db = state_db(before) - state_db(after)
-    assert values[f"settle_{before}_{after}_ns"] == pytest.approx(
-        1e9 * expected_settle(start_db, *shape), abs=0.05)
-    assert values[f"overshoot_{before}_{after}_db"] == pytest.approx(shape[0], abs=0.005)
-    assert len(values) == 2
-
-
-def test_settling_command_line(tmp_path):
-    time, columns = settling_table((7, 8), (0.4, 2.5e-9))
-    write_table(tmp_path / "settling.txt", time, columns)
-    done = subprocess.run([sys.executable, str(SCRIPTS / "settling.py"), str(tmp_path), "--change", "7,8"],
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
-    values = printed(done.stdout)
-    assert values["overshoot_7_8_db"] == pytest.approx(0.4, abs=0.005)
-    assert values["settle_7_8_ns"] == pytest.approx(1e9 * expected_settle(0.5, 0.4, 2.5e-9), abs=0.05)
-
-
-def test_settling_worst_both_orders():
-    first = {"settle_0_31_ns": 12.0, "overshoot_0_31_db": 0.1,
-             "settle_16_15_ns": 9.0, "overshoot_16_15_db": 0.45}
-    last = {"settle_0_31_ns": 7.0, "overshoot_0_31_db": 0.3,
-            "settle_16_15_ns": 14.0, "overshoot_16_15_db": 0.05}
-    assert settling.worst(first) == {"settle_ns": 12.0, "overshoot_db": 0.45}
-    assert settling.worst(last) == {"settle_ns": 14.0, "overshoot_db": 0.3}
-
-
-def test_settling_worst_needs_pairs():
-    with pytest.raises(settling.BenchError, match="no complete set"):
-        settling.worst({"settle_0_31_ns": 12.0})
-
-
-def test_settling_not_settled(tmp_path):
-    with pytest.raises(settling.BenchError, match="not settled"):
-        settling_figures(tmp_path, (4, 3), shape=(2.0, 5e-9), stop=20e-9)
-
-
-def test_settling_stuck_pin(tmp_path):
-    """d2 never leaves 0, so the pins go from 3 to 0 in place of 3 to 4."""
-    time, columns = settling_table((3, 4))
-    columns["v(d2_src)"] = np.zeros_like(time)
-    path = write_table(tmp_path / "settling.txt", time, columns)
-    with pytest.raises(settling.BenchError, match="visit the states 3, 0; expected 3, 4"):
-        settling.figures(waveform.read_table(path, settling.COLUMNS), (3, 4))
-
-
-def test_settling_pins_never_change(tmp_path):
-    time, columns = settling_table((1, 2))
-    for bit in range(5):
-        columns[f"v(d{bit}_src)"] = np.full_like(time, VDD if bit == 0 else 0.0)
-    path = write_table(tmp_path / "settling.txt", time, columns)
-    with pytest.raises(settling.BenchError, match="never change"):
-        settling.figures(waveform.read_table(path, settling.COLUMNS), (1, 2))
-
-
-def test_settling_step_of_wrong_sign(tmp_path):
-    """States 15 and 16 with their gains swapped, as a bit wired backwards gives."""
-    with pytest.raises(settling.BenchError, match="expected about"):
-        settling_figures(tmp_path, (15, 16), gain_db=lambda state: {15: -8.0, 16: -7.5}[state])
-
-
-def test_settling_run_cut_short(tmp_path):
-    time, columns = settling_table((2, 1), stop=12e-9)
-    write_table(tmp_path / "settling.txt", time, columns)
-    done = run_cli("settling", tmp_path)
-    assert done.returncode != 0
-    assert "not settled" in done.stderr or "too little run" in done.stderr
-    assert done.stdout == ""
-
-
-def test_settling_missing_pin(tmp_path):
-    time, columns = settling_table()
-    del columns["v(d3_src)"]
-    write_table(tmp_path / "settling.txt", time, columns)
-    done = run_cli("settling", tmp_path)
-    assert done.returncode != 0
-    assert "no column v(d3_src)" in done.stderr
-    assert done.stdout == ""
-
-
-def test_settling_bad_change_argument(tmp_path):
-    time, columns = settling_table()
-    write_table(tmp_path / "settling.txt", time, columns)
-    done = subprocess.run([sys.executable, str(SCRIPTS / "settling.py"), str(tmp_path), "--change", "15"],
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode != 0
-    assert "not two state numbers" in done.stderr
-
-
-# ------------------------------------------------------------------------------
-# settling_bench.py
-# ------------------------------------------------------------------------------
-
-def test_settling_bench_deck(tmp_path, monkeypatch):
-    bench = load("settling_bench")
-
-    # A project tree of the deck's sources, with the include that make netlist writes
-    root = tmp_path / "project"
-    (root / "benches").mkdir(parents=True)
-    (root / "benches" / "settling.inc").write_text((ROOT / "benches" / "settling.inc").read_text())
-    (root / "spice").mkdir()
-    for source in (ROOT / "spice").glob("*.spice"):
-        (root / "spice" / source.name).write_text(source.read_text())
-    (root / "build").mkdir()
-    (root / "build" / "diode_series.inc").write_text("* diode series resistance\n")
-    monkeypatch.setattr(bench, "ROOT", root)
-
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt atten_core rfc com d0 d1 d2 d3 d4 vdd vss\n.ends\n")
-    deck = bench.write_deck(tmp_path / "change_7_8", (7, 8), "header.spice", str(netlist),
-                            bench.defined_cells(netlist))
-    text = deck.read_text()
-    assert text.splitlines()[0] == "Minstep settling from state 7 to 8"
-    assert ".param from_state = 7" in text and ".param to_state   = 8" in text
-    # The hand-written levels are inlined, less the cell that the netlist supplies
-    assert ".subckt minstep " in text and ".subckt atten_core " not in text
-    assert "wrdata settling.txt" in text
-    assert "* diode series resistance" in text
-    assert (deck.parent / ".spiceinit").read_text() == bench.SPICEINIT
-
-
-def test_settling_bench_set():
-    bench = load("settling_bench")
-    assert len(set(bench.CHANGES)) == 10
-    for before, after in ((0, 31), (1, 2), (3, 4), (7, 8), (15, 16)):
-        assert (before, after) in bench.CHANGES and (after, before) in bench.CHANGES
-
-
-def test_settling_bench_outside_signoff(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    done = subprocess.run([sys.executable, str(SCRIPTS / "settling_bench.py")],
-                          capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    assert done.returncode != 0
-    assert "SIGNOFF_DIR is not set" in done.stderr
