@@ -2,27 +2,15 @@
 # test_settling.py   Tests of the settling benches and their figures
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import math
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = ROOT / "scripts"
-sys.path.insert(0, str(SCRIPTS))
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from waveform_files import ROOT, SCRIPTS, load, write_table
 
 settling = load("settling")
 bench = load("settling_bench")
@@ -40,16 +28,6 @@ PIN_MIDPOINT_S = 0.05e-9
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def write_table(path, time, columns):
-    """A waveform file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
-    names = ["time", *columns]
-    data = np.column_stack([time, *columns.values()])
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
 
 def run_settling(folder, *arguments):
     return subprocess.run([sys.executable, str(SCRIPTS / "settling.py"), str(folder), *arguments],
