@@ -129,17 +129,27 @@ The speed-up switches across Rg were first sized for about a fifteenth of Rg at 
 1.19 The schematic core's transients stalled on the well diodes
 ---------------------------------------------------------------
 
-The transient benches include build/diode_series.inc, which sets the series resistance of each pw2dn diode by its instance name. It is written for the extracted core that signoff/minstep.toml simulates, whose names are flat (xdut.xcore.xb0p5_xd1). On the schematic core of runs/schematic.toml every one of its lines fails, the diodes keep their picoohm series resistance, and the p1db bench reached 48 ns of its 756 ns in 5 minutes at ss_hot. signoff also voids such a run on the error lines. The transient figures of section 3 were therefore taken with copies of the benches whose include is written by scripts/diode_series.py from runs/schematic.toml. The ps2dn diodes of the switches' n-wells are never forward biased, and leaving their series resistance unset did not change the run time (16 to 15 at ss_hot, 19.5 s either way).
+The transient benches include build/diode_series.inc, which sets the series resistance of each pw2dn diode by its instance name. It is written for the extracted core that signoff/minstep.toml simulates, whose names are flat (xdut.xcore.xb0p5_xd1). On the schematic core of runs/schematic.toml every one of its lines fails, the diodes keep their picoohm series resistance, and the p1db bench reached 48 ns of its 756 ns in 5 minutes at ss_hot. signoff also voids such a run on the error lines. The transient figures of section 3 were taken with hand-made copies of the benches. runs/schematic.toml now runs copies that ``make schematic-benches`` writes into build/schematic/benches, whose include build/schematic/diode_series.inc is written by scripts/diode_series.py from runs/schematic.toml itself, so each configuration's include names the diodes of the netlist it simulates. The settling bench takes its harness from there with --harness. At tt on commit c1473b7 the function bench of runs/schematic.toml gave an RMS step error of 0.0553 dB in 42 s of CPU, and its settling bench gave 7.95 ns and a rise of 0.018 dB over the ten changes in 96 s of CPU, against 7.94 ns and 0.015 dB in the table of section 3. The ps2dn diodes of the switches' n-wells are never forward biased, and leaving their series resistance unset did not change the run time (16 to 15 at ss_hot, 19.5 s either way).
 
 1.20 The simulated noise figure reads under the available loss
 ---------------------------------------------------------------
 
 In RX mode the path is passive and at one temperature, so its noise figure referred to that temperature must equal its available loss. The noise bench (RX to RFC at 3.55 GHz, noiseless 50 ohm at every port) gave a noise figure at the circuit's own temperature of 3.20 dB against an available loss of 3.48 dB in the reference state, and 18.63 dB against 18.94 dB in state 31 (noise bench at tt, on the core as drawn before its speed-up switches), 0.29 and 0.32 dB short. Every resistor, inductor and FET of the path appears in ngspice's list of noise sources, so none is silent. One conducting nfet_01v8 of 100 um between a 50 ohm port and ground (tt, gate at 1.8 V, drain and source at 0 V) showed the cause. It gives 7.4e-20 V2/Hz at the port where 4kT/Ron with its measured 7.6 ohm gives 9.5e-20 V2/Hz, so the kit's model makes about 22 % less channel noise than a resistor of the same value. The model uses BSIM4's holistic thermal noise (tnoimod = 1, with rnoia = 0.94), which at zero drain voltage falls short of the long-channel value. The FETs carry about half of the path's loss in the reference state and more in state 31, which accounts for the shortfall. The datasheet therefore quotes the noise figure that the available loss gives at the corner's temperature, with the .noise figure beside it, and the printed row noise_against_loss stays unmet in signoff/pending.
 
+1.21 A shorter rest before the edge moved the settling decks' rise
+-------------------------------------------------------------------
+
+The first cut of the settling decks moved the state edge from 8 ns to 4 ns and the step from 5 to 10 ps. At ss_hot the rise of 0 to 31 then moved by 0.074 dB and the dip of 31 to 0 by 0.33 dB, against 0.01 dB allowed. The driver edges couple into the line for about one RF cycle, and the one-cycle envelope reads that burst according to the RF phase at the edge. 4 ns is 14.2 cycles of 3.55 GHz where 8 ns is 28.4, so the phase had moved by 0.2 cycle. The same run at 5 ps with the edge 14 whole cycles earlier agreed with the old one within 0.0005 dB, which showed the cause. The edge now lies 14.4 cycles into the run, at the same phase as before, and the step is 12 ps.
+
+1.22 The P1dB levels are read before the gates' DC has settled
+--------------------------------------------------------------
+
+The P1dB sweep now has nine levels of 32 cycles (9.1 ns) where it had 28 of 46. After each step of power the gain relaxes as the gates' DC settles through Rg, with a time constant of about 10 cycles at ss_hot, so the 7-cycle window of a 32-cycle level reads the gain up to 0.012 dB high. That moves P1dB by 0.02 to 0.03 dB at ss_hot, within the 0.2 dB allowed, and the reference level at -10 dBm is read the same way before and after. Levels of 46 cycles would cost 40 % more.
+
 2 Crossings
 ===========
 
-The shortest bench of each block was run once at the crossings of process, supply, temperature and passives with ``make crossings`` (configuration runs/crossings.toml), first on the schematic before the core was drawn (commit c88c5d3), and again on the extracted core with its well junctions and the SPDT as schematic, as signoff/minstep.toml simulates it (commit c180ef5). ss at 1.62 V and -40 C is the sign-off corner ss_cold already. The table below gives the second run, over 3.3 to 3.8 GHz.
+The shortest bench of each block runs at the crossings of process, supply, temperature and passives with ``make crossings`` (configuration runs/crossings.toml), on the same netlists as signoff/minstep.toml: the extracted core with its well junctions and the T/R switch as schematic. ss at 1.62 V and -40 C is the sign-off corner ss_cold already. The crossings were first run on the schematic before the core was drawn (commit c88c5d3) and on the first extracted core (commit c180ef5). The table below gives the run on the circuits as they stand, with the speed-up switches, the glitch-safe drivers and the break-before-make T/R driver (commit 208e25b, every bench of the target at its 5 ps step), over 3.3 to 3.8 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -152,48 +162,60 @@ The shortest bench of each block was run once at the crossings of process, suppl
      - Isolation (dB)
      - Function (dB)
      - Static power (uW)
+     - T/R leak (dB)
+     - T/R switching (ns)
    * - ff, 1.62 V, 95 C, passives low
-     - 0.084
-     - 1.96
-     - 4.38
-     - 14.5
-     - 35.4
-     - 0.073
-     - 4.18
-   * - ss, 1.62 V, 95 C, passives low
-     - 0.165
-     - 2.55
-     - 4.75
+     - 0.078
+     - 2.16
+     - 4.48
      - 13.6
+     - 35.4
+     - 0.055
+     - 17.9
+     - -31.3
+     - 11.4
+   * - ss, 1.62 V, 95 C, passives low
+     - 0.158
+     - 2.74
+     - 4.81
+     - 13.0
      - 35.1
-     - 0.097
-     - 0.065
+     - 0.073
+     - 0.293
+     - -31.2
+     - 11.0
    * - ff, 1.98 V, -40 C, passives high
-     - 0.164
-     - 2.12
-     - 2.72
-     - 14.8
+     - 0.166
+     - 1.98
+     - 2.79
+     - 14.1
      - 41.2
-     - 0.087
-     - 0.007
+     - 0.089
+     - 0.026
+     - -31.4
+     - 11.4
    * - tt, 1.8 V, 27 C, passives high
-     - 0.122
-     - 1.06
-     - 3.50
-     - 13.7
+     - 0.135
+     - 0.91
+     - 3.55
+     - 13.0
      - 38.0
-     - 0.080
-     - 0.021
+     - 0.089
+     - 0.086
+     - -32.4
+     - 12.1
    * - tt, 1.8 V, 27 C, passives low
-     - 0.088
-     - 1.94
-     - 3.64
-     - 16.2
+     - 0.089
+     - 2.17
+     - 3.70
+     - 15.2
      - 38.0
-     - 0.057
-     - 0.019
+     - 0.062
+     - 0.086
+     - -30.1
+     - 9.5
 
-Every row of the specification holds at every crossing, in both runs, so no crossing was added to the sign-off corners. The RMS phase error is the row closest to its limit, at 2.55 deg with ss at 95 C and the passives low, where the MIM capacitors are 13 % small and every Cc under-corrects. On the schematic the worst crossing figures were 0.132 dB of RMS amplitude error, 1.90 deg of RMS phase error and 12.8 dB of return loss. Static power is specified at tt, 1.8 V and 27 C alone. At ff and 95 C the drivers' leakage gives 4.2 uW at 1.62 V and 10.4 uW at 1.98 V (power bench at ff_hot, commit c88c5d3), recorded here for users of those corners. The smallest systematic step is 0.30 dB, at ff with 1.62 V and 95 C, so the step stays positive with margin before mismatch.
+Every row holds at every crossing, so no crossing is added to the sign-off corners. The RMS phase error is still the row closest to its limit, at 2.74 deg with ss at 95 C and the passives low (2.55 deg on the first extracted core), where the MIM capacitors are 13 % small and every Cc under-corrects. The speed-up switches' leakage sets static power at the fast crossing, 17.9 uW at ff with 1.62 V and 95 C against 4.18 uW before them. Static power is specified at tt, 1.8 V and 27 C alone, and these figures are recorded for users of those corners. The smallest systematic step is 0.28 dB, at ff with 1.62 V and 95 C, so the step stays positive with margin before mismatch. The T/R leak stays at or under -30.1 dB and the T/R switching time at or under 12.1 ns at every crossing. The run took 33.5 CPU minutes in all (25 runs, one after another).
 
 3 Glitch-safe state changes
 ===========================
@@ -237,19 +259,107 @@ Each settling change now costs 17 to 21 s of CPU on the schematic core against 6
 4 CPU of the benches
 ====================
 
-The table below gives the CPU and wall time of the benches that the glitch-safe changes, the break-before-make driver and the drawn T/R switch added or changed, each measured on this machine (8 cores) with ``signoff sim`` or ``signoff run`` on the final netlists. The settling bench runs its ten decks five at a time, so its CPU is about five times its wall time.
+CI runs on the submitting machine, which may have only two cores, and a run longer than 120 minutes does not land. The whole of CI is therefore held within 90 CPU minutes, and each bench is cut to what its row needs. Every CPU figure below is the user and system time of one ``signoff sim`` of one bench at one corner (``/usr/bin/time``), on this machine's eight cores while other runs shared them, so each includes some contention. The same bench ran 30 % slower or faster from one hour to the next on a machine of equal load, and figures closer than that are not told apart.
 
-===================================================  ================  ============  ===========
-Bench or run                                         Corner            Wall (s)      CPU (s)
-===================================================  ================  ============  ===========
-settling, ten changes on the extracted core          ss_hot            99            480
-settling, ten changes on the extracted core          tt                88            425
-settling, former single deck (four changes)          ss_hot            92            92
-tr, three tx_en edges                                each corner       53 to 60      52 to 58
-noise, two states                                    tt                2.7           2.4
-signoff/spdt.toml, whole (DRC, LVS, five corners)    all               12            24
-signoff/minstep_drawn.toml, whole                    all               25            46
-p1db on the new core                                 ss_hot            323           323
-===================================================  ================  ============  ===========
+4.1 Settings
+------------
 
-The whole of CI on a clean clone of commit 5dff96f took 2800 s of wall time. Its longest part is signoff/minstep.toml, whose rows took 1791 s and whose four faults took 577 s, of which the delay fault reruns the settling bench at the five corners on a redrawn copy of the core. A run of the same design two commits earlier, which stopped at the gate-swap fault's build, took 998 s for the rows, so the machine's other load in the final run, a model and a plot run for about 2.5 minutes, does not explain all of the difference. The settling bench is the largest new cost, about 38 CPU minutes at the five corners and as much again in the delay fault.
+Each changed bench keeps its rows, its frequencies and its analysis windows. The table below gives what changed.
+
+================  ===========================================  ============================================================
+Bench             Before                                       Now
+================  ===========================================  ============================================================
+p1db              28 levels of 1 dB from -10 dBm, 46 cycles     9 levels (-10, +4, +8, +11, then 1 dB from +13 to +17 dBm),
+                  each, 756 ns at a 5 ps step                   32 cycles each, 184 ns at a 10 ps step
+settling          ten changes, edge at 8 ns, 48 ns at 5 ps,     nine changes (16 to 15 moved to carry), edge at 14.4 cycles
+                  five decks at once                            (4.06 ns), 39.7 ns at 12 ps, decks at once as in 4.4
+carry             none                                          16 to 15 alone, as settling
+function          180 ns at 5 ps                                180 ns at 10 ps
+iip3              100 ns at 5 ps                                100 ns at 10 ps
+tr                150 ns at 5 ps                                150 ns at 7 ps
+================  ===========================================  ============================================================
+
+The faults moved to shorter rows or builds. delay_left_out is aimed at the carry bench's glitch row in place of the settling set's, and it and missing_cc rebuild only the core's junction netlist and the diode include (``make build/junctions/atten_core.spice build/diode_series.inc``) in place of ``make layout netlist`` and ``make netlist``, which also redrew and extracted the T/R switch that signoff/minstep.toml simulates as its schematic. gate_swap stays on function_typical. That row runs at tt alone, and a fault reruns its row only at the row's own corners, so the swap costs one function run. The swap fails insertion_loss and return_loss at every corner too, at about 180 s of CPU for the five sparams runs, and it passes isolation at tt (25.5 dB) and both tr rows.
+
+4.2 Figures before and after
+----------------------------
+
+Each changed bench was run at its binding corner and at tt at its old and its new settings. The tables below give the figures side by side. A gain, step or error figure must agree within 0.01 dB and 0.1 deg, P1dB and IIP3 within 0.2 dB, and a settling time within 0.2 ns.
+
+P1dB, both directions, commit 208e25b's deck against the new one:
+
+===========================  ===========  ===========  ===========  ===========
+Figure                       ss_hot old   ss_hot new   tt old       tt new
+===========================  ===========  ===========  ===========  ===========
+P1dB, RFC to TX (dBm)        15.591       15.621       16.855       16.862
+P1dB, RX to RFC (dBm)        15.557       15.589       16.631       16.636
+Gain, RFC to TX (dB)         -4.5585      -4.5630      -3.5975      -3.5970
+Gain, RX to RFC (dB)         -4.5548      -4.5613      -3.5953      -3.5949
+Compression at +17 dBm (dB)  1.5013       1.4922       1.1099       1.1085
+===========================  ===========  ===========  ===========  ===========
+
+A 5 ps step with the new levels gave 15.579 and 16.639 dBm, so the levels account for 0.02 dB of P1dB (section 1.22) and the step for 0.01 dB. The 10 ps step moved no gain by more than 0.007 dB at ss_cold, ff_hot and ff_cold either, and ff_cold still ends its sweep at +17 dBm as a lower bound.
+
+Settling and carry, the worst over the changes of each bench (every change agrees within 0.018 ns of settling, 0.0016 dB of rise and 0.004 dB of dip at ss_hot and tt, and within 0.0037 dB of rise at ff_cold, where the driver edges are fastest):
+
+=========================  ===========  ===========  ===========  ===========
+Figure                     ss_hot old   ss_hot new   tt old       tt new
+=========================  ===========  ===========  ===========  ===========
+Settling, 31 to 0 (ns)     13.433       13.433       10.282       10.291
+Settling, 16 to 15 (ns)    12.703       12.703       9.736        9.736
+Largest rise (dB)          0.0015       0.0006       0.0514       0.0524
+Dip of 16 to 15 (dB)       7.495        7.492        7.649        7.646
+Time 1 dB under, 16 to 15  9.01 ns      9.01 ns      6.92 ns      6.92 ns
+=========================  ===========  ===========  ===========  ===========
+
+The delay fault gives the carry glitch row 0.865, 1.056, 1.333 and 0.964 dB at tt, ss_hot, ff_hot and ff_cold and passes at ss_cold (0.0005 dB), the same four corners and within 0.003 dB of the former settings on the same patched copy.
+
+Function (binding corner ff_cold), IIP3 (ss_hot) and tr (tr_leak binds at ff_cold, tr_settle at ss_hot):
+
+==================================  ===========  ===========  ===========  ===========
+Figure                              binding old  binding new  tt old       tt new
+==================================  ===========  ===========  ===========  ===========
+Function, RMS step error (dB)       0.1011       0.1016       0.0591       0.0593
+IIP3, lower side (dBm)              29.391       29.553       31.524       31.537
+IIP3, upper side (dBm)              29.274       29.404       31.298       31.297
+T/R leak (dB)                       -27.760      -27.761      -31.715      -31.713
+T/R switching time (ns)             13.960       13.960       10.844       10.844
+T/R isolation in the run (dB)       36.472       36.465       38.856       38.848
+==================================  ===========  ===========  ===========  ===========
+
+No state's attenuation and neither insertion loss of the function bench moved by more than 0.0045 dB at ff_cold and 0.0006 dB at tt. The T/R leak binds at ff_cold and the isolation and switching time at ss_hot, where the leak moved from -32.808 to -32.802 dB. A 10 ps step moved tr's leak by 0.017 dB at ss_hot, more than allowed, so tr keeps 7 ps, which moves it by 0.006 dB. A 20 ps step saved no CPU in the function bench (95 s at ff_cold against 102 s at 10 ps), since the truncation error control holds the step short around the driver edges, and it moved the insertion loss by 0.014 dB. IIP3's step lifts its numerical floor to 52 dB under the products at ss_hot, against 85 dB at 5 ps and the script's bar of 10 dB.
+
+4.3 CPU of each bench
+---------------------
+
+The table below gives the CPU in seconds of every bench of signoff/minstep.toml at each corner on the commit that CI ran (c1473b7). The mismatch bench runs its 20 samples at tt, and the power bench runs at tt alone. ff_cold takes about three times as long as the other corners for the AC benches, whose operating points take longer to converge there.
+
+==============  ======  ======  =======  ======  =======  =======  ==================
+Bench           tt      ss_hot  ss_cold  ff_hot  ff_cold  Total    Before (five corners)
+==============  ======  ======  =======  ======  =======  =======  ==================
+p1db            140     154     135      126     123      677      about 4200
+settling        180     178     181      182     200      921      about 2500 (ten changes)
+carry           20      19      20       21      23       102      in settling
+function        102     105     105      92      102      506      about 970
+tr              106     107     97       97      109      515      about 850
+mismatch        481                                       481      same bench
+iip3            53      54      52       54      52       265      about 570
+model           45      37      37       33      85       236      same bench
+sparams         22      20      20       19      67       148      same bench
+core            9       9       9        9       28       65       same bench
+noise           4       4       4        4       7        24       same bench
+power           17                                        17       same bench
+isolation       1.4     1.5     1.4      1.5     1.5      7        same bench
+==============  ======  ======  =======  ======  =======  =======  ==================
+
+The rows come to 3964 s, 66 CPU minutes. The faults add about 8: gate_swap 91 s (one function run at tt), missing_cc about 260 s (a 24 s build and the model bench at five corners) and delay_left_out 125 s (a 24 s build and the carry bench at five corners), against about 50 CPU minutes for the delay fault alone before. The former figures are from runs of commit 208e25b's benches on the same loaded machine (p1db 830 s and function 193 s a corner, the ten settling changes 468 to 504 s, tr 148 to 174 s and iip3 114 s), scaled to five corners.
+
+4.4 Decks side by side
+----------------------
+
+The settling and carry benches run their decks side by side, as many at once as the cores given (``os.sched_getaffinity``, which honours taskset) divided by the corners running, and at least one. The corners running are counted as the bench's run folders beside its own. signoff makes a corner's folder only when it takes that corner up and keeps it after the corner ends, so the count includes corners already done, which only lowers the share, and misses corners not yet started. The first corner of a bench to start can therefore run more decks than its share, up to all the cores beside signoff's other work. With two cores given and one corner, two decks ran at once (settling at ss_hot, 209 s of CPU in 106 s), and with one core, one.
+
+4.5 The whole of CI
+-------------------
+
+CI_PLACEHOLDER

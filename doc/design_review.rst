@@ -5,7 +5,7 @@
 1 Design review
 ===============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the requirements and the plan alone. A second reading of the plan later added two cases on extraction (R-1 and R-2). The design as built was reviewed once more before the corners closed and the core was drawn, from the specification, the plan, the netlists and the files of a full five-corner run, which added DR-10 to DR-15. The plan's later work (glitch-safe changes, break-before-make T/R switching, the T/R switch drawn, the control port and the phase shifter) was reviewed in the same way before any of it was built, which added DR-16 to DR-20. The table below holds every finding, the fix taken and the test or run that covers it. A row whose part is not built yet names the entry of the pending list that holds it open.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the requirements and the plan alone. A second reading of the plan later added two cases on extraction (R-1 and R-2). The design as built was reviewed once more before the corners closed and the core was drawn, from the specification, the plan, the netlists and the files of a full five-corner run, which added DR-10 to DR-15. The plan's later work (glitch-safe changes, break-before-make T/R switching, the T/R switch drawn, the control port and the phase shifter) was reviewed in the same way before any of it was built, which added DR-16 to DR-20. The landing of the glitch-safe drivers, the break-before-make T/R driver and the drawn T/R switch was read as built, with the waveforms and run folders of a clean CI run, and the budget plan for CI on two cores that followed was read against the budgets and at limits, which added DR-21 to DR-30. The table below holds every finding, the fix taken and the test or run that covers it. A row whose part is not built yet names the entry of the pending list that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +126,53 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - serious
      - The CPU and wall time of every added bench are measured and recorded, and long transients are split into short decks that run side by side.
      - The CPU table in doc/design_notes.rst and the CI wall time in the README.
+   * - DR-21
+     - CI spends 272 CPU minutes, so on a machine of two cores it needs 115 to 136 minutes, at or past the 120 after which a run does not land, before the control port and the phase shifter add their benches.
+     - serious
+     - Every bench is cut to what its row needs, each fault is aimed at a short bench, and the whole of CI is held within 90 CPU minutes.
+     - CI's CPU and wall time on two cores in the README, and each changed bench's old and new figures and CPU in doc/design_notes.rst, section 4.
+   * - DR-22
+     - On 16 to 15 and 15 to 16 the gain falls 7.5 dB under the lower of its end gains for about 9 ns at ss_hot, through state 31, and no figure gives how deep or how long.
+     - minor
+     - The settling benches print for each change the deepest dip under the lower end gain and the time spent more than 1 dB under it, with the worst of each.
+     - Figures dip_db and dip_ns of the settling and carry benches, the datasheet's switching table, and the settling script's tests.
+   * - DR-23
+     - The speed-up switches and the drawn T/R switch changed the loads of every row, but only the settling set and the tr bench were run at the crossings.
+     - minor
+     - ``make crossings`` in full on the circuits as they stand.
+     - The crossings table of doc/design_notes.rst, section 2.
+   * - DR-24
+     - build/diode_series.inc names the extracted core's diodes, so on the schematic core of runs/schematic.toml every line of it fails and the transients crawl.
+     - minor
+     - runs/schematic.toml runs copies of the transient benches (``make schematic-benches``) whose include is written for its own netlist.
+     - The function bench of runs/schematic.toml at tt, doc/design_notes.rst, section 1.19.
+   * - DR-25
+     - The tool row of signoff/pending counted 27 well junctions in atten_core, where its junction netlist holds 32.
+     - minor
+     - The counts in signoff/pending are those of the junction netlists.
+     - signoff/pending.
+   * - DR-26
+     - The design notes gave p1db at ss_hot as 323 s of CPU, where CI's run folder gave 1298 s of wall time, so a budget checked against one kind of figure and met in the other proves nothing.
+     - serious
+     - Every bench's CPU is the user and system time of its own runs, and the budget is checked on the whole of CI pinned to two cores.
+     - The CPU table of doc/design_notes.rst, section 4, and the two-core run in the README.
+   * - DR-27
+     - At ss_hot a P1dB level needs about 14 ns for the gates' DC and its window, so shorter levels save nothing where P1dB binds, and a sweep that starts near compression takes its small-signal gain from a level already compressed.
+     - serious
+     - One reference level at -10 dBm gives the small-signal gain, then the sweep jumps to coarse levels below compression and fine levels near it.
+     - Row input_p1db (p1db bench, every corner), its old and new figures at ss_hot and tt in doc/design_notes.rst, and the script's tests.
+   * - DR-28
+     - A settling deck cut to 20 ns after its edge would raise an error for a change that settles in 23 ns, which takes down the glitch row and counts as no catch for the delay fault.
+     - serious
+     - Every settling deck keeps at least 30 ns plus 20 cycles after its edge.
+     - The settling script's test of a change that settles past 20 ns, which prints its failing figure.
+   * - DR-29
+     - On 15 to 16 the 8 dB bit attenuates at once, so only 16 to 15 can see the delay fault, and rerunning the whole settling set for it costs as much as the set.
+     - serious
+     - The carry bench runs 16 to 15 alone with glitch and settling rows of its own, and the delay fault is aimed at its glitch row.
+     - The delay fault, caught by row carry_glitch at the corners where the glitch row caught it before.
+   * - DR-30
+     - Five settling decks in each of five corners put 25 threads on 8 cores, and os.cpu_count ignores taskset, so a two-core run would start many decks a corner on two cores.
+     - serious
+     - A command bench that runs decks of its own takes the cores it is given (os.sched_getaffinity) divided by the corners running, and at least one.
+     - The settling script's test of its worker count, and the two-core run of the whole of CI.

@@ -223,7 +223,7 @@ The drawn holes are up to 31% smaller in area than the schematic's diodes (the 2
 
 tests/faults/missing_ground_via.patch leaves out the via4 row between the source band and the met5 strap of bit_t1's lower shunt FET. The source then floats, the rule decks stay clean, and LVS fails with one nfet source/drain missing from vss.
 
-tests/faults/delay_left_out.patch joins the 8 dB bit's late input to its own pin d4 in place of its delay's output, in spice/atten_core.spice and in the core's strap. The rule decks and LVS stay clean, and the bit goes to bypass without the delay. On a copy of the project with the patch applied, the settling bench gave a rise of 1.05 dB at ss_hot and 0.86 dB at tt, both on 16 to 15, against 0.5 dB, where the design gives 0.0015 and 0.051 dB.
+tests/faults/delay_left_out.patch joins the 8 dB bit's late input to its own pin d4 in place of its delay's output, in spice/atten_core.spice and in the core's strap. The rule decks and LVS stay clean, and the bit goes to bypass without the delay. On a copy of the project with the patch applied, the settling bench gave a rise of 1.05 dB at ss_hot and 0.86 dB at tt, both on 16 to 15, against 0.5 dB, where the design gives 0.0015 and 0.051 dB. signoff/minstep.toml now aims the fault at the glitch row of the carry bench, which runs 16 to 15 alone, and rebuilds only the core's junction netlist for it.
 
 1.11 Traps
 ----------

@@ -91,7 +91,7 @@ One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .c
 
 The real-number model, model/minstep.sv, runs in Icarus Verilog with one parameter set per corner from model/params/, and doc/datasheet.rst (section 8) gives its ports and use. Two targets renew what is committed from it. `make model` runs the model bench at the five corners and copies the parameter set that each run wrote into model/params/, and `make datasheet` runs the model over every state, mode and corner and draws the datasheet's plots in doc/. The model bench in CI makes its own parameter sets and never reads the committed ones.
 
-Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing. `make netlist` also extracts the drawn core and the drawn T/R switch and writes build/junctions/atten_core.spice and build/junctions/tr_switch.spice, the netlists with well junctions that signoff/minstep.toml and signoff/minstep_drawn.toml simulate. runs/schematic.toml simulates the path with every cell as schematic, for design runs.
+Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing. `make netlist` also extracts the drawn core and the drawn T/R switch and writes build/junctions/atten_core.spice and build/junctions/tr_switch.spice, the netlists with well junctions that signoff/minstep.toml and signoff/minstep_drawn.toml simulate. runs/schematic.toml simulates the path with every cell as schematic, for design runs. Its transient benches are copies that `make schematic-benches` writes into build/schematic/benches, with an include that sets the series resistance of the schematic's own well diodes.
 
 ## 5 Layout of the project
 
