@@ -93,7 +93,7 @@ tx_en high connects RFC to TX and turns the RX arm off, and tx_en low connects R
 
 Every figure below is the worst over the five sign-off corners and over 3.3 to 3.8 GHz unless the conditions say otherwise. The corners are tt (1.8 V, 27 C), ss with passives high at 1.62 V and -40 and 95 C, and ff with passives low at 1.98 V and -40 and 95 C. Phase and amplitude errors are taken relative to state 0, against the ideal 0.5 dB step, untrimmed, as RMS over the 32 states in both modes. The source column says what was simulated: the extracted core is Magic's capacitance extraction of atten_core with a well diode on each isolated body, with the SPDT and its driver as schematics, and the model is the real-number model of section 8.
 
-The table is from ``signoff run signoff/minstep.toml`` on commit 5dff96f (section 10).
+The table is from ``signoff run signoff/minstep.toml`` in the CI run of commit c1473b7 (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The table is from ``signoff run signoff/minstep.toml`` on commit 5dff96f (sectio
      - ss_hot
      - schematic
    * - Input P1dB
-     - state 0, 3.5 GHz, transient power sweep to +17 dBm
+     - state 0, 3.5 GHz, transient power sweep to +17 dBm in nine levels
      - at least +5 dBm
      - +15.6 dBm
      - ss_hot
@@ -162,7 +162,7 @@ The table is from ``signoff run signoff/minstep.toml`` on commit 5dff96f (sectio
    * - Whole circuit in transient
      - as above, every corner
      - at most 0.4 dB
-     - 0.101 dB
+     - 0.102 dB
      - ff_cold
      - extracted core
    * - Model against transistors
@@ -174,11 +174,11 @@ The table is from ``signoff run signoff/minstep.toml`` on commit 5dff96f (sectio
    * - IIP3 (stretch)
      - state 0, two-tone transient
      - at least +15 dBm
-     - +29.3 dBm
+     - +29.4 dBm
      - ss_hot
      - extracted core
    * - Settling (stretch)
-     - ten changes of state, to 0.1 dB of the final value
+     - nine changes of state of section 6.1 (all but 16 to 15), to 0.1 dB of the final value
      - at most 20 ns
      - 13.4 ns
      - ss_hot
@@ -197,10 +197,22 @@ The project's own rows follow. The next table gives them from the same run.
      - At
      - Source
    * - Gain rise during a change
-     - ten changes of state, above the higher end state
+     - nine changes of state of section 6.1 (all but 16 to 15), above the higher end state
      - at most 0.5 dB
      - 0.162 dB
      - ff_hot
+     - extracted core
+   * - Gain rise on the carry
+     - change from 16 to 15, above the higher end state
+     - at most 0.5 dB
+     - 0.0015 dB
+     - ff_hot
+     - extracted core
+   * - Settling of the carry (printed only)
+     - change from 16 to 15, to 0.1 dB of the final value
+     - at most 20 ns
+     - 12.7 ns
+     - ss_hot
      - extracted core
    * - T/R leak
      - peak TX to RX gain during either tx_en edge
@@ -292,29 +304,29 @@ The drawn T/R switch's own row in signoff/spdt.toml, isolation of the off arm on
 6.1 State changes
 -----------------
 
-The settling bench runs ten short transients at 3.55 GHz from RFC to RX, one for each change of the table below, and measures the gain with a sliding one-cycle window. Settling runs from the pin edge to the last moment the gain lies more than 0.1 dB from its final value, and the rise is the largest excursion of the gain above the higher of its two end gains. The following table gives the worst of each over the five corners.
+Two benches run one short transient at 3.55 GHz from RFC to RX for each change of the table below and measure the gain with a sliding one-cycle window. The settling bench holds 0 to 31 and back, both directions of 1-2, 3-4 and 7-8, and 15 to 16. The carry bench holds 16 to 15 alone. Settling runs from the pin edge to the last moment the gain lies more than 0.1 dB from its final value, and the rise is the largest excursion of the gain above the higher of its two end gains. The dip is the deepest fall of the gain under the lower of its two end gains, and the time under is how long the gain lies more than 1 dB under it. The following table gives the worst of each over the five corners, from the CI run of commit c1473b7.
 
-===========  ====================  ==========  ================  ==========
-Change       Settling (ns)         At          Rise (dB)         At
-===========  ====================  ==========  ================  ==========
-0 to 31      6.11                  ss_cold     0.162             ff_hot
-31 to 0      13.43                 ss_hot      0.014             ff_hot
-1 to 2       11.28                 ss_hot      0.047             ff_hot
-2 to 1       11.01                 ss_hot      0.001             ff_hot
-3 to 4       12.98                 ss_hot      0.084             ff_hot
-4 to 3       11.78                 ss_hot      0.009             ff_cold
-7 to 8       13.27                 ss_hot      0.057             ff_hot
-8 to 7       12.24                 ss_hot      0.002             ff_hot
-15 to 16     13.32                 ss_hot      0.122             ff_hot
-16 to 15     12.70                 ss_hot      0.001             ff_hot
-===========  ====================  ==========  ================  ==========
+========  =============  =======  =========  =======  ========  =======  ===============  =======
+Change    Settling (ns)  At       Rise (dB)  At       Dip (dB)  At       Time under (ns)  At
+========  =============  =======  =========  =======  ========  =======  ===============  =======
+0 to 31   6.11           ss_cold  0.162      ff_hot   0.42      ff_cold  0
+31 to 0   13.43          ss_hot   0.013      ff_hot   0.50      ff_hot   0
+1 to 2    11.29          ss_hot   0.046      ff_hot   0.57      ff_hot   0
+2 to 1    11.01          ss_hot   0.001      ff_hot   0.54      ff_hot   0
+3 to 4    12.98          ss_hot   0.083      ff_hot   1.57      ff_hot   7.97             ss_hot
+4 to 3    11.78          ss_hot   0.009      ff_cold  1.59      ff_hot   8.01             ss_hot
+7 to 8    13.27          ss_hot   0.057      ff_hot   3.78      ff_hot   8.62             ss_hot
+8 to 7    12.26          ss_hot   0.002      ff_hot   3.84      ff_hot   8.62             ss_hot
+15 to 16  13.32          ss_hot   0.122      ff_hot   7.83      ff_hot   9.08             ss_hot
+16 to 15  12.70          ss_hot   0.001      ff_hot   7.92      ff_cold  9.01             ss_hot
+========  =============  =======  =========  =======  ========  =======  ===============  =======
 
-Changes that bypass a bit settle last, because they wait for the bypass delay. The gain dips toward the union of the two states while the delay lasts, and it rises at most 0.16 dB above both of them.
+The locked settling row and the project's glitch row cover the nine changes of the settling bench, and the carry rows cover 16 to 15. Changes that bypass a bit settle last, because they wait for the bypass delay. While the delay lasts the gain dips toward the union of the two states: on the major carries between 15 and 16 it falls nearly 8 dB under the lower end gain, as deep as state 31, for 5 to 9 ns. An array that steps its gain through these changes sees that dip. The gain rises at most 0.16 dB above both end states.
 
 6.2 T/R switching
 -----------------
 
-The tr bench takes tx_en low, high and low again (tx_en through 1 kohm with 100 ps edges). A tone at RX (3.55 GHz, -10 dBm) is on through the first falling edge, and a tone at TX through the rising edge and the second falling edge, each source behind its 50 ohm, with RFC at 50 ohm. The leak is the largest TX-to-RX gain while an edge passes, against the steady isolation in the same run, and the switching time runs from the edge to within 0.1 dB of the final gain of the path that the new mode selects. The following table gives the figures at each corner.
+The tr bench takes tx_en low, high and low again (tx_en through 1 kohm with 100 ps edges). A tone at RX (3.55 GHz, -10 dBm) is on through the first falling edge, and a tone at TX through the rising edge and the second falling edge, each source behind its 50 ohm, with RFC at 50 ohm. The leak is the largest TX-to-RX gain while an edge passes, against the steady isolation in the same run, and the switching time runs from the edge to within 0.1 dB of the final gain of the path that the new mode selects. The following table gives the figures at each corner, from the CI run of commit c1473b7.
 
 =========  ==========  ===============  ==============
 Corner     Leak (dB)   Isolation (dB)   Switching (ns)
@@ -431,9 +443,9 @@ Fault                  Slip                                                     
 gate_swap              TX shunt gates of the SPDT on tx_on in place of tx_shunt_on                  whole circuit at tt
 missing_cc             8 dB bit drawn and netlisted without its two Cc                              RMS phase error of the model
 missing_ground_via     a ground via left out of the drawn core                                      LVS
-delay_left_out         8 dB bit's driver drawn and netlisted with its delay's input on its own pin  gain rise (glitch row)
+delay_left_out         8 dB bit's driver drawn and netlisted with its delay's input on its own pin  gain rise on 16 to 15
 =====================  ===========================================================================  ============================
 
-The gate-swap fault sits in the SPDT's schematic (xschem/spdt.sch), which signoff/minstep.toml simulates from its source. The delay fault changes the drawing and the netlist alike, so LVS still matches and only the glitch row can catch it. In the same run each of the four faults turned its row from passing to failing.
+The gate-swap fault sits in the SPDT's schematic (xschem/spdt.sch), which signoff/minstep.toml simulates from its source. The delay fault changes the drawing and the netlist alike, so LVS still matches and only a glitch row can catch it. Only 16 to 15 shows it, because on 15 to 16 the 8 dB bit attenuates at once, so it is aimed at the carry bench's glitch row. In the CI run of commit c1473b7 each of the four faults turned its row from passing to failing: gate_swap at tt (4.23 dB against 0.4 dB), missing_cc at all five corners (3.11 to 3.80 deg against 3 deg), delay_left_out at four corners (up to 1.33 dB against 0.5 dB, with ss_cold still at 0.0005 dB) and missing_ground_via in LVS.
 
-On commit 5dff96f every configuration ends in SIGNOFF PASS. signoff/pending, which CI prints, keeps two items open. The printed noise row is unmet for the reason of section 5.1, and the other is a limit of the sign-off tool rather than of the design. signoff judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the well diodes of both drawn cells, and signoff/minstep.toml and signoff/minstep_drawn.toml simulate those netlists in their place. signoff therefore labels their rows as met on the schematic, although the cells in them are the extracted ones. The serial control port and the phase shifter, which the specification names as later work, are listed there as not built yet.
+In the CI run of commit c1473b7 every configuration ends in SIGNOFF PASS. signoff/pending, which CI prints, keeps two items open. The printed noise row is unmet for the reason of section 5.1, and the other is a limit of the sign-off tool rather than of the design. signoff judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the well diodes of both drawn cells, and signoff/minstep.toml and signoff/minstep_drawn.toml simulate those netlists in their place. signoff therefore labels their rows as met on the schematic, although the cells in them are the extracted ones. The serial control port and the phase shifter, which the specification names as later work, are listed there as not built yet.

@@ -332,7 +332,7 @@ No state's attenuation and neither insertion loss of the function bench moved by
 4.3 CPU of each bench
 ---------------------
 
-The table below gives the CPU in seconds of every bench of signoff/minstep.toml at each corner on the commit that CI ran (c1473b7). The mismatch bench runs its 20 samples at tt, and the power bench runs at tt alone. ff_cold takes about three times as long as the other corners for the AC benches, whose operating points take longer to converge there.
+The table below gives the CPU in seconds of every bench of signoff/minstep.toml at each corner, with the benches as CI ran them (commit c1473b7). The mismatch bench runs its 20 samples at tt, and the power bench runs at tt alone. ff_cold takes about three times as long as the other corners for the AC benches, whose operating points take longer to converge there.
 
 ==============  ======  ======  =======  ======  =======  =======  ==================
 Bench           tt      ss_hot  ss_cold  ff_hot  ff_cold  Total    Before (five corners)
@@ -362,4 +362,19 @@ The settling and carry benches run their decks side by side, as many at once as 
 4.5 The whole of CI
 -------------------
 
-CI_PLACEHOLDER
+CI ran once on a clean clone of commit c1473b7 with an empty HOME and a copy of the shared documents beside it, pinned to two cores (``taskset -c 0,1 bash .ci/run`` under ``/usr/bin/time``), while single benches of section 4.3 ran on the other six cores for its first minutes. It passed with SIGNOFF PASS on all four configurations and every fault caught, in 2593 s of wall time and 80.4 CPU minutes (4721.6 s user and 99.6 s system), against 272 CPU minutes and 2439 s on eight cores for commit 208e25b. The table below gives the wall time of its parts as CI printed them. Two cores ran throughout, so a part's CPU is at most twice its wall time.
+
+==========================================  ========
+Part                                        Wall (s)
+==========================================  ========
+product tests (279)                         38
+signoff/atten_core.toml, DRC, LVS and PEX   58
+signoff/atten_core.toml, core row           186
+signoff/atten_core.toml, fault              21
+signoff/minstep.toml, rows                  1905
+signoff/minstep.toml, three faults          283
+signoff/minstep_drawn.toml, rows            111
+signoff/spdt.toml, DRC, LVS, PEX and row    42
+==========================================  ========
+
+The rest of the wall time is the pip install, the netlists, the drawing and extraction of both cells, and signoff's own work between checks. The control port and the phase shifter are budgeted at 15 and 45 CPU minutes more, which would bring CI to about 140 CPU minutes, 70 minutes of wall time on two cores.

@@ -33,7 +33,7 @@ The RF ports must be AC coupled outside, because the shunt inductors hold the RF
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` in the CI run of commit 5dff96f (signoff 1.6c, 2026-12-21), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a diode on each isolated well sized from the drawing (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The T/R switch is schematic, as the specification states. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
+The table below is from `signoff run signoff/minstep.toml` in the CI run of commit c1473b7 (signoff 1.6c, 2026-12-21), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a diode on each isolated well sized from the drawing (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The T/R switch is schematic, as the specification states. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -46,15 +46,17 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.086 uW | tt | extracted core |
 | Smallest step under mismatch, 20 samples | above 0 dB | 0.374 dB | tt | extracted core |
 | Whole circuit in transient, tt | at most 0.4 dB | 0.059 dB | tt | extracted core |
-| Whole circuit in transient, every corner | at most 0.4 dB | 0.101 dB | ff_cold | extracted core |
+| Whole circuit in transient, every corner | at most 0.4 dB | 0.102 dB | ff_cold | extracted core |
 | Model against transistors, 3.5 GHz | at most 0.2 dB | 0.0036 dB | ff_hot | model |
-| Gain rise during a change of state (project row) | at most 0.5 dB | 0.162 dB | ff_hot | extracted core |
+| Gain rise during a change of state, nine changes (project row) | at most 0.5 dB | 0.162 dB | ff_hot | extracted core |
+| Gain rise on the carry from 16 to 15 (project row) | at most 0.5 dB | 0.0015 dB | ff_hot | extracted core |
 | T/R leak during a tx_en edge (project row) | at most -20 dB | -27.8 dB | ff_cold | schematic T/R switch |
 | T/R switching time (project row) | at most 20 ns | 14.0 ns | ss_hot | schematic T/R switch |
 | Model's RMS phase error (project row) | at most 3 deg | 1.83 deg | ff_hot | model |
 | Core alone with its junctions (project row) | at most 0.4 dB | 0.268 dB | ss_hot | extracted core |
-| IIP3 (stretch) | at least +15 dBm | +29.3 dBm | ss_hot | extracted core |
-| Settling, ten changes of state (stretch) | at most 20 ns | 13.4 ns | ss_hot | extracted core |
+| IIP3 (stretch) | at least +15 dBm | +29.4 dBm | ss_hot | extracted core |
+| Settling, nine changes of state (stretch) | at most 20 ns | 13.4 ns | ss_hot | extracted core |
+| Settling of the carry from 16 to 15 (printed only) | at most 20 ns | 12.7 ns | ss_hot | extracted core |
 | Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.710 dB | tt | extracted core |
 | Noise figure less available loss, RX mode (printed only) | at most 0.2 dB | 0.545 dB, unmet | ff_cold | extracted core |
 
@@ -62,9 +64,11 @@ The noise row is unmet and listed in signoff/pending. The path is passive, so it
 
 Three more configurations sign off the drawn cells, and each ended in SIGNOFF PASS in the same CI run. `signoff run signoff/atten_core.toml` judges the drawn core: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports) at 0.194 dB of RMS amplitude error against 0.4 dB (ss_cold). `signoff run signoff/spdt.toml` judges the drawn T/R switch the same way, with its isolation at 28.9 dB (ss_hot) against 25 dB. Both simulate Magic's netlist, which has no well junctions, so the same benches also run with the junctions (the core row above, and the isolation row below). This limit of the tool stays listed in signoff/pending. `signoff run signoff/minstep_drawn.toml` runs the path's rows with both cells drawn and extracted with their junctions: RMS phase error 2.01 deg (ff_hot), RMS amplitude error 0.167 dB (ss_cold), insertion loss 4.80 dB (ss_hot), return loss 11.24 dB (ss_hot) and isolation 31.0 dB (ss_hot).
 
-The same runs planted four faults in copies of the project, and each was caught: the SPDT's TX shunt gates on the wrong control (whole circuit at tt), the 8 dB bit drawn and netlisted without its phase-correction capacitors (the model's RMS phase error), a ground via left out of the drawn core (LVS), and the 8 dB bit's driver drawn and netlisted without its bypass delay (the glitch row).
+The same runs planted four faults in copies of the project, and each was caught: the SPDT's TX shunt gates on the wrong control (whole circuit at tt), the 8 dB bit drawn and netlisted without its phase-correction capacitors (the model's RMS phase error), a ground via left out of the drawn core (LVS), and the 8 dB bit's driver drawn and netlisted without its bypass delay (the glitch row of the carry from 16 to 15, the only change that shows it).
 
-At tt the reference-state loss is 3.61 dB, the RMS amplitude error 0.101 dB and the RMS phase error 1.11 deg. Each change of state settles within 13.4 ns, and the gain never rises more than 0.16 dB above both of its end states (it rose 2.3 dB on the change from 16 to 15 before the drivers became glitch-safe). The T/R switch's driver is break-before-make, and the series arms never conduct together. The crossings of process, supply, temperature and passives were last run in full on the core before its speed-up switches, where every row held. On the new circuits only the settling set (on the schematic core) and the tr bench were run at the crossings, and both held (doc/design_notes.rst, sections 1.17 and 3). The CI run on a clean clone of commit 5dff96f with an empty HOME passed in 2800 s of wall time on 8 cores.
+At tt the reference-state loss is 3.61 dB, the RMS amplitude error 0.101 dB and the RMS phase error 1.11 deg. Each change of state settles within 13.4 ns, and the gain never rises more than 0.16 dB above both of its end states (it rose 2.3 dB on the change from 16 to 15 before the drivers became glitch-safe). While a bit waits for its bypass delay the gain dips toward the union of the two states, on the carries between 15 and 16 by up to 7.9 dB under the lower end gain for up to 9.1 ns (datasheet, section 6.1). The T/R switch's driver is break-before-make, and the series arms never conduct together. `make crossings` ran in full on the circuits as they stand (commit 208e25b), and every row held at every crossing of process, supply, temperature and passives (doc/design_notes.rst, section 2).
+
+CI ran on a clean clone of commit c1473b7 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). It passed in 2593 s of wall time and spent 80.4 CPU minutes (4721.6 s user and 99.6 s system), within the 90 minutes that let it land on a machine of two cores. doc/design_notes.rst, section 4, gives the CPU of every bench at every corner.
 
 ## 3 Layout
 
