@@ -352,12 +352,12 @@ power           17                                        17       same bench
 isolation       1.4     1.5     1.4      1.5     1.5      7        same bench
 ==============  ======  ======  =======  ======  =======  =======  ==================
 
-The rows come to 3964 s, 66 CPU minutes. The faults add about 8: gate_swap 91 s (one function run at tt), missing_cc about 260 s (a 24 s build and the model bench at five corners) and delay_left_out 125 s (a 24 s build and the carry bench at five corners), against about 50 CPU minutes for the delay fault alone before. The former figures are from runs of commit 208e25b's benches on the same loaded machine (p1db 830 s and function 193 s a corner, the ten settling changes 468 to 504 s, tr 148 to 174 s and iip3 114 s), scaled to five corners.
+Every bench but settling and carry is one ngspice thread, and in these runs its wall time lay within 0.7 to 1.13 times its CPU. settling and carry were timed pinned to one core, one deck at a time, so their wall time equals their CPU. The rows come to 3964 s, 66 CPU minutes. The faults add about 8: gate_swap 91 s (one function run at tt), missing_cc about 260 s (a 24 s build and the model bench at five corners) and delay_left_out 125 s (a 24 s build and the carry bench at five corners), against about 50 CPU minutes for the delay fault alone before. The former figures are from runs of commit 208e25b's benches on the same loaded machine (p1db 830 s and function 193 s a corner, the ten settling changes 468 to 504 s, tr 148 to 174 s and iip3 114 s), scaled to five corners.
 
 4.4 Decks side by side
 ----------------------
 
-The settling and carry benches run their decks side by side, as many at once as the cores given (``os.sched_getaffinity``, which honours taskset) divided by the corners running, and at least one. The corners running are counted as the bench's run folders beside its own. signoff makes a corner's folder only when it takes that corner up and keeps it after the corner ends, so the count includes corners already done, which only lowers the share, and misses corners not yet started. The first corner of a bench to start can therefore run more decks than its share, up to all the cores beside signoff's other work. With two cores given and one corner, two decks ran at once (settling at ss_hot, 209 s of CPU in 106 s), and with one core, one.
+The settling and carry benches run their decks side by side, as many at once as the cores given (``os.sched_getaffinity``, which honours taskset) divided by the corners running, and at least one. The corners running are counted as the bench's run folders beside its own. signoff makes a corner's folder only when it takes that corner up and keeps it after the corner ends, so the count includes corners already done, which only lowers the share, and misses corners not yet started. The first corner of a bench to start can therefore run more decks than its share, up to all the cores beside signoff's other work. signoff/pending keeps this open as a limit of the tool. With two cores given and one corner, two decks ran at once (settling at ss_hot, 209 s of CPU in 106 s), and with one core, one.
 
 4.5 The whole of CI
 -------------------

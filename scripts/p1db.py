@@ -15,6 +15,7 @@ MEASURE_CYCLES = 7
 LEVEL_TOL_DB = 0.05
 COMPRESSION_DB = 1.0
 DATA_FILE = "p1db.txt"
+RUN_DECK = "run.sp"
 DECK = Path(__file__).resolve().parents[1] / "benches" / "p1db.sp"
 
 # Direction: EMF column, output column, sweep order
@@ -176,6 +177,11 @@ def figures(table, schedule=None):
     return values
 
 
+def run_figures(table, folder):
+    """figures() with the level table of the deck that signoff ran in this folder."""
+    return figures(table, read_schedule(Path(folder) / RUN_DECK))
+
+
 def notes(values):
     """Lines printed after the figures, outside the 'name = number' form."""
     if values["p1db_bound"]:
@@ -185,8 +191,8 @@ def notes(values):
 
 
 def main(argv=None):
-    return report("p1db.py", "Input P1dB of the stepped-power transient", DATA_FILE, COLUMNS, figures, argv,
-                  notes)
+    return report("p1db.py", "Input P1dB of the stepped-power transient", DATA_FILE, COLUMNS, run_figures, argv,
+                  notes, with_folder=True)
 
 
 if __name__ == "__main__":

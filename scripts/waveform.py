@@ -83,17 +83,19 @@ def amplitude(time, wave, start, cycles, freq):
     return 2 * abs(np.mean(samples * np.exp(-2j * np.pi * freq * grid)))
 
 
-def report(script, description, data_file, columns, figures, argv=None, notes=None):
+def report(script, description, data_file, columns, figures, argv=None, notes=None, with_folder=False):
     """Command line of a post script: read the run folder's dump, print its figures.
 
     notes, where given, turns the figures into lines printed after them, which
-    must not take the form 'name = number'.
+    must not take the form 'name = number'. With with_folder, figures also
+    takes the run folder, for scripts that read the deck that was run.
     """
     parser = argparse.ArgumentParser(prog=script, description=description)
     parser.add_argument("folder", help="run folder holding " + data_file)
     args = parser.parse_args(argv)
     try:
-        values = figures(read_table(os.path.join(args.folder, data_file), columns))
+        table = read_table(os.path.join(args.folder, data_file), columns)
+        values = figures(table, args.folder) if with_folder else figures(table)
     except BenchError as err:
         print(f"{script}: {err}", file=sys.stderr)
         return 1

@@ -22,6 +22,9 @@ VDD = 1.8
 
 
 def run_cli(script, folder):
+    # signoff leaves the deck it ran beside the dump, and p1db.py reads its level table there
+    if script == "p1db" and not (folder / p1db.RUN_DECK).exists():
+        (folder / p1db.RUN_DECK).write_text(p1db.DECK.read_text())
     return subprocess.run([sys.executable, str(SCRIPTS / f"{script}.py"), str(folder)],
                           capture_output=True, text=True, timeout=120)
 
@@ -354,6 +357,32 @@ def test_p1db_schedule_mismatch(tmp_path):
     table = waveform.read_table(write_table(tmp_path / "p1db.txt", time, columns), p1db.COLUMNS)
     with pytest.raises(p1db.BenchError, match="schedule"):
         p1db.figures(table)
+
+
+def test_p1db_reads_the_deck_that_ran(tmp_path):
+    """The uniform sweep passes when the run folder's own deck holds its table, and fails with the committed one."""
+    uniform = p1db.Schedule([(-10.0 + level, 46) for level in range(28)], 68)
+    time, columns = p1db_table(schedule=uniform)
+    write_table(tmp_path / "p1db.txt", time, columns)
+    table = [".param gap_cycles = 68"] + [f".param power{level} = {-10 + level}  cycles{level} = 46"
+                                          for level in range(28)]
+    (tmp_path / p1db.RUN_DECK).write_text("Minstep input P1dB, uniform sweep\n" + "\n".join(table) + "\n.end\n")
+    done = run_cli("p1db", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["p1db_rfc_tx_dbm"] == pytest.approx(4.0 + 1 / 0.3, abs=0.02)
+    (tmp_path / p1db.RUN_DECK).write_text(p1db.DECK.read_text())
+    done = run_cli("p1db", tmp_path)
+    assert done.returncode != 0 and "schedule" in done.stderr
+
+
+def test_p1db_run_without_its_deck(tmp_path):
+    time, columns = p1db_table()
+    write_table(tmp_path / "p1db.txt", time, columns)
+    done = subprocess.run([sys.executable, str(SCRIPTS / "p1db.py"), str(tmp_path)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "run.sp: missing file" in done.stderr
+    assert done.stdout == ""
 
 
 def test_p1db_deck_table():
