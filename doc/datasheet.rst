@@ -448,4 +448,4 @@ delay_left_out         8 dB bit's driver drawn and netlisted with its delay's in
 
 The gate-swap fault sits in the SPDT's schematic (xschem/spdt.sch), which signoff/minstep.toml simulates from its source. The delay fault changes the drawing and the netlist alike, so LVS still matches and only a glitch row can catch it. Only 16 to 15 shows it, because on 15 to 16 the 8 dB bit attenuates at once, so it is aimed at the carry bench's glitch row. In the CI run of commit c1473b7 each of the four faults turned its row from passing to failing: gate_swap at tt (4.23 dB against 0.4 dB), missing_cc at all five corners (3.11 to 3.80 deg against 3 deg), delay_left_out at four corners (up to 1.33 dB against 0.5 dB, with ss_cold still at 0.0005 dB) and missing_ground_via in LVS.
 
-In the CI run of commit c1473b7 every configuration ends in SIGNOFF PASS. signoff/pending, which CI prints, keeps two items open. The printed noise row is unmet for the reason of section 5.1, and the other is a limit of the sign-off tool rather than of the design. signoff judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the well diodes of both drawn cells, and signoff/minstep.toml and signoff/minstep_drawn.toml simulate those netlists in their place. signoff therefore labels their rows as met on the schematic, although the cells in them are the extracted ones. The serial control port and the phase shifter, which the specification names as later work, are listed there as not built yet.
+In the CI run of commit c1473b7 every configuration ends in SIGNOFF PASS. signoff/pending, which CI prints, keeps three items open. The printed noise row is unmet for the reason of section 5.1, and the other two are limits of the sign-off tool rather than of the design. signoff tells a command bench neither how many corners it runs at once nor which are still to come, so the first corner of the settling or carry bench can run more decks side by side than its share of the cores. signoff also judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the well diodes of both drawn cells, and signoff/minstep.toml and signoff/minstep_drawn.toml simulate those netlists in their place. signoff therefore labels their rows as met on the schematic, although the cells in them are the extracted ones. The serial control port and the phase shifter, which the specification names as later work, are listed there as not built yet.

@@ -60,7 +60,7 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.710 dB | tt | extracted core |
 | Noise figure less available loss, RX mode (printed only) | at most 0.2 dB | 0.545 dB, unmet | ff_cold | extracted core |
 
-The noise row is unmet and listed in signoff/pending. The path is passive, so its noise figure is its available loss (3.54 dB at tt in state 0), but the kit's FET model makes less channel noise than a resistor of its on-resistance, and .noise reads up to 0.54 dB low (doc/design_notes.rst, section 1.20).
+The noise row is unmet and listed in signoff/pending. The path is passive, so its noise figure is its available loss (3.54 dB at tt in state 0), but the kit's FET model makes less channel noise than a resistor of its on-resistance, and .noise reads up to 0.54 dB low (doc/design_notes.rst, section 1.20). signoff/pending also holds two limits of the sign-off tool, the well junctions that its extraction lacks (below) and the share of the cores that the settling benches take, since signoff does not tell a command bench how many corners run beside it.
 
 Three more configurations sign off the drawn cells, and each ended in SIGNOFF PASS in the same CI run. `signoff run signoff/atten_core.toml` judges the drawn core: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports) at 0.194 dB of RMS amplitude error against 0.4 dB (ss_cold). `signoff run signoff/spdt.toml` judges the drawn T/R switch the same way, with its isolation at 28.9 dB (ss_hot) against 25 dB. Both simulate Magic's netlist, which has no well junctions, so the same benches also run with the junctions (the core row above, and the isolation row below). This limit of the tool stays listed in signoff/pending. `signoff run signoff/minstep_drawn.toml` runs the path's rows with both cells drawn and extracted with their junctions: RMS phase error 2.01 deg (ff_hot), RMS amplitude error 0.167 dB (ss_cold), insertion loss 4.80 dB (ss_hot), return loss 11.24 dB (ss_hot) and isolation 31.0 dB (ss_hot).
 
