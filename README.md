@@ -68,7 +68,7 @@ The same runs planted four faults in copies of the project, and each was caught:
 
 At tt the reference-state loss is 3.61 dB, the RMS amplitude error 0.101 dB and the RMS phase error 1.11 deg. Each change of state settles within 13.4 ns, and the gain never rises more than 0.16 dB above both of its end states (it rose 2.3 dB on the change from 16 to 15 before the drivers became glitch-safe). While a bit waits for its bypass delay the gain dips toward the union of the two states, on the carries between 15 and 16 by up to 7.9 dB under the lower end gain for up to 9.1 ns (datasheet, section 6.1). The T/R switch's driver is break-before-make, and the series arms never conduct together. `make crossings` ran in full on the circuits as they stand (commit 208e25b), and every row held at every crossing of process, supply, temperature and passives (doc/design_notes.rst, section 2).
 
-CI ran on a clean clone of commit c1473b7 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). It passed in 2593 s of wall time and spent 80.4 CPU minutes (4721.6 s user and 99.6 s system), within the 90 minutes that let it land on a machine of two cores. doc/design_notes.rst, section 4, gives the CPU of every bench at every corner.
+CI ran on a clean clone of commit c1473b7 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). It passed in 2593 s of wall time and spent 80.4 CPU minutes (4721.6 s user and 99.6 s system). A second run in the same way on a fresh clone of commit a243b81, whose only change to what CI runs is that the P1dB script reads its level table from the deck that was run, passed with the same figures in 2857 s and 88.0 CPU minutes (5167.0 s user and 111.5 s system). Both lie within the 90 CPU minutes that let CI land on a machine of two cores, the second with little room, because this machine's CPU speed varies by about 10 % from one hour to the next. doc/design_notes.rst, section 4, gives the CPU of every bench at every corner.
 
 ## 3 Layout
 
