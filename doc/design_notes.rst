@@ -379,4 +379,4 @@ signoff/spdt.toml, DRC, LVS, PEX and row    42
 
 A second run in the same way, on a fresh clone of commit a243b81 with nothing else running on the machine, passed with the same figures and faults in 2857 s of wall time and 88.0 CPU minutes (5167.0 s user and 111.5 s system). Its rows of signoff/minstep.toml took 2085 s and its faults 323 s. The only change to what CI runs between the two commits is that the P1dB script reads its level table from the deck that was run, which costs no simulation, so the 10 % between them is the machine's own variation. The margin under 90 minutes is therefore smaller than the first run shows.
 
-The rest of the wall time is the pip install, the netlists, the drawing and extraction of both cells, and signoff's own work between checks. The control port and the phase shifter are budgeted at 15 and 45 CPU minutes more, which would bring CI to about 140 to 150 CPU minutes, 70 to 75 minutes of wall time on two cores. Held to 90 CPU minutes with the control port, as the review of the budget asks, Minstep's own part would have to fall by another 5 to 13 minutes first. The largest benches left are settling (921 s), p1db (677 s), tr (515 s), function (506 s) and mismatch (481 s).
+The rest of the wall time is the pip install, the netlists, the drawing and extraction of both cells, and signoff's own work between checks. The control port and the phase shifter are budgeted at 15 and 45 CPU minutes more, which would bring CI to about 140 to 150 CPU minutes, 70 to 75 minutes of wall time on two cores. Held to 90 CPU minutes with the control port in as well, Minstep's own part would have to fall by another 5 to 13 minutes first. The largest benches left are settling (921 s), p1db (677 s), tr (515 s), function (506 s) and mismatch (481 s).
