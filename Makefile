@@ -17,7 +17,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN    := bit_pi8 bit_pi4 bit_t2 bit_t1 bit_t0p5 driver atten_core
 
-.PHONY: all setup netlist schematic-benches test model-lint sim signoff model fit crossings branch-run layout layout-png study clean
+.PHONY: all setup netlist schematic-benches test model-lint sim signoff model fit crossings branch-run layout layout-png study flow clean
 
 all: signoff
 
@@ -96,25 +96,35 @@ SIMULATED := $(shell grep -o 'build/junctions/[a-z_0-9]*\.spice' signoff/minstep
 build/diode_series.inc: signoff/minstep.toml scripts/diode_series.py $(NETLISTS) $(wildcard spice/*.spice) $(SIMULATED)
 	$(PYTHON) scripts/diode_series.py signoff/minstep.toml $@
 
+# The function bench instantiates the level above, with the port
+build/diode_series_top.inc: signoff/minstep.toml scripts/diode_series.py $(NETLISTS) $(wildcard spice/*.spice) $(SIMULATED)
+	$(PYTHON) scripts/diode_series.py signoff/minstep.toml $@ --cell minstep_top
+
 netlist: $(NETLISTS) build/xschem/atten_core.spice build/lvs/atten_core.spice build/diode_series.inc \
-        build/junctions/tr_switch.spice
+        build/diode_series_top.inc build/junctions/tr_switch.spice
 
 # runs/schematic.toml simulates the schematic core, whose diodes have other
 # names, so its transient benches are copies whose include names its own
 # diodes. The copies sit two folders deeper than benches/.
-SCHEMATIC_DECKS := p1db.sp function.sp iip3.sp power.sp tr.sp settling.inc
+SCHEMATIC_DECKS := p1db.sp function.inc iip3.sp power.sp tr.sp settling.inc
 
 build/schematic/diode_series.inc: runs/schematic.toml scripts/diode_series.py $(NETLISTS) \
         build/xschem/atten_core.spice $(wildcard spice/*.spice)
 	@mkdir -p build/schematic
 	$(PYTHON) scripts/diode_series.py runs/schematic.toml $@
 
+build/schematic/diode_series_top.inc: runs/schematic.toml scripts/diode_series.py $(NETLISTS) \
+        build/xschem/atten_core.spice $(wildcard spice/*.spice)
+	@mkdir -p build/schematic
+	$(PYTHON) scripts/diode_series.py runs/schematic.toml $@ --cell minstep_top
+
 build/schematic/benches/%: benches/%
 	@mkdir -p build/schematic/benches
-	sed -e 's|^\.include \.\./build/diode_series\.inc|.include ../diode_series.inc|' \
+	sed -e 's|^\.include \.\./build/diode_series\(_top\)\{0,1\}\.inc|.include ../diode_series\1.inc|' \
 	    -e 's|^\.include \.\./spice/|.include ../../../spice/|' $< > $@
 
-schematic-benches: netlist build/schematic/diode_series.inc $(SCHEMATIC_DECKS:%=build/schematic/benches/%)
+schematic-benches: netlist build/schematic/diode_series.inc build/schematic/diode_series_top.inc \
+        $(SCHEMATIC_DECKS:%=build/schematic/benches/%)
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -151,6 +161,31 @@ study:
 	@test -s build/study/gds/switch_study.gds || { cat build/study/magic.log; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Control port flow
+# ------------------------------------------------------------------------------
+
+# The kit's stock OpenROAD flow places and routes the control port from a clean
+# folder on every run. The flow's DRC deck asks for four threads, so a copy
+# with one is used. Its own LVS fails as installed: Magic extracts the final
+# GDS and netgen compares it with the routed netlist instead.
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_WORK    := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/control/base
+FLOW_DRC     := $(FLOW_WORK)/sky130hd.lydrc
+
+flow:
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)/lvs
+	sed 's/^threads(4)$$/threads(1)/' $(FLOW_HOME)/platforms/sky130hd/drc/sky130hd.lydrc > $(FLOW_DRC)
+	@grep -qx 'threads(1)' $(FLOW_DRC) || { echo "DRC deck thread count not found"; exit 1; }
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=1 \
+	    KLAYOUT_DRC_FILE=$(FLOW_DRC) finish drc > $(FLOW_WORK)/flow.log 2>&1 \
+	    || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	cd $(FLOW_WORK)/lvs && FLOW_RESULTS=$(FLOW_RESULTS) openroad -no_init -exit $(CURDIR)/flow/lvs_netlist.tcl > netlist.log 2>&1
+	cd $(FLOW_WORK)/lvs && FLOW_RESULTS=$(FLOW_RESULTS) $(MAGIC) $(CURDIR)/flow/lvs_extract.tcl > extract.log 2>&1
+	cd $(FLOW_WORK)/lvs && PDK_ROOT=$(PDK_ROOT) netgen -batch source $(CURDIR)/flow/lvs_compare.tcl > compare.log 2>&1
+
+# ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
 
@@ -170,6 +205,8 @@ test: setup
 model-lint:
 	verilator --lint-only -Wall model/minstep.sv
 	verilator --lint-only -Wall --timing --top-module sweep_tb model/sweep_tb.sv model/minstep.sv
+	verilator --lint-only -Wall rtl/control.sv
+	verilator --lint-only -Wall --top-module minstep_top model/minstep_top.sv model/minstep.sv rtl/control.sv
 
 sim: setup netlist
 	signoff sim signoff/minstep.toml $(BENCH) --corner $(CORNER)

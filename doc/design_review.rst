@@ -109,13 +109,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - DR-17
      - A latch that is transparent in serial mode loads every chip on a shared bus, and so do words of the wrong length or with nonzero top bits.
      - serious
-     - Belongs to the control port. Only parallel mode has a transparent latch, and a serial word loads on the rising edge of le only when its count, address and top bits are right.
-     - Not built yet: the control port is open in signoff/pending.
+     - Only parallel mode has a transparent latch. In serial mode the state latch is held open on a word register that loads on the rising edge of le only when exactly 16 clock edges came since le fell, the address matches and bits 14 and 15 are 0. The count is held clear while le is 1, from two registers that follow le, so edges while le is 1 are never counted and le pulses with no clock load nothing. A change of ps loads nothing.
+     - Row control_failures (control bench, rtl/control_tb.sv): a case for each failing case named here, a word for another address with a second chip on the bus, words of 15 and 17 edges, nonzero top bits, edges while le is 1 before, after and from a reset, changes of ps with le at 1 and at 0, le pulses with no clock, and a reset in the middle of a word. The address_compare fault. The bench gives 22 cases and no failure (datasheet, section 4.3).
    * - DR-18
      - The whole circuit with its logic ran at tt alone, so the tight timing of the drivers at ss_hot and ff_cold is unseen with the logic in the loop.
      - serious
-     - Belongs to the control port. The function bench runs with the control port in the loop at every corner.
-     - Not built yet: the control port is open in signoff/pending.
+     - The function bench drives the level above (minstep_top), whose control port runs as its RTL in Icarus under d_cosim beside the transistors at every corner. A serial word with RF off sets the reference state, then pulses on le latch the RX windows and le held at 1 gives direct control of the TX windows.
+     - Rows function_typical and function (function bench, every corner), and the gate_swap fault.
    * - DR-19
      - Simulating the drawn SPDT in signoff/minstep.toml drops the specification's own case, and the drawn stacks spend return loss that no budget holds.
      - serious

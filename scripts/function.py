@@ -15,24 +15,26 @@ SETTLE_S = 15e-9
 CYCLES = 14
 STEP_DB = 0.5
 MERGE_S = 1e-9
+POWER_UP = ("rx", 31)
 SEQUENCE = (("rx", 0), ("rx", 1), ("rx", 2), ("rx", 4), ("rx", 8), ("rx", 16),
             ("rx", 31), ("tx", 0), ("tx", 31))
-PINS = ("v(d0_src)", "v(d1_src)", "v(d2_src)", "v(d3_src)", "v(d4_src)", "v(txen_src)")
+PINS = ("v(xdut.att0)", "v(xdut.att1)", "v(xdut.att2)", "v(xdut.att3)", "v(xdut.att4)",
+        "v(xdut.tx_mode)")
 COLUMNS = ("v(rf_src)", "v(rx)", "v(tx)", *PINS)
 DATA_FILE = "function.txt"
 
 
 # ------------------------------------------------------------------------------
-# State windows from the pin sources
+# State windows from the control port's outputs
 # ------------------------------------------------------------------------------
 
 def state_windows(table):
-    """[(start, stop, mode, state)], one per state, start at the pin edge's 50 % point."""
+    """[(start, stop, mode, state)], one per state, start at the output edge's 50 % point."""
     time = table["time"]
     pins = np.array([table[name] for name in PINS])
     high = pins.max()
     if high < 0.5:
-        raise BenchError(f"no state pin rises above 0.5 V (highest {high:.3g} V)")
+        raise BenchError(f"no state output rises above 0.5 V (highest {high:.3g} V)")
     level = pins > high / 2
 
     edges = []
@@ -58,13 +60,32 @@ def state_windows(table):
 # Figures
 # ------------------------------------------------------------------------------
 
+def rf_start(table):
+    """Time of the first nonzero sample of the RF source."""
+    live = np.flatnonzero(np.abs(table["v(rf_src)"]) > 0)
+    if not len(live):
+        raise BenchError("the RF source never starts")
+    return table["time"][live[0]]
+
+
 def figures(table):
-    """{name: value}: insertion loss, attenuation of each state and the RMS step error."""
+    """{name: value}: insertion loss, attenuation of each state and the RMS step error.
+
+    Windows that begin before the RF starts hold the power-up state while the
+    serial word shifts in, and are checked but not measured.
+    """
+    start_rf = rf_start(table)
     windows = state_windows(table)
+    dark = [(mode, state) for start, _, mode, state in windows if start < start_rf]
+    windows = [window for window in windows if window[0] >= start_rf]
+    if not dark or dark[-1] != POWER_UP:
+        shown = f"{dark[-1][0].upper()} {dark[-1][1]}" if dark else "no state"
+        raise BenchError(f"the port shows {shown} before the RF starts; expected the power-up "
+                         f"state {POWER_UP[0].upper()} {POWER_UP[1]}")
     visited = [(mode, state) for _, _, mode, state in windows]
     if visited != list(SEQUENCE):
         shown = ", ".join(f"{mode.upper()} {state}" for mode, state in visited)
-        raise BenchError(f"the pins visit {shown}; expected "
+        raise BenchError(f"the port visits {shown}; expected "
                          + ", ".join(f"{mode.upper()} {state}" for mode, state in SEQUENCE))
 
     amplitudes = []

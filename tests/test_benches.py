@@ -74,29 +74,32 @@ STEP_ERRORS = [0.10, -0.20, 0.05, 0.30, -0.10, 0.20, 0.15, -0.25]
 REFERENCE_GAIN = 0.7
 
 
-def function_table(states=FUNCTION_STATES, errors=STEP_ERRORS, stop=180e-9, glitch=3.0):
-    """Pins stepping every 20 ns through the states, and a tone whose amplitude is
-    0.5 dB a state plus the given errors. For 10 ns after each edge the output
-    is multiplied by glitch, which the 15 ns settling wait must skip."""
+def function_table(states=FUNCTION_STATES, errors=STEP_ERRORS, stop=200e-9, glitch=3.0,
+                   power_up=("rx", 31)):
+    """The port's outputs holding power_up for 20 ns with the RF off, then
+    stepping every 20 ns through the states, and a tone whose amplitude is
+    0.5 dB a state plus the given errors. For 10 ns after each later edge the
+    output is multiplied by glitch, which the 15 ns settling wait must skip."""
     time = np.arange(0, stop, 1 / (64 * RF_HZ))
-    source = 0.2 * np.sin(2 * np.pi * RF_HZ * time)
-    window = np.minimum((time // 20e-9).astype(int), len(states) - 1)
-    gains = [REFERENCE_GAIN] + [REFERENCE_GAIN * 10 ** (-(0.5 * state + error) / 20)
-                                for (_, state), error in zip(states[1:], errors)]
+    shown = [power_up] + list(states)
+    window = np.minimum((time // 20e-9).astype(int), len(shown) - 1)
+    source = np.where(window > 0, 0.2 * np.sin(2 * np.pi * RF_HZ * (time - 20e-9)), 0.0)
+    gains = [0.0, REFERENCE_GAIN] + [REFERENCE_GAIN * 10 ** (-(0.5 * state + error) / 20)
+                                     for (_, state), error in zip(states[1:], errors)]
     gain = np.array(gains)[window]
     settled = (time - 20e-9 * window) >= 10e-9
-    gain = np.where(settled | (window == 0), gain, gain * glitch)
+    gain = np.where(settled | (window <= 1), gain, gain * glitch)
     carrier = 0.5 * source * gain
-    tx_mode = np.array([mode == "tx" for mode, _ in states])[window]
+    tx_mode = np.array([mode == "tx" for mode, _ in shown])[window]
 
     columns = {"v(rf_src)": source,
                "v(rx)": np.where(tx_mode, 1e-3 * carrier, carrier),
                "v(tx)": np.where(tx_mode, carrier, 1e-3 * carrier)}
     for bit in range(5):
-        levels = [(20e-9 * k, VDD * ((state >> bit) & 1)) for k, (_, state) in enumerate(states)]
-        columns[f"v(d{bit}_src)"] = steps(time, levels)
-    columns["v(txen_src)"] = steps(time, [(20e-9 * k, VDD * (mode == "tx"))
-                                          for k, (mode, _) in enumerate(states)])
+        levels = [(20e-9 * k, VDD * ((state >> bit) & 1)) for k, (_, state) in enumerate(shown)]
+        columns[f"v(xdut.att{bit})"] = steps(time, levels)
+    columns["v(xdut.tx_mode)"] = steps(time, [(20e-9 * k, VDD * (mode == "tx"))
+                                              for k, (mode, _) in enumerate(shown)])
     return time, columns
 
 
@@ -137,12 +140,20 @@ def test_function_wrong_sequence(tmp_path):
     time, columns = function_table(states=states)
     table = waveform.read_table(write_table(tmp_path / "function.txt", time, columns),
                                 function.COLUMNS)
-    with pytest.raises(function.BenchError, match="the pins visit"):
+    with pytest.raises(function.BenchError, match="the port visits"):
+        function.figures(table)
+
+
+def test_function_wrong_power_up_state(tmp_path):
+    time, columns = function_table(power_up=("rx", 0))
+    table = waveform.read_table(write_table(tmp_path / "function.txt", time, columns),
+                                function.COLUMNS)
+    with pytest.raises(function.BenchError, match="before the RF starts"):
         function.figures(table)
 
 
 def test_function_run_cut_short(tmp_path):
-    time, columns = function_table(stop=172e-9)
+    time, columns = function_table(stop=192e-9)
     table = waveform.read_table(write_table(tmp_path / "function.txt", time, columns),
                                 function.COLUMNS)
     with pytest.raises(function.BenchError, match="window ends"):

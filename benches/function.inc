@@ -1,0 +1,89 @@
+* ------------------------------------------------------------------------------
+* function.inc   Whole circuit through its control port, 3.5 GHz transient
+* ------------------------------------------------------------------------------
+
+.include ../spice/minstep_top.spice
+
+.include ../build/diode_series_top.inc
+
+.param prf_dbm = -10
+.param vrf     = {sqrt(8 * 50 * 1m * pwr(10, prf_dbm / 10))}
+.param t_rf    = 36n
+
+Vdd     vdd     0       {vdd}
+Vss     vss     0       0
+
+* ------------------------------------------------------------------------------
+* Serial word, RF off
+* ------------------------------------------------------------------------------
+
+* rst_n starts high for 0.5 ns because d_cosim passes no value at time zero,
+* so Icarus sees a reset only on a falling edge. The word for address 5 sets
+* RX state 0: bits 11 and 13 high, shifted LSB first on 16 rising clk edges
+* from 4 to 34 ns. The bench's 500 MHz clock checks the function only, since
+* the RTL runs without delays; the port's timing is the flow's.
+Vrst    rst_n   0  pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
+Vps     ps      0  pwl(0 {vdd} 45n {vdd} 45.1n 0)
+Vclk    clk     0  pulse(0 {vdd} 3.95n 0.1n 0.1n 0.9n 2n 16)
+Vsi     si      0  pwl(0 0 25n 0 25.1n {vdd} 27n {vdd} 27.1n 0 29n 0 29.1n {vdd} 31n {vdd} 31.1n 0)
+Va0     a0      0  {vdd}
+Va1     a1      0  0
+Va2     a2      0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Parallel windows
+* ------------------------------------------------------------------------------
+
+* le at 36 ns takes the word; ps falls at 45 ns with le low, which loads
+* nothing. Pulses on le then latch RX 1, 2, 4, 8, 16 and 31, set 1 ns ahead
+* on the pins, and le held high from 176 ns gives direct control of TX 0 and
+* TX 31. Each state lasts 20 ns, and function.py measures 14 cycles from 15 ns
+* after each change of the port's outputs.
+Vle     le      0  pwl(0 0  36n 0  36.1n {vdd}  37n {vdd}  37.1n 0
++                        56n 0  56.1n {vdd}  57n {vdd}  57.1n 0
++                        76n 0  76.1n {vdd}  77n {vdd}  77.1n 0
++                        96n 0  96.1n {vdd}  97n {vdd}  97.1n 0
++                       116n 0 116.1n {vdd} 117n {vdd} 117.1n 0
++                       136n 0 136.1n {vdd} 137n {vdd} 137.1n 0
++                       156n 0 156.1n {vdd} 157n {vdd} 157.1n 0
++                       176n 0 176.1n {vdd})
+Vd0     d0      0  pwl(0 0  55n 0  55.1n {vdd}  75n {vdd}  75.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
+Vd1     d1      0  pwl(0 0  75n 0  75.1n {vdd}  95n {vdd}  95.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
+Vd2     d2      0  pwl(0 0  95n 0  95.1n {vdd} 115n {vdd} 115.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
+Vd3     d3      0  pwl(0 0 115n 0 115.1n {vdd} 135n {vdd} 135.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
+Vd4     d4      0  pwl(0 0 135n 0 135.1n {vdd}                     175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
+Vtxen   tx_en   0  pwl(0 0 175n 0 175.1n {vdd})
+Vp0     p0      0  0
+Vp1     p1      0  0
+Vp2     p2      0  0
+Vp3     p3      0  0
+Vp4     p4      0  0
+
+* ------------------------------------------------------------------------------
+* RF ports
+* ------------------------------------------------------------------------------
+
+* RFC driven at -10 dBm from the word's le edge, output at RX or TX
+Vrf     rf_src  0       sin(0 {vrf} 3.5g {t_rf})
+Rrf     rf_src  rfc     50
+Rtx     tx      0       50
+Rrx     rx      0       50
+
+xdut rfc tx rx rst_n ps le clk si a0 a1 a2 d0 d1 d2 d3 d4 tx_en p0 p1 p2 p3 p4 vdd vss minstep_top
+
+.save v(rf_src) v(tx) v(rx) v(xdut.att0) v(xdut.att1) v(xdut.att2) v(xdut.att3) v(xdut.att4) v(xdut.tx_mode)
+
+* A 10 ps step, 28 points a cycle, keeps every state's attenuation within
+* 0.002 dB of a 5 ps run at ff_cold and tt, in half the CPU. ngspice drops
+* trtol from 7 to 1 once a deck holds XSPICE devices; the bridges switch only
+* at the port's few edges, so the transistors keep the truncation control of
+* every other bench.
+.option xtrtol=7
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 217n 0 10p
+wrdata function.txt v(rf_src) v(rx) v(tx) v(xdut.att0) v(xdut.att1) v(xdut.att2) v(xdut.att3) v(xdut.att4) v(xdut.tx_mode)
+.endc
