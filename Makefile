@@ -150,9 +150,13 @@ $(SWITCH_DRAWN:%=build/gds/%.gds) &: mag/tr_switch.tcl mag/atten_core.tcl
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice) $(SWITCH_DRAWN:%=build/gds/%.gds) build/lvs/tr_switch.spice
 
 # Pictures of the core and the T/R switch for the documents, drawn by KLayout's Python module
+# The control port's picture is of the routed GDS that make flow leaves
 layout-png: build/gds/atten_core.gds build/gds/tr_switch.gds
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/atten_core.gds atten_core -o doc/atten_core_layout.png
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/tr_switch.gds tr_switch -o doc/tr_switch_layout.png --width 1200
+	@test -s build/flow/results/sky130hd/control/base/6_final.gds || { echo "run make flow first"; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/flow/results/sky130hd/control/base/6_final.gds control \
+	    -o doc/control_layout.png --width 800
 
 # One switch FET alone, for the study of its well junction
 study:

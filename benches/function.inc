@@ -34,25 +34,27 @@ Va2     a2      0  {vdd}
 * Parallel windows
 * ------------------------------------------------------------------------------
 
-* le at 36 ns takes the word; ps falls at 45 ns with le low, which loads
+* le at 36 ns takes the word, RX 0, the reference. It follows the change
+* from the power-up state 31, the slowest of all, so it lasts 40 ns and is
+* read over its last cycles. ps falls at 45 ns with le low, which loads
 * nothing. Pulses on le then latch RX 1, 2, 4, 8, 16 and 31, set 1 ns ahead
-* on the pins, and le held high from 176 ns gives direct control of TX 0 and
-* TX 31. Each state lasts 20 ns, and function.py measures 14 cycles from 15 ns
-* after each change of the port's outputs.
+* on the pins, and le held high from 196 ns gives direct control of TX 0 and
+* TX 31. These states last 20 ns each, and function.py reads 14 cycles from
+* 15 ns after each change of the port's outputs.
 Vle     le      0  pwl(0 0  36n 0  36.1n {vdd}  37n {vdd}  37.1n 0
-+                        56n 0  56.1n {vdd}  57n {vdd}  57.1n 0
 +                        76n 0  76.1n {vdd}  77n {vdd}  77.1n 0
 +                        96n 0  96.1n {vdd}  97n {vdd}  97.1n 0
 +                       116n 0 116.1n {vdd} 117n {vdd} 117.1n 0
 +                       136n 0 136.1n {vdd} 137n {vdd} 137.1n 0
 +                       156n 0 156.1n {vdd} 157n {vdd} 157.1n 0
-+                       176n 0 176.1n {vdd})
-Vd0     d0      0  pwl(0 0  55n 0  55.1n {vdd}  75n {vdd}  75.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
-Vd1     d1      0  pwl(0 0  75n 0  75.1n {vdd}  95n {vdd}  95.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
-Vd2     d2      0  pwl(0 0  95n 0  95.1n {vdd} 115n {vdd} 115.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
-Vd3     d3      0  pwl(0 0 115n 0 115.1n {vdd} 135n {vdd} 135.1n 0 155n 0 155.1n {vdd} 175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
-Vd4     d4      0  pwl(0 0 135n 0 135.1n {vdd}                     175n {vdd} 175.1n 0 196n 0 196.1n {vdd})
-Vtxen   tx_en   0  pwl(0 0 175n 0 175.1n {vdd})
++                       176n 0 176.1n {vdd} 177n {vdd} 177.1n 0
++                       196n 0 196.1n {vdd})
+Vd0     d0      0  pwl(0 0  75n 0  75.1n {vdd}  95n {vdd}  95.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
+Vd1     d1      0  pwl(0 0  95n 0  95.1n {vdd} 115n {vdd} 115.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
+Vd2     d2      0  pwl(0 0 115n 0 115.1n {vdd} 135n {vdd} 135.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
+Vd3     d3      0  pwl(0 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
+Vd4     d4      0  pwl(0 0 155n 0 155.1n {vdd}                     195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
+Vtxen   tx_en   0  pwl(0 0 195n 0 195.1n {vdd})
 Vp0     p0      0  0
 Vp1     p1      0  0
 Vp2     p2      0  0
@@ -84,6 +86,6 @@ xdut rfc tx rx rst_n ps le clk si a0 a1 a2 d0 d1 d2 d3 d4 tx_en p0 p1 p2 p3 p4 v
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 217n 0 10p
+tran 10p 238n 0 10p
 wrdata function.txt v(rf_src) v(rx) v(tx) v(xdut.att0) v(xdut.att1) v(xdut.att2) v(xdut.att3) v(xdut.att4) v(xdut.tx_mode)
 .endc

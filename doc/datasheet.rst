@@ -24,30 +24,36 @@ Its main figures, worst over the five sign-off corners and 3.3 to 3.8 GHz, are:
 - static supply power 0.086 uW
 - attenuator core of 65359 um2 and T/R switch of 15877 um2, both drawn
 - a real-number SystemVerilog model with one parameter set per corner, within 0.004 dB of the transistors
+- a control port with direct, latched and addressed serial control (16-bit words, clk up to 50 MHz) that powers up in state 31 and RX, placed and routed by the kit's stock OpenROAD flow in 80 by 80 um
 
 2 Block diagram
 ===============
 
-The core (atten_core) holds the five bits and their gate drivers and is drawn in Magic. Two shunt inductors outside it resonate the switch capacitance at each end and hold the RF path at 0 V DC. The T/R switch (tr_switch) follows at COM. It holds the SPDT and its break-before-make driver and is drawn in Magic as one cell.
+The core (atten_core) holds the five bits and their gate drivers and is drawn in Magic. Two shunt inductors outside it resonate the switch capacitance at each end and hold the RF path at 0 V DC. The T/R switch (tr_switch) follows at COM. It holds the SPDT and its break-before-make driver and is drawn in Magic as one cell. The control port (control) is synthesised logic between the pins and the drivers, placed and routed by the kit's stock OpenROAD flow. It takes the state from parallel pins or from an addressed serial word and holds a power-up state.
 
 ::
 
-            d0      d3      d1      d4      d2                tx_en
-             |       |       |       |       |                  |
-          [drv]   [drv]   [drv]   [drv]   [drv]               [drv]
-             |       |       |       |       |                  |
-    RFC -+-[0.5 T]-[4 pi]--[1 T]--[8 pi]--[2 T]-+- COM --[ SPDT ]-+-- TX
-         |                                      |                 +-- RX
-       [Lrfc]          atten_core             [Lcom]      tr_switch
-         |                                      |
-        vss                                    vss
+            rst_n  ps  le  clk  si  a0..a2  d0..d4  tx_en  p0..p4
+              |    |   |    |   |     |       |       |      |
+            +-----------------------------------------------------+
+            |                   control port                      |  phase_state (to the
+            +-----------------------------------------------------+  phase shifter)
+              att_state[0]  [3]     [1]     [4]     [2]   tx_mode
+                 |          |       |       |       |       |
+               [drv]      [drv]   [drv]   [drv]   [drv]   [drv]
+                 |          |       |       |       |       |
+    RFC -+-----[0.5 T]----[4 pi]--[1 T]---[8 pi]--[2 T]-+- COM --[ SPDT ]-+-- TX
+         |                                              |                 +-- RX
+       [Lrfc]              atten_core                 [Lcom]      tr_switch
+         |                                              |
+        vss                                            vss
 
 The inductors are lumped models with a Q of 15 at 3.55 GHz (spice/ind_q15.spice) of 3.60 nH at RFC and 2.25 nH at COM. Every RF FET sits in its own p-well in deep n-well at vdd, with its body returned to vss through a resistor, and every FET that is off in the reference state or in either T/R mode is a stack of two.
 
 3 Ports
 =======
 
-The top level is the subcircuit minstep in spice/minstep.spice. The following table lists its ports.
+The top level is the subcircuit minstep_top in spice/minstep_top.spice, which holds the control port and the transistor path, the subcircuit minstep in spice/minstep.spice. The following table lists the ports of minstep_top.
 
 ===========  ===================  ==============================================================
 Port         Kind                 Function
@@ -55,21 +61,87 @@ Port         Kind                 Function
 rfc          RF, 50 ohm, 0 V DC   beamformer side
 tx           RF, 50 ohm, 0 V DC   to the power amplifier
 rx           RF, 50 ohm, 0 V DC   from the low-noise amplifier
-d0 to d4     CMOS input           attenuation state
-tx_en        CMOS input           T/R mode
+rst_n        CMOS input           0 forces the power-up state
+ps           CMOS input           0 parallel, 1 serial
+le           CMOS input           latch enable in parallel mode, load strobe in serial mode
+clk          CMOS input           serial clock
+si           CMOS input           serial data, sampled on the rising edge of clk
+a0 to a2     CMOS input           chip address, strapped
+d0 to d4     CMOS input           parallel attenuation state
+tx_en        CMOS input           parallel T/R mode
+p0 to p4     CMOS input           parallel phase state, held for the phase shifter
 vdd          supply               1.62 to 1.98 V
 vss          supply               ground
 ===========  ===================  ==============================================================
 
-The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC.
+The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC. Inside, the port's outputs att_state and tx_mode drive the pins d0 to d4 and tx_en of minstep, and phase_state leaves the block for the phase shifter. minstep keeps the ports of the attenuator and T/R switch alone (rfc, tx, rx, d0 to d4, tx_en, vdd, vss), so it can also be driven straight from static pins.
+
+In simulation the port runs as its RTL (rtl/control.sv) in Icarus Verilog under ngspice's d_cosim. minstep_top names the code model control_port, and a bench defines it with the path of its compiled copy, as scripts/function_bench.py does. The bridges switch at half the supply, and a 1 kohm resistor after each output stands for the drive of a sky130_fd_sc_hd output cell.
 
 4 Control
 =========
 
-4.1 Attenuation state
+4.1 Control modes
+-----------------
+
+The control port sets the attenuation state, the T/R mode and the phase state from the parallel pins or from a serial word, selected by ps. The following table lists its three modes.
+
+========  ====  =====================  ===================================================================
+Mode      ps    le                     State taken
+========  ====  =====================  ===================================================================
+Direct    0     held at 1              follows d0 to d4, tx_en and p0 to p4
+Latched   0     pulse                  the pins while le is 1, held from the falling edge of le
+Serial    1     rising edge            the last 16 bits shifted in at si, if the word is whole and addressed to this chip
+========  ====  =====================  ===================================================================
+
+A state latch drives the outputs. In parallel mode it is transparent while le is 1. In serial mode it is held open on a word register that loads only on the rising edge of le, so no level of le makes the serial path transparent, and edges of si and clk never reach the outputs. A change of ps loads nothing. The state holds until the first rising edge of le in the new mode, which in parallel mode opens the latch on the pins and in serial mode takes a word if one is whole. On the first serial word after parallel control the latch turns to the word register on the same edge that loads it, so for the skew between those two registers the outputs can show the serial state held before.
+
+4.2 Serial word
+---------------
+
+A word is 16 bits, shifted in LSB first on the rising edges of clk while le is 0. The following table gives its bits.
+
+==========  ======================================
+Bits        Content
+==========  ======================================
+0 to 4      attenuation state, bit 0 the 0.5 dB bit
+5           tx_en
+6 to 10     phase state
+11 to 13    chip address, bit 11 against a0
+14, 15      0
+==========  ======================================
+
+The rising edge of le takes the word only when exactly 16 rising edges of clk came since le last fell, bits 11 to 13 match a0 to a2 and bits 14 and 15 are 0. Any other word is ignored and the state is unchanged, so a word of 15 or 17 edges, a word for another address, a word with either top bit set and a pulse on le with no clock between load nothing. Edges of clk while le is 1 are never counted. Chips on one bus share clk, si and le, each with its own strapped address, and a host writes one chip a word.
+
+4.3 Power-up and reset
+----------------------
+
+While rst_n is 0 the outputs hold attenuation state 31, RX mode and phase state 0, whatever the other inputs are, and the edge count is cleared. When rst_n rises with ps at 0 and le at 1 the pins take over at once, so direct control with le tied high needs no strobe. Otherwise the power-up state holds until the first rising edge of le. The reset test (rtl/control_reset_tb.sv) finds no unknown output in or after reset with ps and le at each level, and with every other input unknown while rst_n is 0.
+
+4.4 Timing
+----------
+
+The port is placed and routed by the kit's stock OpenROAD flow for clk at 50 MHz, with the Liberty corners ss at 1.60 V and 100 C and ff at 1.95 V and -40 C and a 5 % derate. The constraints time le as a clock that rises half a clk period after the last edge of a word and falls half a period after the next edge. The following table gives the least times that the routed port needs, the worse of the two corners, each the window of the constraints less the routed slack. They are from the flow bench in the CI run of commit f82a533 (section 10).
+
+================================================  ============
+Parameter                                          Least
+================================================  ============
+clk period                                         20 ns
+si set-up before clk rises                         0.13 ns
+si hold after clk rises                            0.19 ns
+le rising after the last clk rising edge           3.96 ns
+clk rising after le rises                          1.48 ns
+le falling before the first clk rising edge        1.33 ns
+d, tx_en, p set-up before le falls                 0 ns
+d, tx_en, p hold after le falls                    1.37 ns
+================================================  ============
+
+ps must change only while le is 0. a0 to a2 are strapped and untimed, and rst_n is taken as static. The flow's pulse-width checks set no limit on le, and no least pulse width of le was derived beyond them.
+
+4.5 Attenuation state
 ---------------------
 
-The state is k = 16 d4 + 8 d3 + 4 d2 + 2 d1 + d0, and the attenuation relative to state 0 is 0.5 dB times k. The following table gives each pin's bit.
+The state is k = 16 d4 + 8 d3 + 4 d2 + 2 d1 + d0 at the pins of minstep, which att_state drives, and the attenuation relative to state 0 is 0.5 dB times k. The following table gives each pin's bit.
 
 =======  ===============  ===========  ====================
 Pin      Attenuation      Bit type     Place from RFC
@@ -83,10 +155,10 @@ d4       8 dB             pi           4
 
 State 0 (every pin low) is the reference state, with the least loss. Each bit's driver moves the bit toward attenuation as soon as its pin rises, and toward bypass only after a delay of 4 to 7 ns once its pin falls. On a change that moves several bits the gain therefore passes through the union of the two states, never above both of them, and a major carry such as 16 to 15 gives no gain burst. A short pulse after every driver edge closes a small switch across each gate resistor, so the gates move in 1 to 2 ns, and the resistors alone hold the gates once they have settled. Section 6 gives the settling and the gain rise of each change.
 
-4.2 T/R mode
+4.6 T/R mode
 ------------
 
-tx_en high connects RFC to TX and turns the RX arm off, and tx_en low connects RFC to RX. The driver of the T/R switch is break-before-make. On either edge it first turns the off-going shunt stack on and the on-going one off, and it raises the on-going series gates only once a replica of the off-going series gate, fed from the driver ahead of its gate resistor, has fallen below the FET threshold. tx_en must still change with RF off in normal use. The order protects the LNA when it does not, because a PA tone at TX reaches RX at no more than the leak of section 6 while the edge passes.
+tx_en high (tx_mode from the port) connects RFC to TX and turns the RX arm off, and tx_en low connects RFC to RX. The driver of the T/R switch is break-before-make. On either edge it first turns the off-going shunt stack on and the on-going one off, and it raises the on-going series gates only once a replica of the off-going series gate, fed from the driver ahead of its gate resistor, has fallen below the FET threshold. tx_en must still change with RF off in normal use. The order protects the LNA when it does not, because a PA tone at TX reaches RX at no more than the leak of section 6 while the edge passes.
 
 5 Electrical characteristics
 ============================
@@ -390,6 +462,11 @@ The parameter sets model/params/tt.params, ss_hot.params, ss_cold.params, ff_hot
     iverilog -g2012 -o sweep.vvp model/sweep_tb.sv model/minstep.sv
     vvp -n sweep.vvp +params=model/params/tt.params +fstart=3.3e9 +fstop=3.8e9 +points=51
 
+model/minstep_top.sv puts the control port in front of the model, with the same RTL (rtl/control.sv) that the flow places and the function bench runs, so a channel simulation writes states as the chip takes them: parallel pins, latch strobes or serial words. Its ports are those of section 3 less the RF and supply pins, with freq_hz and the six S-parameter outputs of the table above, and att_state, tx_mode and phase_state as outputs. Icarus passes no string parameter down to the inner model, so minstep_top reads its set from +params=FILE, or model/params/tt.params without it. rtl/control_tb.sv drives it in each mode and compares its gain and phase with a second model set straight to the expected state::
+
+    iverilog -g2012 -o control_tb.vvp rtl/control_tb.sv model/minstep_top.sv model/minstep.sv rtl/control.sv
+    vvp -n control_tb.vvp +params=model/params/tt.params
+
 The model bench (``model`` in signoff/minstep.toml, scripts/model_bench.py) makes its own parameter set at each corner and never reads the committed ones. It simulates the extracted core in every state, the inductors, and the T/R switch with its driver in each mode, writes the set, runs the model in Icarus over the 32 states in both modes, and simulates the whole path on transistors at 3.5 GHz. Its figure error_db is the largest difference of relative attenuation between the two. Each block run returns the ports to ground at DC as the path does, because the switch FETs sit at 0 V drain to source, where their small-signal response follows the DC state closely (design notes, section 1.15). The following table gives the bench's figures at each corner from ``make model`` on commit 5dff96f.
 
 =========  =================  ==================  ======================  ====================
@@ -419,6 +496,12 @@ The T/R switch is drawn by mag/tr_switch.tcl, which uses the same procedures, as
 
    tr_switch as drawn (``make layout-png``).
 
+The control port is placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) in a die of 80 by 80 um. It holds 203 cells without fill, 2197 um2 of them, and has no routing or DRC violation in the flow's own checks, which cover the back-end layers. Magic's extraction of its GDS matches the routed netlist in netgen (the flow bench, section 10).
+
+.. figure:: control_layout.png
+
+   The control port as routed (``make layout-png`` after ``make flow``).
+
 The two inductors are not drawn. doc/layout_notes.rst gives the drawn figures and the wiring.
 
 10 Sign-off
@@ -444,6 +527,7 @@ gate_swap              TX shunt gates of the SPDT on tx_on in place of tx_shunt_
 missing_cc             8 dB bit drawn and netlisted without its two Cc                              RMS phase error of the model
 missing_ground_via     a ground via left out of the drawn core                                      LVS
 delay_left_out         8 dB bit's driver drawn and netlisted with its delay's input on its own pin  gain rise on 16 to 15
+address_compare        control port takes every word whatever its address                          control bench
 =====================  ===========================================================================  ============================
 
 The gate-swap fault sits in the SPDT's schematic (xschem/spdt.sch), which signoff/minstep.toml simulates from its source. The delay fault changes the drawing and the netlist alike, so LVS still matches and only a glitch row can catch it. Only 16 to 15 shows it, because on 15 to 16 the 8 dB bit attenuates at once, so it is aimed at the carry bench's glitch row. In the CI run of commit c1473b7 each of the four faults turned its row from passing to failing: gate_swap at tt (4.23 dB against 0.4 dB), missing_cc at all five corners (3.11 to 3.80 deg against 3 deg), delay_left_out at four corners (up to 1.33 dB against 0.5 dB, with ss_cold still at 0.0005 dB) and missing_ground_via in LVS.

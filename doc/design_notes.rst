@@ -146,6 +146,26 @@ The first cut of the settling decks moved the state edge from 8 ns to 4 ns and t
 
 The P1dB sweep now has nine levels of 32 cycles (9.1 ns) where it had 28 of 46. After each step of power the gain relaxes as the gates' DC settles through Rg, with a time constant of about 10 cycles at ss_hot, so the 7-cycle window of a 32-cycle level reads the gain up to 0.012 dB high. That moves P1dB by 0.02 to 0.03 dB at ss_hot, within the 0.2 dB allowed, and the reference level at -10 dBm is read the same way before and after. Levels of 46 cycles would cost 40 % more.
 
+1.23 Pulses of le between two clock edges went uncounted
+--------------------------------------------------------
+
+The first cut of the control port told the clock side that le had fallen by a register that toggled on each falling edge of le, compared at every edge of clk with its copy from the edge before. Two falls between two clock edges toggled it back, so they looked like none. After a serial word, a parallel state and a return to serial mode, the first pulse on le with no clock loaded the old word again, and after a word and two pulses with no clock the count ran on from 16 to 17 and the next whole word was refused. The self-checking bench failed 10 checks in 3 of its 21 cases. The count is now held clear from two registers that follow le's level, rise_q turned from fall_q as le rises and fall_q following rise_q as le falls, so their difference is 1 while le is 1 and no number of pulses can cancel. The clear comes a clock-to-output delay after le rises, after the word register has taken the count. In reset rise_q takes le's level, so edges while le is held at 1 from a reset are not counted either, and a case of the bench covers that. The bench now passes 22 cases, and the address fault fails 93 of its checks.
+
+1.24 The port under d_cosim showed no state
+-------------------------------------------
+
+The control port's first run under d_cosim gave every output unknown. Icarus needs a time scale for d_cosim to pass events, and the RTL leaves it to its user, so the function bench compiles a one-line file with the time scale ahead of rtl/control.sv. d_cosim passes no input value at time zero either, so a reset held low from the start never reached the port's registers as an edge, and the outputs stayed unknown until the first le. The bench's rst_n starts high for 0.5 ns and falls. ngspice also drops trtol from 7 to 1 once a deck holds XSPICE devices, which cost the function bench 40 % more CPU (185 s against 132 s at ff_cold). The bridges switch only at the port's few edges, so the deck sets xtrtol back to 7, the value of every other bench. That moved no state's attenuation by more than 0.0006 dB and the insertion loss by 0.002 dB at ff_cold, and the RMS step error by 0.0002 dB at ff_cold and 0.0001 dB at tt.
+
+1.25 The clock tree builder padded le's branch with 132 buffers
+---------------------------------------------------------------
+
+With its defaults the flow's clock tree builder balanced le's branch to the word register against its gated branch to the state latch, and inserted 132 delay buffers into a block of about 120 cells. Placement then failed to legalise 54 cells. No path needs that balance, since the latch borrows time and the word register's hold is met by the clock-to-output delay of the other registers, so the tree is built with -no_insertion_delay. A delay buffer derate of 0 did not stop the balancing.
+
+1.26 The stock flow did not time the count's clear
+--------------------------------------------------
+
+OpenSTA stops paths at asynchronous set and clear pins by default, so the race between the count's clear after le rises and the word register that samples the count on that edge was left untimed. The post-CTS repair and the final report set sta_preset_clear_arcs_enabled, and the path is met by 3.53 ns at the slow corner and 1.09 ns at the fast one (flow bench run on commit f82a533's RTL).
+
 2 Crossings
 ===========
 
@@ -380,3 +400,88 @@ signoff/spdt.toml, DRC, LVS, PEX and row    42
 A second run in the same way, on a fresh clone of commit a243b81 with nothing else running on the machine, passed with the same figures and faults in 2857 s of wall time and 88.0 CPU minutes (5167.0 s user and 111.5 s system). Its rows of signoff/minstep.toml took 2085 s and its faults 323 s. The only change to what CI runs between the two commits is that the P1dB script reads its level table from the deck that was run, which costs no simulation, so the 10 % between them is the machine's own variation. The margin under 90 minutes is therefore smaller than the first run shows.
 
 The rest of the wall time is the pip install, the netlists, the drawing and extraction of both cells, and signoff's own work between checks. The control port and the phase shifter are budgeted at 15 and 45 CPU minutes more, which would bring CI to about 140 to 150 CPU minutes, 70 to 75 minutes of wall time on two cores. Held to 90 CPU minutes with the control port in as well, Minstep's own part would have to fall by another 5 to 13 minutes first. The largest benches left are settling (921 s), p1db (677 s), tr (515 s), function (506 s) and mismatch (481 s).
+
+5 Control port
+==============
+
+5.1 Registers
+-------------
+
+The port is rtl/control.sv. The following table lists its storage.
+
+============  ====  =====================  ==========================================================
+Register      Bits  Clock                  Holds
+============  ====  =====================  ==========================================================
+shift_q       16    clk rising             the last 16 bits at si, reset to 0
+count_q       5     clk rising             edges since le fell, held at 17 beyond 16, held clear while le is 1
+rise_q        1     le rising              ~fall_q, or le's level while rst_n is 0
+fall_q        1     le falling             rise_q, reset to 0
+word_q        11    le rising              the last serial state taken, reset to the power-up state
+serial_q      1     le rising              1 while the state latch shows word_q, 0 for the parallel pins
+state_q       11    latch                  the outputs, open while serial_q or (le and not ps)
+============  ====  =====================  ==========================================================
+
+In reset serial_q is 0 only for ps at 0 with le at 1, so that the latch is open on the pins as rst_n rises, and the state latch's data is forced to the power-up state while rst_n is 0, so the latch is open on that state in every case.
+
+5.2 Flow
+--------
+
+``make flow`` runs the kit's stock OpenROAD flow scripts on the port into build/flow, with the settings in flow/config.mk. The Liberty corners are ss at 1.60 V and 100 C, slower than ss_hot, and ff at 1.95 V and -40 C, the nearest the kit has to ff_cold at 1.98 V. The flow repairs both (CORNERS = slow fast) with a hold margin of 0.1 ns, which also covers the 0.03 V by which the fast view falls short of ff_cold. The die is 80 by 80 um with a core of 60 by 60 um. The tree is built without insertion delay (section 1.25), the stock repair after the tree is replaced by a hook that reads the constraints again with propagated clocks before it repairs (SKIP_CTS_REPAIR_TIMING), and every tool runs on one thread, the DRC deck from a copy set to one thread.
+
+The flow's own ``make lvs`` fails as installed. In its place Magic extracts the final GDS and netgen compares it with the routed netlist, written with its supplies from the final database, on the kit's cell netlists. The flow's DRC deck checks the back-end layers only (FEOL = false), so the count it gives leaves out front-end rules such as the npc.2 spacing that conb_1 can break. The routed netlist holds no conb_1. No front-end DRC of the routed GDS was run.
+
+The following table gives the flow bench's figures, which signoff/minstep.toml judges, from a run of the bench alone on commit f82a533's RTL.
+
+======================  =========  =================
+Figure                  Value      Row
+======================  =========  =================
+setup_slack_slow_ns     0.000      at least 0
+hold_slack_slow_ns      0.70       at least 0
+setup_slack_fast_ns     0.000      at least 0
+hold_slack_fast_ns      0.21       at least 0
+drc_violations          0          at most 0
+route_violations        0          at most 0
+lvs_mismatch            0          at most 0
+======================  =========  =================
+
+The set-up slack reads 0 at both corners because the paths from word_q and serial_q into the state latch borrow time, about 2.6 ns at the slow corner, and OpenSTA reports a borrowing path's slack as 0 while it meets the latch's closing edge. A path that missed it would read negative. Every flip-flop endpoint has at least 6.05 ns of set-up slack at the slow corner. netgen matched 152 devices and 178 nets on each side. Yosys maps the port to 107 cells, and the routed block holds 203 without fill (35 flip-flops, 11 latches, 46 taps, 23 clock buffers and inverters, 29 port and repair buffers and 59 gates), 2197 um2 of cells, 64 % of the core.
+
+5.3 Port timing
+---------------
+
+The constraints (flow/control.sdc) put clk at 20 ns and time le as a clock of 40 ns that rises 10 ns after clk's rising edge and falls 10 ns after the next, which states the serial protocol: le rises half a period after the last edge of a word and falls half a period after an edge that is not counted. si is launched on clk's falling edge, the parallel pins settle no later than le rises, and ps changes half a period after le falls. a0 to a2 are strapped and untimed, rst_n is held at 1 by case analysis, and the outputs carry 5 fF and no output delay. The datasheet's least times are the window that the constraints give each path less its routed slack, worse corner first. The following table gives the arithmetic, from the same run as section 5.2.
+
+================================================  ======  ====================  ============================  =========
+Parameter                                          Window  Slack slow / fast     Least, slow / fast            Datasheet
+================================================  ======  ====================  ============================  =========
+si set-up before clk rises                         10      9.871 / 9.931         0.13 / 0.07                   0.13 ns
+si hold after clk rises                            10      9.813 / 9.896         0.19 / 0.10                   0.19 ns
+le rising after the last clk rising edge           10      6.040 / 8.784         3.96 / 1.22                   3.96 ns
+clk rising after le rises, count clear recovery    10      8.521 / 9.482         1.48 / 0.52                   1.48 ns
+le falling before the first counted clk edge       10      8.675 / 9.448         1.33 / 0.55                   1.33 ns
+le falling after the last uncounted clk edge       10      10.521 / 10.295       -0.52 / -0.30                 0 ns
+d, tx_en, p set-up before le falls                 20      0.665 / 0.247 (1)     -0.61 / -0.33                 0 ns
+d, tx_en, p hold after le falls                    20      18.630 / 19.358       1.37 / 0.64                   1.37 ns
+================================================  ======  ====================  ============================  =========
+
+(1) The latch paths borrow none of the 19.95 and 20.08 ns that they may, so the least set-up is 20 less the slack and that borrow limit.
+
+The recovery of the count's clear after le rises is pessimistic. The rise of le only asserts the clear, but OpenSTA also checks a release through the comparison of rise_q and fall_q, so 1.48 ns is an upper bound. The hold of the word's data into word_q after le rises needs nothing (slack 10.893 and 10.275 ns in a 10 ns window). No pulse-width check binds le, and the least pulse width of le was not derived.
+
+5.4 The function bench with the port
+------------------------------------
+
+The function bench (scripts/function_bench.py and benches/function.inc) drives minstep_top, with the port's RTL in Icarus under d_cosim, and reads each window's state from the port's outputs. A reset gives the power-up state, RX 31, which the script checks while the RF is off. A serial word for address 5 then sets RX 0, the reference, shifted on 16 edges of a 500 MHz bench clock. The RTL runs without delays, so the clock rate checks the function only, and the port's timing is the flow's. RF starts at the word's le edge, ps falls with le at 0 and loads nothing, pulses on le latch RX 1, 2, 4, 8, 16 and 31, and le held at 1 gives direct control of TX 0 and TX 31. Each state lasts 20 ns, as before, and the run grows from 180 to 217 ns.
+
+With the port in the loop the figures agree with the former bench, which drove the drivers' pins from sources, within 0.0013 dB for every state's attenuation and 0.0003 dB for the RMS step error: 0.05967 against 0.05932 dB at tt and 0.1014 against 0.1016 dB at ff_cold (the former bench's figures from the CI run of commit a243b81). The port's output delay in d_cosim is 1 ns, and the bridges switch at half the supply and give a 100 ps edge into 1 kohm.
+
+The following table gives the CPU in seconds (user and system) of the function bench with the port at each corner, each run alone through ``signoff sim`` on cores that CI was not using, with the former bench's from section 4.3.
+
+==============  ======  ======  =======  ======  =======  =====
+Bench           tt      ss_hot  ss_cold  ff_hot  ff_cold  Total
+==============  ======  ======  =======  ======  =======  =====
+function, port  133     135     133      137     133      671
+function, pins  102     105     105      92      102      506
+==============  ======  ======  =======  ======  =======  =====
+
+The port costs about 20 % for the longer run and about 10 % for the event-driven bridges. With trtol at ngspice's XSPICE value of 1 the bench took 185 s at ff_cold (section 1.24). The control bench takes 3.8 s of CPU, and the flow bench 231 s, of which detailed routing takes about 60 s, Magic's extraction for LVS 53 s and global routing 47 s, measured alone on a machine that other runs shared (an identical run took 170 s). The address fault reruns the control bench, a few seconds, and the gate-swap fault one function run at tt, so the port adds about 7.5 CPU minutes to CI, within its budget of 15.

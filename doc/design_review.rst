@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - A latch that is transparent in serial mode loads every chip on a shared bus, and so do words of the wrong length or with nonzero top bits.
      - serious
      - Only parallel mode has a transparent latch. In serial mode the state latch is held open on a word register that loads on the rising edge of le only when exactly 16 clock edges came since le fell, the address matches and bits 14 and 15 are 0. The count is held clear while le is 1, from two registers that follow le, so edges while le is 1 are never counted and le pulses with no clock load nothing. A change of ps loads nothing.
-     - Row control_failures (control bench, rtl/control_tb.sv): a case for each failing case named here, a word for another address with a second chip on the bus, words of 15 and 17 edges, nonzero top bits, edges while le is 1 before, after and from a reset, changes of ps with le at 1 and at 0, le pulses with no clock, and a reset in the middle of a word. The address_compare fault. The bench gives 22 cases and no failure (datasheet, section 4.3).
+     - Row control_failures (control bench, rtl/control_tb.sv): a case for each failing case named here, a word for another address with a second chip on the bus, words of 15 and 17 edges, nonzero top bits, edges while le is 1 before, after and from a reset, changes of ps with le at 1 and at 0, le pulses with no clock, and a reset in the middle of a word. The address_compare fault. The bench gives 22 cases and no failure (datasheet, section 10).
    * - DR-18
      - The whole circuit with its logic ran at tt alone, so the tight timing of the drivers at ss_hot and ff_cold is unseen with the logic in the loop.
      - serious

@@ -12,6 +12,7 @@ from waveform import BenchError, amplitude, report
 
 RF_HZ = 3.5e9
 SETTLE_S = 15e-9
+GUARD_S = 1e-9
 CYCLES = 14
 STEP_DB = 0.5
 MERGE_S = 1e-9
@@ -88,9 +89,11 @@ def figures(table):
         raise BenchError(f"the port visits {shown}; expected "
                          + ", ".join(f"{mode.upper()} {state}" for mode, state in SEQUENCE))
 
+    # Each state is read SETTLE_S after its change, or over the last cycles
+    # up to GUARD_S before the next change where it lasts longer.
     amplitudes = []
     for start, stop, mode, state in windows:
-        begin = start + SETTLE_S
+        begin = max(start + SETTLE_S, stop - GUARD_S - CYCLES / RF_HZ)
         if begin + CYCLES / RF_HZ > stop + 1e-12:
             raise BenchError(f"{mode.upper()} {state}: the window ends "
                              f"{(begin + CYCLES / RF_HZ - stop) * 1e9:.3f} ns after the state")

@@ -75,19 +75,19 @@ REFERENCE_GAIN = 0.7
 
 
 def function_table(states=FUNCTION_STATES, errors=STEP_ERRORS, stop=200e-9, glitch=3.0,
-                   power_up=("rx", 31)):
-    """The port's outputs holding power_up for 20 ns with the RF off, then
-    stepping every 20 ns through the states, and a tone whose amplitude is
-    0.5 dB a state plus the given errors. For 10 ns after each later edge the
-    output is multiplied by glitch, which the 15 ns settling wait must skip."""
+                   power_up=("rx", 31), period=20e-9, glitch_s=10e-9):
+    """The port's outputs holding power_up for a period with the RF off, then
+    stepping every period through the states, and a tone whose amplitude is
+    0.5 dB a state plus the given errors. For glitch_s after each later edge
+    the output is multiplied by glitch, which the reading must skip."""
     time = np.arange(0, stop, 1 / (64 * RF_HZ))
     shown = [power_up] + list(states)
-    window = np.minimum((time // 20e-9).astype(int), len(shown) - 1)
-    source = np.where(window > 0, 0.2 * np.sin(2 * np.pi * RF_HZ * (time - 20e-9)), 0.0)
+    window = np.minimum((time // period).astype(int), len(shown) - 1)
+    source = np.where(window > 0, 0.2 * np.sin(2 * np.pi * RF_HZ * (time - period)), 0.0)
     gains = [0.0, REFERENCE_GAIN] + [REFERENCE_GAIN * 10 ** (-(0.5 * state + error) / 20)
                                      for (_, state), error in zip(states[1:], errors)]
     gain = np.array(gains)[window]
-    settled = (time - 20e-9 * window) >= 10e-9
+    settled = (time - period * window) >= glitch_s
     gain = np.where(settled | (window <= 1), gain, gain * glitch)
     carrier = 0.5 * source * gain
     tx_mode = np.array([mode == "tx" for mode, _ in shown])[window]
@@ -96,9 +96,9 @@ def function_table(states=FUNCTION_STATES, errors=STEP_ERRORS, stop=200e-9, glit
                "v(rx)": np.where(tx_mode, 1e-3 * carrier, carrier),
                "v(tx)": np.where(tx_mode, carrier, 1e-3 * carrier)}
     for bit in range(5):
-        levels = [(20e-9 * k, VDD * ((state >> bit) & 1)) for k, (_, state) in enumerate(shown)]
+        levels = [(period * k, VDD * ((state >> bit) & 1)) for k, (_, state) in enumerate(shown)]
         columns[f"v(xdut.att{bit})"] = steps(time, levels)
-    columns["v(xdut.tx_mode)"] = steps(time, [(20e-9 * k, VDD * (mode == "tx"))
+    columns["v(xdut.tx_mode)"] = steps(time, [(period * k, VDD * (mode == "tx"))
                                               for k, (mode, _) in enumerate(shown)])
     return time, columns
 
@@ -121,6 +121,15 @@ def test_function_known_steps(tmp_path):
     expected = math.sqrt(sum(error ** 2 for error in STEP_ERRORS) / len(STEP_ERRORS))
     assert values["rms_amp_db"] == pytest.approx(expected, abs=0.003)
     assert values["il_rx_db"] == pytest.approx(-20 * math.log10(REFERENCE_GAIN), abs=0.005)
+
+
+def test_function_reads_the_end_of_a_long_state(tmp_path):
+    time, columns = function_table(period=40e-9, glitch_s=30e-9, stop=401e-9)
+    table = waveform.read_table(write_table(tmp_path / "function.txt", time, columns),
+                                function.COLUMNS)
+    values = function.figures(table)
+    for (mode, state), error in zip(FUNCTION_STATES[1:], STEP_ERRORS):
+        assert values[f"att_{mode}_{state}"] == pytest.approx(0.5 * state + error, abs=0.005)
 
 
 def test_function_command_line(tmp_path):

@@ -2,32 +2,45 @@
 
 Minstep is a 5-bit digital step attenuator with 0.5 dB steps and a series-shunt SPDT transmit/receive switch, for one element of a 3.3 to 3.8 GHz phased-array transceiver. It is built from SKY130 nfet_01v8 switches, the kit's res_high_po resistors and cap_mim_m3_1 capacitors, and runs from one supply of 1.62 to 1.98 V. Each bit carries a phase-correction capacitor across its shunt resistor, which cancels the phase lead of the bypass switch's off capacitance, so insertion phase holds over the 32 states without calibration. Always-on FETs in each bit's series arm (the whole arm in the T bits) make the attenuating loss track the bypass switch across process and temperature.
 
-State changes are glitch-safe. Each bit's driver attenuates at once and bypasses only after a delay that tracks the gates, and a pulse after each driver edge closes small switches across the gate resistors, so a major carry gives no gain burst and every change settles quickly. The T/R switch's driver is break-before-make.
+State changes are glitch-safe. Each bit's driver attenuates at once and bypasses only after a delay that tracks the gates, and a pulse after each driver edge closes small switches across the gate resistors, so a major carry gives no gain burst and every change settles quickly. The T/R switch's driver is break-before-make. A control port of synthesised logic, placed and routed by the kit's stock OpenROAD flow, takes the state from parallel pins, directly or latched, or from an addressed 16-bit serial word on a bus shared by the elements of an array, and holds a safe state from power-up.
 
 ```
-         d0      d3      d1      d4      d2                tx_en
-          |       |       |       |       |                  |
-       [drv]   [drv]   [drv]   [drv]   [drv]            [bbm drv]
-          |       |       |       |       |                  |
- RFC -+-[0.5 T]-[4 pi]--[1 T]--[8 pi]--[2 T]-+- COM --[ SPDT ]-+-- TX
-      |                                      |                 +-- RX
-    [Lrfc]          atten_core             [Lcom]      tr_switch
-      |                                      |
-     vss                                    vss
+      rst_n  ps  le  clk  si  a0..a2  d0..d4  tx_en  p0..p4
+        |    |   |    |   |     |       |       |      |
+      +-----------------------------------------------------+
+      |                    control port                     |--> phase_state
+      +-----------------------------------------------------+
+        att_state[0]  [3]     [1]     [4]     [2]    tx_mode
+           |          |       |       |       |         |
+         [drv]      [drv]   [drv]   [drv]   [drv]   [bbm drv]
+           |          |       |       |       |         |
+ RFC -+--[0.5 T]---[4 pi]--[1 T]--[8 pi]--[2 T]-+- COM --[ SPDT ]-+-- TX
+      |                                          |                 +-- RX
+    [Lrfc]            atten_core               [Lcom]      tr_switch
+      |                                          |
+     vss                                        vss
 ```
 
 ## 1 Ports
 
-The top level is the subcircuit minstep in spice/minstep.spice.
+The top level is the subcircuit minstep_top in spice/minstep_top.spice. It holds the control port (rtl/control.sv) and the path minstep of spice/minstep.spice, whose state pins the port drives.
 
 | Port | Kind | Function |
 |---|---|---|
 | rfc | RF, 50 ohm, 0 V DC | beamformer side |
 | tx | RF, 50 ohm, 0 V DC | to the power amplifier |
 | rx | RF, 50 ohm, 0 V DC | from the low-noise amplifier |
-| d0 to d4 | CMOS input | state, attenuation = 0.5 dB x (16 d4 + 8 d3 + 4 d2 + 2 d1 + d0) |
-| tx_en | CMOS input | 1 connects RFC to TX, 0 connects RFC to RX |
+| rst_n | CMOS input | 0 forces the power-up state: attenuation state 31, RX, phase state 0 |
+| ps | CMOS input | 0 parallel, 1 serial |
+| le | CMOS input | parallel: the state follows the pins while le is 1 and holds while it is 0; serial: its rising edge takes a word |
+| clk, si | CMOS input | serial clock, up to 50 MHz, and data, sampled on the rising edge of clk |
+| a0 to a2 | CMOS input | chip address, strapped |
+| d0 to d4 | CMOS input | parallel state, attenuation = 0.5 dB x (16 d4 + 8 d3 + 4 d2 + 2 d1 + d0) |
+| tx_en | CMOS input | parallel T/R mode, 1 connects RFC to TX, 0 connects RFC to RX |
+| p0 to p4 | CMOS input | parallel phase state, held for the phase shifter |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
+
+A serial word is 16 bits, LSB first: the attenuation state in bits 0 to 4, tx_en in bit 5, the phase state in bits 6 to 10, the address in bits 11 to 13 and 0 in bits 14 and 15. The rising edge of le takes it only when exactly 16 clock edges came since le fell, the address matches a0 to a2 and the top bits are 0, and any other word changes nothing. doc/datasheet.rst (section 4) gives the modes, the power-up state and the timing.
 
 The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC. tx_en should change with RF off. The T/R switch's driver is break-before-make, so a PA tone at TX that is still on during an edge reaches RX at no more than the leak given in section 2.
 
@@ -78,11 +91,13 @@ atten_core is drawn by mag/atten_core.tcl, a Magic script that places the kit's 
 
 ![tr_switch](doc/tr_switch_layout.png)
 
-The bits lie from RFC (west) to COM (east) in the order 0.5, 4, 1, 8 and 2 dB along a met5 line. Under each bit a row holds the speed-up switches across its gate resistors, and the drivers lie in one row below. Every RF FET sits in its own p-well inside deep n-well, ringed by n-well tied to vdd. In tr_switch the eight FETs lie in one row under the line, with COM in the middle, and the break-before-make driver lies below them. doc/layout_notes.rst gives the drawn figures, the wiring and the traps met.
+![control port](doc/control_layout.png)
+
+The control port is placed and routed by `make flow` in a die of 80 by 80 um, 203 cells of sky130_fd_sc_hd without fill. The bits lie from RFC (west) to COM (east) in the order 0.5, 4, 1, 8 and 2 dB along a met5 line. Under each bit a row holds the speed-up switches across its gate resistors, and the drivers lie in one row below. Every RF FET sits in its own p-well inside deep n-well, ringed by n-well tied to vdd. In tr_switch the eight FETs lie in one row under the line, with COM in the middle, and the break-before-make driver lies below them. doc/layout_notes.rst gives the drawn figures, the wiring and the traps met.
 
 ## 4 Use
 
-The project needs the sign-off command `signoff`, which is installed on the build machines, together with ngspice, xschem, Magic, netgen, Icarus Verilog, Verilator and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the list of open items in signoff/pending, which CI prints.
+The project needs the sign-off command `signoff`, which is installed on the build machines, together with ngspice (with its d_cosim bridge to Icarus, ivlng), xschem, Magic, netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the list of open items in signoff/pending, which CI prints.
 
 Two commands set up a fresh machine and run the work. Both install the Python packages of requirements.txt first.
 
@@ -91,9 +106,9 @@ Two commands set up a fresh machine and run the work. Both install the Python pa
 | `make` | netlists the schematics with xschem, draws and extracts the core and the T/R switch, and runs `signoff run signoff/minstep.toml` (the main job) |
 | `make test` | runs the product tests of the measurement scripts and of the model with pytest |
 
-One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. CI runs .ci/run, which calls `make test` and then `signoff run` on every configuration in signoff/. Three more targets serve the design and are not part of CI. `make fit` prints fitted sizes from the nodal model, `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (runs/crossings.toml), and `make branch-run` puts the wiring resistance of the drawn bits into their netlists and runs the sparams bench without and with it (runs/branch_*.toml).
+One bench at one corner runs with `make sim BENCH=sparams CORNER=tt`. `make flow` places and routes the control port with the kit's stock OpenROAD flow into build/flow and compares the routed layout with its netlist (Magic and netgen), which the flow bench of signoff/minstep.toml also runs. CI runs .ci/run, which calls `make test` and then `signoff run` on every configuration in signoff/. Three more targets serve the design and are not part of CI. `make fit` prints fitted sizes from the nodal model, `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (runs/crossings.toml), and `make branch-run` puts the wiring resistance of the drawn bits into their netlists and runs the sparams bench without and with it (runs/branch_*.toml).
 
-The real-number model, model/minstep.sv, runs in Icarus Verilog with one parameter set per corner from model/params/, and doc/datasheet.rst (section 8) gives its ports and use. Two targets renew what is committed from it. `make model` runs the model bench at the five corners and copies the parameter set that each run wrote into model/params/, and `make datasheet` runs the model over every state, mode and corner and draws the datasheet's plots in doc/. The model bench in CI makes its own parameter sets and never reads the committed ones.
+The real-number model, model/minstep.sv, runs in Icarus Verilog with one parameter set per corner from model/params/, and model/minstep_top.sv puts the control port's RTL in front of it, so that a channel simulation writes states as the chip takes them. doc/datasheet.rst (section 8) gives their ports and use. Two targets renew what is committed from it. `make model` runs the model bench at the five corners and copies the parameter set that each run wrote into model/params/, and `make datasheet` runs the model over every state, mode and corner and draws the datasheet's plots in doc/. The model bench in CI makes its own parameter sets and never reads the committed ones.
 
 Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with the estimated wire loads and the well diodes. build/lvs/ holds the same schematics with those elements dropped (xschem's lvs_ignore), for comparison with the drawing. `make netlist` also extracts the drawn core and the drawn T/R switch and writes build/junctions/atten_core.spice and build/junctions/tr_switch.spice, the netlists with well junctions that signoff/minstep.toml and signoff/minstep_drawn.toml simulate. runs/schematic.toml simulates the path with every cell as schematic, for design runs. Its transient benches are copies that `make schematic-benches` writes into build/schematic/benches, with an include that sets the series resistance of the schematic's own well diodes.
 
@@ -104,13 +119,15 @@ Every leaf is netlisted twice. build/xschem/ holds the simulation netlists, with
 | xschem/ | leaf schematics (bits, bit driver, SPDT, T/R driver), edited in xschem |
 | design/ | the sizes, the floorplan's wire loads, the nodal model of the chain and the fit (`make fit`) |
 | runs/ | configurations of the design runs outside CI (crossings, branch resistance, the schematic path) |
-| spice/ | hand-written levels above the leaves (atten_core, tr_switch, minstep) and the inductor model ind_q15 |
+| spice/ | hand-written levels above the leaves (atten_core, tr_switch, minstep, and minstep_top with the control port) and the inductor model ind_q15 |
+| rtl/ | the control port (SystemVerilog), its self-checking testbench and its reset test |
+| flow/ | settings, constraints and hooks of the stock OpenROAD flow for the control port, and its LVS scripts |
 | mag/ | the Magic scripts that draw the core and the T/R switch, and the study of one switch FET |
 | benches/ | ngspice decks of the sign-off benches |
 | scripts/ | measurement scripts, and the scripts that turn the extraction into the simulated netlist |
 | tests/ | product tests, their inputs (tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations (whole path, drawn core, drawn T/R switch, path with both drawn), the locked limits and the open items |
-| model/ | the real-number SystemVerilog model, its sweep testbench and its parameter sets (`make model`) |
+| model/ | the real-number SystemVerilog model, the model behind the control port, its sweep testbench and its parameter sets (`make model`) |
 | doc/ | datasheet and its plots (`make datasheet`), design review, design notes, layout notes and the layout pictures |
 
 scikit-rf reads the Touchstone files of the S-parameter bench, the klayout package reads the drawn wells from the GDS, and matplotlib draws the datasheet's plots.
