@@ -154,7 +154,7 @@ The first cut of the control port told the clock side that le had fallen by a re
 1.24 The port under d_cosim showed no state
 -------------------------------------------
 
-The control port's first run under d_cosim gave every output unknown. Icarus needs a time scale for d_cosim to pass events, and the RTL leaves it to its user, so the function bench compiles a one-line file with the time scale ahead of rtl/control.sv. d_cosim passes no input value at time zero either, so a reset held low from the start never reached the port's registers as an edge, and the outputs stayed unknown until the first le. The bench's rst_n starts high for 0.5 ns and falls. ngspice also drops trtol from 7 to 1 once a deck holds XSPICE devices, which cost the function bench 40 % more CPU (185 s against 132 s at ff_cold). The bridges switch only at the port's few edges, so the deck sets xtrtol back to 7, the value of every other bench. That moved no state's attenuation by more than 0.0006 dB and the insertion loss by 0.002 dB at ff_cold, and the RMS step error by 0.0002 dB at ff_cold and 0.0001 dB at tt.
+The control port's first run under d_cosim gave every output unknown. Icarus needs a time scale for d_cosim to pass events, and the RTL leaves it to its user, so the function bench compiles a one-line file with the time scale ahead of rtl/control.sv. d_cosim passes no input value at time zero either, so a reset held low from the start never reached the port's registers as an edge, and the outputs stayed unknown until the first le. The bench's rst_n starts high for 0.5 ns and falls. ngspice also drops trtol from 7 to 1 once a deck holds XSPICE devices, which cost the function bench 40 % more CPU (185 s against 132 s at ff_cold). The bridges switch only at the port's few edges, so the deck sets xtrtol back to 7, the value of every other bench. On the bench's first cut of 217 ns that moved no state's attenuation by more than 0.0006 dB and the insertion loss by 0.002 dB at ff_cold, and the RMS step error by 0.0002 dB at ff_cold and 0.0001 dB at tt.
 
 1.25 The clock tree builder padded le's branch with 132 buffers
 ---------------------------------------------------------------
@@ -164,7 +164,12 @@ With its defaults the flow's clock tree builder balanced le's branch to the word
 1.26 The stock flow did not time the count's clear
 --------------------------------------------------
 
-OpenSTA stops paths at asynchronous set and clear pins by default, so the race between the count's clear after le rises and the word register that samples the count on that edge was left untimed. The post-CTS repair and the final report set sta_preset_clear_arcs_enabled, and the path is met by 3.53 ns at the slow corner and 1.09 ns at the fast one (flow bench run on commit f82a533's RTL).
+OpenSTA stops paths at asynchronous set and clear pins by default, so the race between the count's clear after le rises and the word register that samples the count on that edge was left untimed. The post-CTS repair and the final report set sta_preset_clear_arcs_enabled, and the path is met by 3.53 ns at the slow corner and 1.09 ns at the fast one (OpenSTA on the routed database of the run of section 5.3).
+
+1.27 The reference state read low after the power-up state
+-----------------------------------------------------------
+
+In the first cut of the function bench with the port, the serial word set the reference state 0 from the power-up state 31, and the window was read 15 ns after the change, as every other. The change from 31 to 0 is the slowest of all (section 6 of the datasheet), and at 15 ns its gain was still 0.038 dB low at ss_cold, so every state's attenuation at ss_cold read 0.038 dB low against the former bench, which began in state 0 at its operating point. The RMS step error moved by 0.0057 dB only, because the shift is common to every step. The reference state now lasts 40 ns, and function.py reads a state that lasts longer than 20 ns over its last 14 cycles up to 1 ns before the next change. That brought every state's attenuation and the insertion loss within 0.0075 dB of the former bench at every corner (section 5.4).
 
 2 Crossings
 ===========
@@ -372,7 +377,7 @@ power           17                                        17       same bench
 isolation       1.4     1.5     1.4      1.5     1.5      7        same bench
 ==============  ======  ======  =======  ======  =======  =======  ==================
 
-Every bench but settling and carry is one ngspice thread, and in these runs its wall time lay within 0.7 to 1.13 times its CPU. settling and carry were timed pinned to one core, one deck at a time, so their wall time equals their CPU. The rows come to 3964 s, 66 CPU minutes. The faults add about 8: gate_swap 91 s (one function run at tt), missing_cc about 260 s (a 24 s build and the model bench at five corners) and delay_left_out 125 s (a 24 s build and the carry bench at five corners), against about 50 CPU minutes for the delay fault alone before. The former figures are from runs of commit 208e25b's benches on the same loaded machine (p1db 830 s and function 193 s a corner, the ten settling changes 468 to 504 s, tr 148 to 174 s and iip3 114 s), scaled to five corners.
+The function bench now drives the path through the control port, and section 5.4 gives its CPU. Every bench but settling and carry is one ngspice thread, and in these runs its wall time lay within 0.7 to 1.13 times its CPU. settling and carry were timed pinned to one core, one deck at a time, so their wall time equals their CPU. The rows come to 3964 s, 66 CPU minutes. The faults add about 8: gate_swap 91 s (one function run at tt), missing_cc about 260 s (a 24 s build and the model bench at five corners) and delay_left_out 125 s (a 24 s build and the carry bench at five corners), against about 50 CPU minutes for the delay fault alone before. The former figures are from runs of commit 208e25b's benches on the same loaded machine (p1db 830 s and function 193 s a corner, the ten settling changes 468 to 504 s, tr 148 to 174 s and iip3 114 s), scaled to five corners.
 
 4.4 Decks side by side
 ----------------------
@@ -399,7 +404,24 @@ signoff/spdt.toml, DRC, LVS, PEX and row    42
 
 A second run in the same way, on a fresh clone of commit a243b81 with nothing else running on the machine, passed with the same figures and faults in 2857 s of wall time and 88.0 CPU minutes (5167.0 s user and 111.5 s system). Its rows of signoff/minstep.toml took 2085 s and its faults 323 s. The only change to what CI runs between the two commits is that the P1dB script reads its level table from the deck that was run, which costs no simulation, so the 10 % between them is the machine's own variation. The margin under 90 minutes is therefore smaller than the first run shows.
 
-The rest of the wall time is the pip install, the netlists, the drawing and extraction of both cells, and signoff's own work between checks. The control port and the phase shifter are budgeted at 15 and 45 CPU minutes more, which would bring CI to about 140 to 150 CPU minutes, 70 to 75 minutes of wall time on two cores. Held to 90 CPU minutes with the control port in as well, Minstep's own part would have to fall by another 5 to 13 minutes first. The largest benches left are settling (921 s), p1db (677 s), tr (515 s), function (506 s) and mismatch (481 s).
+The rest of the wall time is the pip install, the netlists, the drawing and extraction of both cells, and signoff's own work between checks.
+
+With the control port in, CI ran in the same way on clean clones of commit f82a533, the port's first cut, and commit a9a12d0, whose function bench reads the reference state over a longer window (section 1.27), each with nothing else on its two cores. Both passed with SIGNOFF PASS on all four configurations and all five faults of signoff/minstep.toml caught. f82a533 took 3109 s of wall time and 96.2 CPU minutes (5649.7 s user and 124.4 s system), and a9a12d0 took 3155 s and 97.4 CPU minutes (5724.0 s user and 122.6 s system). The table below gives the wall time of the parts of the second run as CI printed them.
+
+==========================================  ========
+Part                                        Wall (s)
+==========================================  ========
+product tests (310)                         61
+signoff/atten_core.toml, DRC, LVS and PEX   80
+signoff/atten_core.toml, core row           227
+signoff/atten_core.toml, fault              28
+signoff/minstep.toml, rows                  2382
+signoff/minstep.toml, four faults           284
+signoff/minstep_drawn.toml, rows            117
+signoff/spdt.toml, DRC, LVS, PEX and row    46
+==========================================  ========
+
+Against the two runs before the port, the port adds 8 to 17 CPU minutes, of which the benches measured alone account for about 8 (section 5.4), and the rest is the machine's own variation of about 10 %. The 97.4 minutes lie within the 105 that Minstep's 90 and the port's 15 allow, about 50 minutes of wall time on two cores, under the 120 after which a run does not land. The phase shifter's 45 minutes more would bring CI to about 140 CPU minutes, 70 to 75 minutes on two cores. The largest benches are now settling (921 s), function (716 s), p1db (677 s), tr (515 s) and mismatch (481 s), and the flow bench takes 231 s.
 
 5 Control port
 ==============
@@ -430,7 +452,7 @@ In reset serial_q is 0 only for ps at 0 with le at 1, so that the latch is open 
 
 The flow's own ``make lvs`` fails as installed. In its place Magic extracts the final GDS and netgen compares it with the routed netlist, written with its supplies from the final database, on the kit's cell netlists. The flow's DRC deck checks the back-end layers only (FEOL = false), so the count it gives leaves out front-end rules such as the npc.2 spacing that conb_1 can break. The routed netlist holds no conb_1. No front-end DRC of the routed GDS was run.
 
-The following table gives the flow bench's figures, which signoff/minstep.toml judges, from a run of the bench alone on commit f82a533's RTL.
+The following table gives the flow bench's figures, which signoff/minstep.toml judges, from the CI run of commit a9a12d0 (section 4.5). The CI run of commit f82a533 and a run of the bench alone on the same RTL gave the same figures and the same routed netlist.
 
 ======================  =========  =================
 Figure                  Value      Row
@@ -444,24 +466,24 @@ route_violations        0          at most 0
 lvs_mismatch            0          at most 0
 ======================  =========  =================
 
-The set-up slack reads 0 at both corners because the paths from word_q and serial_q into the state latch borrow time, about 2.6 ns at the slow corner, and OpenSTA reports a borrowing path's slack as 0 while it meets the latch's closing edge. A path that missed it would read negative. Every flip-flop endpoint has at least 6.05 ns of set-up slack at the slow corner. netgen matched 152 devices and 178 nets on each side. Yosys maps the port to 107 cells, and the routed block holds 203 without fill (35 flip-flops, 11 latches, 46 taps, 23 clock buffers and inverters, 29 port and repair buffers and 59 gates), 2197 um2 of cells, 64 % of the core.
+The set-up slack reads 0 at both corners because the paths from word_q and serial_q into the state latch borrow time, about 2.6 ns at the slow corner, and OpenSTA reports a borrowing path's slack as 0 while it meets the latch's closing edge. A path that missed it would read negative. Every flip-flop endpoint has at least 6.05 ns of set-up slack at the slow corner. netgen matched 157 devices and 185 nets on each side. Yosys maps the port to 107 cells of 1623 um2, and the routed block holds 203 without fill, 2277 um2 of cells, 67 % of the core: 35 flip-flops, 11 latches, 27 delay buffers of the flow's input and hold repair, 84 gates and clock and other buffers, and 46 taps.
 
 5.3 Port timing
 ---------------
 
-The constraints (flow/control.sdc) put clk at 20 ns and time le as a clock of 40 ns that rises 10 ns after clk's rising edge and falls 10 ns after the next, which states the serial protocol: le rises half a period after the last edge of a word and falls half a period after an edge that is not counted. si is launched on clk's falling edge, the parallel pins settle no later than le rises, and ps changes half a period after le falls. a0 to a2 are strapped and untimed, rst_n is held at 1 by case analysis, and the outputs carry 5 fF and no output delay. The datasheet's least times are the window that the constraints give each path less its routed slack, worse corner first. The following table gives the arithmetic, from the same run as section 5.2.
+The constraints (flow/control.sdc) put clk at 20 ns and time le as a clock of 40 ns that rises 10 ns after clk's rising edge and falls 10 ns after the next, which states the serial protocol: le rises half a period after the last edge of a word and falls half a period after an edge that is not counted. si is launched on clk's falling edge, the parallel pins settle no later than le rises, and ps changes half a period after le falls. a0 to a2 are strapped and untimed, rst_n is held at 1 by case analysis, and the outputs carry 5 fF and no output delay. The datasheet's least times are the window that the constraints give each path less its routed slack, worse corner first. The slack was read to three decimals with OpenSTA from the routed database of a run of the flow bench alone on commit f82a533's RTL, whose corner report (6_corners.rpt, two decimals) is the same file to the byte as the one in the CI runs of commits f82a533 and a9a12d0. The following table gives the arithmetic.
 
 ================================================  ======  ====================  ============================  =========
-Parameter                                          Window  Slack slow / fast     Least, slow / fast            Datasheet
+Parameter                                         Window  Slack slow / fast     Least, slow / fast            Datasheet
 ================================================  ======  ====================  ============================  =========
-si set-up before clk rises                         10      9.871 / 9.931         0.13 / 0.07                   0.13 ns
-si hold after clk rises                            10      9.813 / 9.896         0.19 / 0.10                   0.19 ns
-le rising after the last clk rising edge           10      6.040 / 8.784         3.96 / 1.22                   3.96 ns
-clk rising after le rises, count clear recovery    10      8.521 / 9.482         1.48 / 0.52                   1.48 ns
-le falling before the first counted clk edge       10      8.675 / 9.448         1.33 / 0.55                   1.33 ns
-le falling after the last uncounted clk edge       10      10.521 / 10.295       -0.52 / -0.30                 0 ns
-d, tx_en, p set-up before le falls                 20      0.665 / 0.247 (1)     -0.61 / -0.33                 0 ns
-d, tx_en, p hold after le falls                    20      18.630 / 19.358       1.37 / 0.64                   1.37 ns
+si set-up before clk rises                        10      9.871 / 9.931         0.13 / 0.07                   0.13 ns
+si hold after clk rises                           10      9.813 / 9.896         0.19 / 0.10                   0.19 ns
+le rising after the last clk rising edge          10      6.040 / 8.784         3.96 / 1.22                   3.96 ns
+clk rising after le rises, count clear recovery   10      8.521 / 9.482         1.48 / 0.52                   1.48 ns
+le falling before the first counted clk edge      10      8.675 / 9.448         1.33 / 0.55                   1.33 ns
+le falling after the last uncounted clk edge      10      10.521 / 10.295       -0.52 / -0.30                 0 ns
+d, tx_en, p set-up before le falls                20      0.665 / 0.247 (1)     -0.61 / -0.33                 0 ns
+d, tx_en, p hold after le falls                   20      18.630 / 19.358       1.37 / 0.64                   1.37 ns
 ================================================  ======  ====================  ============================  =========
 
 (1) The latch paths borrow none of the 19.95 and 20.08 ns that they may, so the least set-up is 20 less the slack and that borrow limit.
@@ -471,17 +493,27 @@ The recovery of the count's clear after le rises is pessimistic. The rise of le 
 5.4 The function bench with the port
 ------------------------------------
 
-The function bench (scripts/function_bench.py and benches/function.inc) drives minstep_top, with the port's RTL in Icarus under d_cosim, and reads each window's state from the port's outputs. A reset gives the power-up state, RX 31, which the script checks while the RF is off. A serial word for address 5 then sets RX 0, the reference, shifted on 16 edges of a 500 MHz bench clock. The RTL runs without delays, so the clock rate checks the function only, and the port's timing is the flow's. RF starts at the word's le edge, ps falls with le at 0 and loads nothing, pulses on le latch RX 1, 2, 4, 8, 16 and 31, and le held at 1 gives direct control of TX 0 and TX 31. Each state lasts 20 ns, as before, and the run grows from 180 to 217 ns.
+The function bench (scripts/function_bench.py and benches/function.inc) drives minstep_top, with the port's RTL in Icarus under d_cosim, and reads each window's state from the port's outputs. A reset gives the power-up state, RX 31, which the script checks while the RF is off. A serial word for address 5 then sets RX 0, the reference, shifted on 16 edges of a 500 MHz bench clock. The RTL runs without delays, so the clock rate checks the function only, and the port's timing is the flow's. RF starts at the word's le edge, ps falls with le at 0 and loads nothing, pulses on le latch RX 1, 2, 4, 8, 16 and 31, and le held at 1 gives direct control of TX 0 and TX 31. The reference lasts 40 ns and is read over its last cycles (section 1.27), every other state lasts 20 ns and is read 15 ns after its change as before, and the run grows from 180 to 238 ns. The port's output delay in d_cosim is 1 ns, and the bridges switch at half the supply and give a 100 ps edge into 1 kohm.
 
-With the port in the loop the figures agree with the former bench, which drove the drivers' pins from sources, within 0.0013 dB for every state's attenuation and 0.0003 dB for the RMS step error: 0.05967 against 0.05932 dB at tt and 0.1014 against 0.1016 dB at ff_cold (the former bench's figures from the CI run of commit a243b81). The port's output delay in d_cosim is 1 ns, and the bridges switch at half the supply and give a 100 ps edge into 1 kohm.
+The following table compares the bench with the port against the former bench, which drove the drivers' pins from sources (figures of the CI run of commit a243b81), at each corner. The port's figures are from runs of the bench alone on commit a9a12d0.
 
-The following table gives the CPU in seconds (user and system) of the function bench with the port at each corner, each run alone through ``signoff sim`` on cores that CI was not using, with the former bench's from section 4.3.
+=========  ==========================  ==========================  ==============================
+Corner     RMS step error, port (dB)   RMS step error, pins (dB)   Largest change of a state (dB)
+=========  ==========================  ==========================  ==============================
+tt         0.0587                      0.0593                      0.0030
+ss_hot     0.0823                      0.0811                      0.0075
+ss_cold    0.0906                      0.0907                      0.0029
+ff_hot     0.0550                      0.0562                      0.0059
+ff_cold    0.1017                      0.1016                      0.0006
+=========  ==========================  ==========================  ==============================
+
+The last column is the largest change of any state's attenuation or of the insertion loss. The following table gives the CPU in seconds (user and system) of the function bench at each corner, the port's from the same runs, five at once on six cores that CI was not using, and the former bench's from section 4.3.
 
 ==============  ======  ======  =======  ======  =======  =====
 Bench           tt      ss_hot  ss_cold  ff_hot  ff_cold  Total
 ==============  ======  ======  =======  ======  =======  =====
-function, port  133     135     133      137     133      671
+function, port  142     145     140      146     143      716
 function, pins  102     105     105      92      102      506
 ==============  ======  ======  =======  ======  =======  =====
 
-The port costs about 20 % for the longer run and about 10 % for the event-driven bridges. With trtol at ngspice's XSPICE value of 1 the bench took 185 s at ff_cold (section 1.24). The control bench takes 3.8 s of CPU, and the flow bench 231 s, of which detailed routing takes about 60 s, Magic's extraction for LVS 53 s and global routing 47 s, measured alone on a machine that other runs shared (an identical run took 170 s). The address fault reruns the control bench, a few seconds, and the gate-swap fault one function run at tt, so the port adds about 7.5 CPU minutes to CI, within its budget of 15.
+The longer run costs about 30 % and the event-driven bridges about 10 %. With trtol at ngspice's XSPICE value of 1 the first cut took 185 s at ff_cold against 132 s (section 1.24). The control bench takes 3.8 s of CPU and the flow bench 231 s, measured alone on a machine that other runs shared (an identical run took 170 s). Of the flow, detailed routing takes about 60 s, Magic's extraction for LVS 53 s and global routing 47 s. The address fault reruns the control bench, a few seconds, and the gate-swap fault one function run at tt, so the port adds about 8 CPU minutes to CI, within its budget of 15.

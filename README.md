@@ -46,7 +46,7 @@ The RF ports must be AC coupled outside, because the shunt inductors hold the RF
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` in the CI run of commit c1473b7 (signoff 1.6c, 2026-12-21), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a diode on each isolated well sized from the drawing (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The T/R switch is schematic, as the specification states. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
+The table below is from `signoff run signoff/minstep.toml` in the CI run of commit a9a12d0 (signoff 1.6c, 2026-12-21), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a diode on each isolated well sized from the drawing (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The T/R switch is schematic, as the specification states. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -58,8 +58,8 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Input P1dB, reference state | at least +5 dBm | +15.6 dBm | ss_hot | extracted core |
 | Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.086 uW | tt | extracted core |
 | Smallest step under mismatch, 20 samples | above 0 dB | 0.374 dB | tt | extracted core |
-| Whole circuit in transient, tt | at most 0.4 dB | 0.059 dB | tt | extracted core |
-| Whole circuit in transient, every corner | at most 0.4 dB | 0.102 dB | ff_cold | extracted core |
+| Whole circuit in transient through the control port, tt | at most 0.4 dB | 0.059 dB | tt | extracted core |
+| Whole circuit in transient through the control port, every corner | at most 0.4 dB | 0.102 dB | ff_cold | extracted core |
 | Model against transistors, 3.5 GHz | at most 0.2 dB | 0.0036 dB | ff_hot | model |
 | Gain rise during a change of state, nine changes (project row) | at most 0.5 dB | 0.162 dB | ff_hot | extracted core |
 | Gain rise on the carry from 16 to 15 (project row) | at most 0.5 dB | 0.0015 dB | ff_hot | extracted core |
@@ -72,16 +72,23 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Settling of the carry from 16 to 15 (printed only) | at most 20 ns | 12.7 ns | ss_hot | extracted core |
 | Mean 15 to 16 step, 20 samples (printed only) | above 0 dB | 0.710 dB | tt | extracted core |
 | Noise figure less available loss, RX mode (printed only) | at most 0.2 dB | 0.545 dB, unmet | ff_cold | extracted core |
+| Control port: failed checks of its self-checking bench, 22 cases (project row) | at most 0 | 0 | | RTL and model |
+| Control port: unknown outputs in and after reset (project row) | at most 0 | 0 | | RTL |
+| Control port: set-up slack at 50 MHz (project row) | at least 0 ns | 0.000 ns | slow and fast | routed |
+| Control port: hold slack (project row) | at least 0 ns | 0.21 ns | fast | routed |
+| Control port: DRC, routing and LVS violations (project rows) | at most 0 | 0 | | routed |
+
+The control port's rows run once, with no corner: the logic benches in Icarus, and the flow at its own Liberty corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). Its set-up slack reads 0 because the paths into its state latch borrow time, which OpenSTA reports as 0 while the latch's closing edge is met, and every flip-flop has at least 6.05 ns of set-up slack at the slow corner. The flow's DRC deck checks the back-end layers only, and Magic's extraction of the routed GDS stands in for the flow's own LVS, which fails as installed.
 
 The noise row is unmet and listed in signoff/pending. The path is passive, so its noise figure is its available loss (3.54 dB at tt in state 0), but the kit's FET model makes less channel noise than a resistor of its on-resistance, and .noise reads up to 0.54 dB low (doc/design_notes.rst, section 1.20). signoff/pending also holds two limits of the sign-off tool, the well junctions that its extraction lacks (below) and the share of the cores that the settling benches take, since signoff does not tell a command bench how many corners run beside it.
 
 Three more configurations sign off the drawn cells, and each ended in SIGNOFF PASS in the same CI run. `signoff run signoff/atten_core.toml` judges the drawn core: zero DRC errors in KLayout's and Magic's rules, an LVS match, and the core row (atten_core alone with its two shunt inductors between 50 ohm ports) at 0.194 dB of RMS amplitude error against 0.4 dB (ss_cold). `signoff run signoff/spdt.toml` judges the drawn T/R switch the same way, with its isolation at 28.9 dB (ss_hot) against 25 dB. Both simulate Magic's netlist, which has no well junctions, so the same benches also run with the junctions (the core row above, and the isolation row below). This limit of the tool stays listed in signoff/pending. `signoff run signoff/minstep_drawn.toml` runs the path's rows with both cells drawn and extracted with their junctions: RMS phase error 2.01 deg (ff_hot), RMS amplitude error 0.167 dB (ss_cold), insertion loss 4.80 dB (ss_hot), return loss 11.24 dB (ss_hot) and isolation 31.0 dB (ss_hot).
 
-The same runs planted four faults in copies of the project, and each was caught: the SPDT's TX shunt gates on the wrong control (whole circuit at tt), the 8 dB bit drawn and netlisted without its phase-correction capacitors (the model's RMS phase error), a ground via left out of the drawn core (LVS), and the 8 dB bit's driver drawn and netlisted without its bypass delay (the glitch row of the carry from 16 to 15, the only change that shows it).
+The same runs planted five faults in copies of the project, and each was caught: the SPDT's TX shunt gates on the wrong control (whole circuit at tt), the 8 dB bit drawn and netlisted without its phase-correction capacitors (the model's RMS phase error), a ground via left out of the drawn core (LVS), the 8 dB bit's driver drawn and netlisted without its bypass delay (the glitch row of the carry from 16 to 15, the only change that shows it), and the control port's address compare dropped, so that every chip takes every word (the port's self-checking bench).
 
 At tt the reference-state loss is 3.61 dB, the RMS amplitude error 0.101 dB and the RMS phase error 1.11 deg. Each change of state settles within 13.4 ns, and the gain never rises more than 0.16 dB above both of its end states (it rose 2.3 dB on the change from 16 to 15 before the drivers became glitch-safe). While a bit waits for its bypass delay the gain dips toward the union of the two states, on the carries between 15 and 16 by up to 7.9 dB under the lower end gain for up to 9.1 ns (datasheet, section 6.1). The T/R switch's driver is break-before-make, and the series arms never conduct together. `make crossings` ran in full on the circuits as they stand (commit 208e25b), and every row held at every crossing of process, supply, temperature and passives (doc/design_notes.rst, section 2).
 
-CI ran on a clean clone of commit c1473b7 with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). It passed in 2593 s of wall time and spent 80.4 CPU minutes (4721.6 s user and 99.6 s system). A second run in the same way on a fresh clone of commit a243b81, whose only change to what CI runs is that the P1dB script reads its level table from the deck that was run, passed with the same figures in 2857 s and 88.0 CPU minutes (5167.0 s user and 111.5 s system). Both lie within the 90 CPU minutes that let CI land on a machine of two cores, the second with little room, because this machine's CPU speed varies by about 10 % from one hour to the next. doc/design_notes.rst, section 4, gives the CPU of every bench at every corner.
+CI runs on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). On commit a9a12d0, with the control port in, it passed in 3155 s of wall time and spent 97.4 CPU minutes (5724.0 s user and 122.6 s system), and on commit f82a533, the port's first cut, in 3109 s and 96.2 CPU minutes. Before the port, commit c1473b7 took 2593 s and 80.4 CPU minutes, and commit a243b81 2857 s and 88.0, on the same machine, whose CPU speed varies by about 10 % from one hour to the next. The budget is 90 CPU minutes for Minstep and 15 for the port, and a run on two cores must end within 120 minutes to land. doc/design_notes.rst, sections 4 and 5.4, gives the CPU of every bench at every corner.
 
 ## 3 Layout
 
