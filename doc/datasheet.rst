@@ -134,9 +134,11 @@ clk rising after le rises                          1.48 ns
 le falling before the first clk rising edge        1.33 ns
 d, tx_en, p set-up before le falls                 0 ns
 d, tx_en, p hold after le falls                    1.37 ns
+le high                                            1.33 ns
+le low                                             1.42 ns
 ================================================  ============
 
-ps must change only while le is 0. a0 to a2 are strapped and untimed, and rst_n is taken as static. The flow's pulse-width checks set no limit on le, and no least pulse width of le was derived beyond them.
+ps must change only while le is 0. a0 to a2 are strapped and untimed, and rst_n is taken as static. The widths of le come from the paths between rise_q and fall_q, which le's two edges clock, in a window of 20 ns each (slack 18.67 and 18.58 ns at the slow corner). The flow's pulse-width checks ask less of le.
 
 4.5 Attenuation state
 ---------------------

@@ -488,7 +488,7 @@ d, tx_en, p hold after le falls                   20      18.630 / 19.358       
 
 (1) The latch paths borrow none of the 19.95 and 20.08 ns that they may, so the least set-up is 20 less the slack and that borrow limit.
 
-The recovery of the count's clear after le rises is pessimistic. The rise of le only asserts the clear, but OpenSTA also checks a release through the comparison of rise_q and fall_q, so 1.48 ns is an upper bound. The hold of the word's data into word_q after le rises needs nothing (slack 10.893 and 10.275 ns in a 10 ns window). No pulse-width check binds le, and the least pulse width of le was not derived.
+The recovery of the count's clear after le rises is pessimistic. The rise of le only asserts the clear, but OpenSTA also checks a release through the comparison of rise_q and fall_q, so 1.48 ns is an upper bound. The hold of the word's data into word_q after le rises needs nothing (slack 10.893 and 10.275 ns in a 10 ns window). The least widths of le come from the paths between rise_q and fall_q, launched by one edge of le and taken by the other in a window of 20 ns. rise_q into fall_q has 18.67 and 19.73 ns of slack at the slow and fast corners, so le must stay high for 1.33 ns, and fall_q into rise_q has 18.58 and 19.48 ns, so le must stay low for 1.42 ns (the two-decimal corner report of the CI run of commit a9a12d0). No pulse-width check of the flow binds le; the worst, on clk's low phase, asks 0.59 ns.
 
 5.4 The function bench with the port
 ------------------------------------
