@@ -8,7 +8,7 @@
 
 .param prf_dbm = -10
 .param vrf     = {sqrt(8 * 50 * 1m * pwr(10, prf_dbm / 10))}
-.param t_rf    = 36n
+.param t_rf    = 10.5n
 
 Vdd     vdd     0       {vdd}
 Vss     vss     0       0
@@ -20,12 +20,12 @@ Vss     vss     0       0
 * rst_n starts high for 0.5 ns because d_cosim passes no value at time zero,
 * so Icarus sees a reset only on a falling edge. The word for address 5 sets
 * RX state 0: bits 11 and 13 high, shifted LSB first on 16 rising clk edges
-* from 4 to 34 ns. The bench's 500 MHz clock checks the function only, since
+* from 2.5 to 10 ns. The bench's 2 GHz clock checks the function only, since
 * the RTL runs without delays; the port's timing is the flow's.
 Vrst    rst_n   0  pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
-Vps     ps      0  pwl(0 {vdd} 45n {vdd} 45.1n 0)
-Vclk    clk     0  pulse(0 {vdd} 3.95n 0.1n 0.1n 0.9n 2n 16)
-Vsi     si      0  pwl(0 0 25n 0 25.1n {vdd} 27n {vdd} 27.1n 0 29n 0 29.1n {vdd} 31n {vdd} 31.1n 0)
+Vps     ps      0  pwl(0 {vdd} 19.5n {vdd} 19.6n 0)
+Vclk    clk     0  pulse(0 {vdd} 2.45n 0.05n 0.05n 0.2n 0.5n 16)
+Vsi     si      0  pwl(0 0 7.7n 0 7.75n {vdd} 8.2n {vdd} 8.25n 0 8.7n 0 8.75n {vdd} 9.2n {vdd} 9.25n 0)
 Va0     a0      0  {vdd}
 Va1     a1      0  0
 Va2     a2      0  {vdd}
@@ -34,27 +34,27 @@ Va2     a2      0  {vdd}
 * Parallel windows
 * ------------------------------------------------------------------------------
 
-* le at 36 ns takes the word, RX 0, the reference. It follows the change
+* le at 10.5 ns takes the word, RX 0, the reference. It follows the change
 * from the power-up state 31, the slowest of all, so it lasts 40 ns and is
-* read over its last cycles. ps falls at 45 ns with le low, which loads
+* read over its last cycles. ps falls at 19.5 ns with le low, which loads
 * nothing. Pulses on le then latch RX 1, 2, 4, 8, 16 and 31, set 1 ns ahead
-* on the pins, and le held high from 196 ns gives direct control of TX 0 and
+* on the pins, and le held high from 170.5 ns gives direct control of TX 0 and
 * TX 31. These states last 20 ns each, and function.py reads 14 cycles from
 * 15 ns after each change of the port's outputs.
-Vle     le      0  pwl(0 0  36n 0  36.1n {vdd}  37n {vdd}  37.1n 0
-+                        76n 0  76.1n {vdd}  77n {vdd}  77.1n 0
-+                        96n 0  96.1n {vdd}  97n {vdd}  97.1n 0
-+                       116n 0 116.1n {vdd} 117n {vdd} 117.1n 0
-+                       136n 0 136.1n {vdd} 137n {vdd} 137.1n 0
-+                       156n 0 156.1n {vdd} 157n {vdd} 157.1n 0
-+                       176n 0 176.1n {vdd} 177n {vdd} 177.1n 0
-+                       196n 0 196.1n {vdd})
-Vd0     d0      0  pwl(0 0  75n 0  75.1n {vdd}  95n {vdd}  95.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
-Vd1     d1      0  pwl(0 0  95n 0  95.1n {vdd} 115n {vdd} 115.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
-Vd2     d2      0  pwl(0 0 115n 0 115.1n {vdd} 135n {vdd} 135.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
-Vd3     d3      0  pwl(0 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd} 195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
-Vd4     d4      0  pwl(0 0 155n 0 155.1n {vdd}                     195n {vdd} 195.1n 0 216n 0 216.1n {vdd})
-Vtxen   tx_en   0  pwl(0 0 195n 0 195.1n {vdd})
+Vle     le      0  pwl(0 0  10.5n 0  10.6n {vdd}  11.5n {vdd}  11.6n 0
++                        50.5n 0  50.6n {vdd}  51.5n {vdd}  51.6n 0
++                        70.5n 0  70.6n {vdd}  71.5n {vdd}  71.6n 0
++                       90.5n 0 90.6n {vdd} 91.5n {vdd} 91.6n 0
++                       110.5n 0 110.6n {vdd} 111.5n {vdd} 111.6n 0
++                       130.5n 0 130.6n {vdd} 131.5n {vdd} 131.6n 0
++                       150.5n 0 150.6n {vdd} 151.5n {vdd} 151.6n 0
++                       170.5n 0 170.6n {vdd})
+Vd0     d0      0  pwl(0 0  49.5n 0  49.6n {vdd}  69.5n {vdd}  69.6n 0 149.5n 0 149.6n {vdd} 169.5n {vdd} 169.6n 0 190.5n 0 190.6n {vdd})
+Vd1     d1      0  pwl(0 0  69.5n 0  69.6n {vdd} 89.5n {vdd} 89.6n 0 149.5n 0 149.6n {vdd} 169.5n {vdd} 169.6n 0 190.5n 0 190.6n {vdd})
+Vd2     d2      0  pwl(0 0 89.5n 0 89.6n {vdd} 109.5n {vdd} 109.6n 0 149.5n 0 149.6n {vdd} 169.5n {vdd} 169.6n 0 190.5n 0 190.6n {vdd})
+Vd3     d3      0  pwl(0 0 109.5n 0 109.6n {vdd} 129.5n {vdd} 129.6n 0 149.5n 0 149.6n {vdd} 169.5n {vdd} 169.6n 0 190.5n 0 190.6n {vdd})
+Vd4     d4      0  pwl(0 0 129.5n 0 129.6n {vdd}                     169.5n {vdd} 169.6n 0 190.5n 0 190.6n {vdd})
+Vtxen   tx_en   0  pwl(0 0 169.5n 0 169.6n {vdd})
 Vp0     p0      0  0
 Vp1     p1      0  0
 Vp2     p2      0  0
@@ -86,6 +86,6 @@ xdut rfc tx rx rst_n ps le clk si a0 a1 a2 d0 d1 d2 d3 d4 tx_en p0 p1 p2 p3 p4 v
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 238n 0 10p
+tran 10p 212.5n 0 10p
 wrdata function.txt v(rf_src) v(rx) v(tx) v(xdut.att0) v(xdut.att1) v(xdut.att2) v(xdut.att3) v(xdut.att4) v(xdut.tx_mode)
 .endc

@@ -76,7 +76,7 @@ vss          supply               ground
 
 The RF ports must be AC coupled outside, because the shunt inductors hold the RF path at 0 V DC. Inside, the port's outputs att_state and tx_mode drive the pins d0 to d4 and tx_en of minstep, and phase_state leaves the block for the phase shifter. minstep keeps the ports of the attenuator and T/R switch alone (rfc, tx, rx, d0 to d4, tx_en, vdd, vss), so it can also be driven straight from static pins.
 
-In simulation the port runs as its RTL (rtl/control.sv) in Icarus Verilog under ngspice's d_cosim. minstep_top names the code model control_port, and a bench defines it with the path of its compiled copy, as scripts/function_bench.py does. The bridges switch at half the supply, and a 1 kohm resistor after each output stands for the drive of a sky130_fd_sc_hd output cell.
+In simulation the port runs as its RTL (rtl/control.sv) in Icarus Verilog under ngspice's d_cosim. minstep_top names the code model control_port, and a bench defines it with the path of its compiled copy, as scripts/function_bench.py does. The bridges switch at half the supply, and each output reaches the drivers with a 100 ps edge through 1 kohm, the drive that the state pins had before the port. The routed port drives each output from a clkdlybuf4s15_1, whose edge into 5 fF is 0.04 to 0.11 ns, 0.9 to 3.9 ns after le rises (OpenSTA on the routed port, fast and slow corners).
 
 4 Control
 =========
@@ -138,7 +138,7 @@ le high                                            1.33 ns
 le low                                             1.42 ns
 ================================================  ============
 
-ps must change only while le is 0. a0 to a2 are strapped and untimed, and rst_n is taken as static. The widths of le come from the paths between rise_q and fall_q, which le's two edges clock, in a window of 20 ns each (slack 18.67 and 18.58 ns at the slow corner). The flow's pulse-width checks ask less of le.
+ps is timed as changing only while le is 0. A change with le at 1 loads nothing either (section 4.1), but its timing against the pins is not checked. a0 to a2 are strapped and untimed, and rst_n is taken as static. The widths of le come from the paths between rise_q and fall_q, which le's two edges clock, in a window of 20 ns each (slack 18.67 and 18.58 ns at the slow corner). The flow's pulse-width checks ask less of le.
 
 4.5 Attenuation state
 ---------------------

@@ -18,8 +18,9 @@ HARNESS = "benches/function.inc"
 RTL = "rtl/control.sv"
 COMPILED = "control.vvp"
 
-# d_cosim's own output delay, a little over the port's slowest clock-to-output
-# time, so the drivers see the logic's outputs late rather than early.
+# d_cosim's output delay. The routed port takes 2.7 to 3.9 ns from le to its
+# outputs at the slow Liberty corner and 0.9 to 1.3 ns at the fast one. The
+# windows are found from the outputs, so the figures do not rest on it.
 PORT_DELAY = "1n"
 
 

@@ -24,8 +24,9 @@ aport [rst_n_l ps_l le_l clk_l si_l a0_l a1_l a2_l d0_l d1_l d2_l d3_l d4_l tx_e
 +      phase0_l phase1_l phase2_l phase3_l phase4_l] control_port
 
 * Logic to drivers
-* A drive-1 output cell of sky130_fd_sc_hd is near 1 kohm, which the series
-* resistors stand for; the bridge gives the cell's 100 ps edge.
+* The 1 kohm and the bridge's 100 ps edge are the drive that the state pins
+* had in the former function bench. The routed port drives each output from
+* a clkdlybuf4s15_1, with an edge of 0.04 to 0.11 ns into 5 fF.
 aout [att0_l att1_l att2_l att3_l att4_l tx_mode_l]
 +    [att0_o att1_o att2_o att3_o att4_o tx_mode_o] state_out
 rout0   att0_o     att0     1k
