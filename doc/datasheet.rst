@@ -121,7 +121,7 @@ While rst_n is 0 the outputs hold attenuation state 31, RX mode and phase state 
 4.4 Timing
 ----------
 
-The port is placed and routed by the kit's stock OpenROAD flow for clk at 50 MHz, with the Liberty corners ss at 1.60 V and 100 C and ff at 1.95 V and -40 C and a 5 % derate. The constraints time le as a clock that rises half a clk period after the last edge of a word and falls half a period after the next edge. The following table gives the least times that the routed port needs, the worse of the two corners, each the window of the constraints less the routed slack. The slack was read with OpenSTA from a run of the flow bench whose routed netlist and corner report are the same as in the CI run of commit a9a12d0 (design notes, section 5.3).
+The port is placed and routed by the kit's stock OpenROAD flow for clk at 50 MHz, with the Liberty corners ss at 1.60 V and 100 C and ff at 1.95 V and -40 C and a 5 % derate. The constraints time le as a clock that rises half a clk period after the last edge of a word and falls half a period after the next edge. The following table gives the least times that the routed port needs, the worse of the two corners, each the window of the constraints less the routed slack. The slack was read with OpenSTA from a run of the flow bench whose routed netlist and corner report are the same as in the CI run of commit b6a8b3d (design notes, section 5.3).
 
 ================================================  ============
 Parameter                                          Least
@@ -167,7 +167,7 @@ tx_en high (tx_mode from the port) connects RFC to TX and turns the RX arm off, 
 
 Every figure below is the worst over the five sign-off corners and over 3.3 to 3.8 GHz unless the conditions say otherwise. The corners are tt (1.8 V, 27 C), ss with passives high at 1.62 V and -40 and 95 C, and ff with passives low at 1.98 V and -40 and 95 C. Phase and amplitude errors are taken relative to state 0, against the ideal 0.5 dB step, untrimmed, as RMS over the 32 states in both modes. The source column says what was simulated: the extracted core is Magic's capacitance extraction of atten_core with a well diode on each isolated body, with the SPDT and its driver as schematics, and the model is the real-number model of section 8.
 
-The table is from ``signoff run signoff/minstep.toml`` in the CI run of commit a9a12d0 (section 10).
+The table is from ``signoff run signoff/minstep.toml`` in the CI run of commit b6a8b3d (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +236,7 @@ The table is from ``signoff run signoff/minstep.toml`` in the CI run of commit a
    * - Whole circuit in transient
      - as above, every corner
      - at most 0.4 dB
-     - 0.102 dB
+     - 0.101 dB
      - ff_cold
      - extracted core
    * - Model against transistors
@@ -340,7 +340,7 @@ Detailed-routing violations                     at most 0      0
 LVS mismatches, Magic and netgen                at most 0      0
 ==============================================  =============  ==========
 
-(1) The paths into the state latch borrow time, and OpenSTA reports a borrowing path's slack as 0 while it meets the latch's closing edge. Every flip-flop has at least 6.05 ns of set-up slack at the slow corner. The flow's DRC deck checks the back-end layers only.
+(1) The paths into the state latch borrow time, and OpenSTA reports a borrowing path's slack as 0 while it meets the latch's closing edge. Every flip-flop has at least 6.05 ns of set-up slack at the slow corner. The flow's DRC deck checks the back-end layers only (section 9).
 
 The P1dB bench sweeps the input up to +17 dBm. The speed-up switches across the bypass FETs' gate resistors see the line's swing at the top of the sweep, so the gain now compresses by 1 dB at +15.6 to +16.7 dBm, and at ff_cold by 0.89 dB at +17 dBm, which is printed as a lower bound (design notes, section 3). The core's own row in signoff/atten_core.toml, which simulates Magic's netlist without the well diodes, is 0.194 dB at ss_cold.
 
@@ -515,7 +515,7 @@ The T/R switch is drawn by mag/tr_switch.tcl, which uses the same procedures, as
 
    tr_switch as drawn (``make layout-png``).
 
-The control port is placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) in a die of 80 by 80 um. It holds 203 cells without fill, 2197 um2 of them, and has no routing or DRC violation in the flow's own checks, which cover the back-end layers. Magic's extraction of its GDS matches the routed netlist in netgen (the flow bench, section 10).
+The control port is placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``) in a die of 80 by 80 um. It holds 203 cells without fill, 2277 um2 of them, and has no routing or DRC violation in the flow's own checks, which cover the back-end layers. Magic's full DRC of the routed GDS, run by hand, reports 54 licon.8a errors (poly overlap of poly contact) that no cell shows alone. They are not traced yet and stay open in signoff/pending. Magic's extraction of its GDS matches the routed netlist in netgen (the flow bench, section 10).
 
 .. figure:: control_layout.png
 
@@ -549,8 +549,8 @@ delay_left_out         8 dB bit's driver drawn and netlisted with its delay's in
 address_compare        control port takes every word whatever its address                           control bench
 =====================  ===========================================================================  ============================
 
-The gate-swap fault sits in the SPDT's schematic (xschem/spdt.sch), which signoff/minstep.toml simulates from its source. The delay fault changes the drawing and the netlist alike, so LVS still matches and only a glitch row can catch it. Only 16 to 15 shows it, because on 15 to 16 the 8 dB bit attenuates at once, so it is aimed at the carry bench's glitch row. The address fault drops the comparison of bits 11 to 13 with a0 to a2 from rtl/control.sv. In the CI run of commit a9a12d0 each of the five faults turned its row from passing to failing: gate_swap at tt (4.23 dB against 0.4 dB), missing_cc at all five corners (3.11 to 3.80 deg against 3 deg), delay_left_out at four corners (up to 1.33 dB against 0.5 dB, with ss_cold still at 0.0005 dB), address_compare with 93 failed checks against none, and missing_ground_via in LVS.
+The gate-swap fault sits in the SPDT's schematic (xschem/spdt.sch), which signoff/minstep.toml simulates from its source. The delay fault changes the drawing and the netlist alike, so LVS still matches and only a glitch row can catch it. Only 16 to 15 shows it, because on 15 to 16 the 8 dB bit attenuates at once, so it is aimed at the carry bench's glitch row. The address fault drops the comparison of bits 11 to 13 with a0 to a2 from rtl/control.sv. In the CI run of commit b6a8b3d each of the five faults turned its row from passing to failing: gate_swap at tt (4.23 dB against 0.4 dB), missing_cc at all five corners (3.11 to 3.80 deg against 3 deg), delay_left_out at four corners (up to 1.33 dB against 0.5 dB, with ss_cold still at 0.0005 dB), address_compare with 93 failed checks against none, and missing_ground_via in LVS.
 
 The control port's self-checking bench (rtl/control_tb.sv, run by scripts/control_bench.py) drives model/minstep_top.sv and a second control port at another address on the same clk, si and le, and checks the outputs, gain and phase of every state it writes against a model set straight to the expected state. Its 22 cases cover direct control of every state in RX and TX, latched and serial control, one state a bit and both ends of the range at 3.3, 3.55 and 3.8 GHz, the states after reset with le at 0 and at 1, a word for the other address, words of 15 and 17 edges, each top bit set, clock edges while le is 1 before, after and from a reset, changes of ps with le at 1 after a reset and with le at 0 in both directions, pulses on le with no clock after a reset, a word and a parallel state, and a reset in the middle of a word.
 
-In the CI run of commit a9a12d0 every configuration ends in SIGNOFF PASS. signoff/pending, which CI prints, keeps three items open. The printed noise row is unmet for the reason of section 5.1, and the other two are limits of the sign-off tool rather than of the design. signoff tells a command bench neither how many corners it runs at once nor which are still to come, so the first corner of the settling or carry bench can run more decks side by side than its share of the cores. signoff also judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the well diodes of both drawn cells, and signoff/minstep.toml and signoff/minstep_drawn.toml simulate those netlists in their place. signoff therefore labels their rows as met on the schematic, although the cells in them are the extracted ones. The phase shifter, which the specification names as later work, is listed there as not built yet.
+In the CI run of commit b6a8b3d every configuration ends in SIGNOFF PASS. signoff/pending, which CI prints, keeps four items open. The printed noise row is unmet for the reason of section 5.1, the front-end DRC of the routed control port is open for the reason of section 9, and the other two are limits of the sign-off tool rather than of the design. signoff tells a command bench neither how many corners it runs at once nor which are still to come, so the first corner of the settling or carry bench can run more decks side by side than its share of the cores. signoff also judges a drawn cell on Magic's extraction, which holds no p-well to deep n-well junction, so scripts/junctions.py adds the well diodes of both drawn cells, and signoff/minstep.toml and signoff/minstep_drawn.toml simulate those netlists in their place. signoff therefore labels their rows as met on the schematic, although the cells in them are the extracted ones. The phase shifter, which the specification names as later work, is listed there as not built yet.

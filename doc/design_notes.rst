@@ -406,22 +406,38 @@ A second run in the same way, on a fresh clone of commit a243b81 with nothing el
 
 The rest of the wall time is the pip install, the netlists, the drawing and extraction of both cells, and signoff's own work between checks.
 
-With the control port in, CI ran in the same way on clean clones of commit f82a533, the port's first cut, and commit a9a12d0, whose function bench reads the reference state over a longer window (section 1.27), each with nothing else on its two cores. Both passed with SIGNOFF PASS on all four configurations and all five faults of signoff/minstep.toml caught. f82a533 took 3109 s of wall time and 96.2 CPU minutes (5649.7 s user and 124.4 s system), and a9a12d0 took 3155 s and 97.4 CPU minutes (5724.0 s user and 122.6 s system). The table below gives the wall time of the parts of the second run as CI printed them.
+With the control port in, CI ran in the same way on clean clones of commit f82a533, the port's first cut, and commit a9a12d0, whose function bench reads the reference state over a longer window (section 1.27). Both passed with SIGNOFF PASS on all four configurations and all five faults of signoff/minstep.toml caught, in 3109 s and 96.2 CPU minutes (5649.7 s user and 124.4 s system) and in 3155 s and 97.4 CPU minutes (5724.0 s user and 122.6 s system), past the 90 minutes that CI may spend with the port. The cuts of section 4.6 followed, and CI on commit b6a8b3d passed in the same way in 2761 s of wall time and 85.8 CPU minutes (5034.3 s user and 114.5 s system). The table below gives the wall time of its parts as CI printed them.
 
 ==========================================  ========
 Part                                        Wall (s)
 ==========================================  ========
-product tests (310)                         61
-signoff/atten_core.toml, DRC, LVS and PEX   80
-signoff/atten_core.toml, core row           227
-signoff/atten_core.toml, fault              28
-signoff/minstep.toml, rows                  2382
-signoff/minstep.toml, four faults           284
-signoff/minstep_drawn.toml, rows            117
+product tests (310)                         50
+signoff/atten_core.toml, DRC, LVS and PEX   62
+signoff/atten_core.toml, core row           182
+signoff/atten_core.toml, fault              20
+signoff/minstep.toml, rows                  2021
+signoff/minstep.toml, four faults           315
+signoff/minstep_drawn.toml, rows            118
 signoff/spdt.toml, DRC, LVS, PEX and row    46
 ==========================================  ========
 
-Against the two runs before the port, the port adds 8 to 17 CPU minutes, of which the benches measured alone account for about 8 (section 5.4), and the rest is the machine's own variation of about 10 %. The 97.4 minutes lie within the 105 that Minstep's 90 and the port's 15 allow, about 50 minutes of wall time on two cores, under the 120 after which a run does not land. The phase shifter's 45 minutes more would bring CI to about 140 CPU minutes, 70 to 75 minutes on two cores. The largest benches are now settling (921 s), function (716 s), p1db (677 s), tr (515 s) and mismatch (481 s), and the flow bench takes 231 s.
+The two cuts kept come to about 3 CPU minutes by the benches measured alone, so most of the 11.6 minutes between the runs of commits a9a12d0 and b6a8b3d is the machine's own variation, the same 10 % seen between the two runs before the port. The margin under 90 minutes is therefore not assured, and a slow hour can pass it. The phase shifter's 45 minutes more would bring CI to about 130 CPU minutes. The largest benches are settling (921 s), p1db (677 s), function (about 600 s), tr (515 s) and mismatch (481 s), and the flow bench takes 166 s (section 5.4).
+
+4.6 Further cuts tried
+----------------------
+
+With the control port in, CI on commits f82a533 and a9a12d0 passed 90 CPU minutes, so larger steps were tried once more in four benches, each at its binding corner and at tt against the CI run of commit a9a12d0, and timed at tt alone on a quiet core against section 4.3. The truncation error control already holds most steps short in these benches, so a larger step saved little, and each bench keeps its former step.
+
+==========  ==============  ===========================================================  =====================
+Bench       Step            Figures against the former step                              CPU at tt (s)
+==========  ==============  ===========================================================  =====================
+iip3        10 to 15 ps     IIP3 -0.375 dB at tt, over the 0.2 dB allowed                not timed
+p1db        10 to 12.5 ps   gains within 0.003 dB, P1dB +0.009 dB at ss_hot              140 against 140
+settling    12 to 15 ps     rises within 0.003 dB, settling within 0.009 ns              174 against 180
+tr          7 to 8 ps       leak and isolation within 0.006 dB, switching unchanged      104 against 106
+==========  ==============  ===========================================================  =====================
+
+Two cuts were kept. The function bench shifts its serial word on a 2 GHz bench clock, which shortens the run from 238 to 212.5 ns (section 5.4), and the flow's LVS extraction leaves out parasitics, which took 40 s of the flow bench's CPU.
 
 5 Control port
 ==============
@@ -450,9 +466,9 @@ In reset serial_q is 0 only for ps at 0 with le at 1, so that the latch is open 
 
 ``make flow`` runs the kit's stock OpenROAD flow scripts on the port into build/flow, with the settings in flow/config.mk. The Liberty corners are ss at 1.60 V and 100 C, slower than ss_hot, and ff at 1.95 V and -40 C, the nearest the kit has to ff_cold at 1.98 V. The flow repairs both (CORNERS = slow fast) with a hold margin of 0.1 ns, which also covers the 0.03 V by which the fast view falls short of ff_cold. The die is 80 by 80 um with a core of 60 by 60 um. The tree is built without insertion delay (section 1.25), the stock repair after the tree is replaced by a hook that reads the constraints again with propagated clocks before it repairs (SKIP_CTS_REPAIR_TIMING), and every tool runs on one thread, the DRC deck from a copy set to one thread.
 
-The flow's own ``make lvs`` fails as installed. In its place Magic extracts the final GDS and netgen compares it with the routed netlist, written with its supplies from the final database, on the kit's cell netlists. The flow's DRC deck checks the back-end layers only (FEOL = false), so the count it gives leaves out front-end rules such as the npc.2 spacing that conb_1 can break. The routed netlist holds no conb_1. No front-end DRC of the routed GDS was run.
+The flow's own ``make lvs`` fails as installed. In its place Magic extracts the final GDS and netgen compares it with the routed netlist, written with its supplies from the final database, on the kit's cell netlists. The flow's DRC deck checks the back-end layers only (FEOL = false), so the count it gives leaves out front-end rules such as the npc.2 spacing that conb_1 can break. The routed netlist holds no conb_1. Magic's full DRC of the routed GDS, run by hand on commit b6a8b3d's flow output, reports 54 errors, every one licon.8a (poly overlap of poly contact). None of the 29 cell types gives one when read alone from the kit's GDS, and they were not traced further, so the item stays open in signoff/pending.
 
-The following table gives the flow bench's figures, which signoff/minstep.toml judges, from the CI run of commit a9a12d0 (section 4.5). The CI run of commit f82a533 and a run of the bench alone on the same RTL gave the same figures and the same routed netlist.
+The following table gives the flow bench's figures, which signoff/minstep.toml judges, from the CI run of commit b6a8b3d (section 4.5). The CI runs of commits f82a533 and a9a12d0 and a run of the bench alone on the same RTL gave the same figures and the same routed netlist.
 
 ======================  =========  =================
 Figure                  Value      Row
@@ -471,7 +487,7 @@ The set-up slack reads 0 at both corners because the paths from word_q and seria
 5.3 Port timing
 ---------------
 
-The constraints (flow/control.sdc) put clk at 20 ns and time le as a clock of 40 ns that rises 10 ns after clk's rising edge and falls 10 ns after the next, which states the serial protocol: le rises half a period after the last edge of a word and falls half a period after an edge that is not counted. si is launched on clk's falling edge, the parallel pins settle no later than le rises, and ps changes half a period after le falls. a0 to a2 are strapped and untimed, rst_n is held at 1 by case analysis, and the outputs carry 5 fF and no output delay. The datasheet's least times are the window that the constraints give each path less its routed slack, worse corner first. The slack was read to three decimals with OpenSTA from the routed database of a run of the flow bench alone on commit f82a533's RTL, whose corner report (6_corners.rpt, two decimals) is the same file to the byte as the one in the CI runs of commits f82a533 and a9a12d0. The following table gives the arithmetic.
+The constraints (flow/control.sdc) put clk at 20 ns and time le as a clock of 40 ns that rises 10 ns after clk's rising edge and falls 10 ns after the next, which states the serial protocol: le rises half a period after the last edge of a word and falls half a period after an edge that is not counted. si is launched on clk's falling edge, the parallel pins settle no later than le rises, and ps changes half a period after le falls. a0 to a2 are strapped and untimed, rst_n is held at 1 by case analysis, and the outputs carry 5 fF and no output delay. The datasheet's least times are the window that the constraints give each path less its routed slack, worse corner first. The slack was read to three decimals with OpenSTA from the routed database of a run of the flow bench alone on commit f82a533's RTL, whose corner report (6_corners.rpt, two decimals) is the same file to the byte as the one in the CI runs of commits f82a533, a9a12d0 and b6a8b3d. The following table gives the arithmetic.
 
 ================================================  ======  ====================  ============================  =========
 Parameter                                         Window  Slack slow / fast     Least, slow / fast            Datasheet
@@ -493,27 +509,20 @@ The recovery of the count's clear after le rises is pessimistic. The rise of le 
 5.4 The function bench with the port
 ------------------------------------
 
-The function bench (scripts/function_bench.py and benches/function.inc) drives minstep_top, with the port's RTL in Icarus under d_cosim, and reads each window's state from the port's outputs. A reset gives the power-up state, RX 31, which the script checks while the RF is off. A serial word for address 5 then sets RX 0, the reference, shifted on 16 edges of a 500 MHz bench clock. The RTL runs without delays, so the clock rate checks the function only, and the port's timing is the flow's. RF starts at the word's le edge, ps falls with le at 0 and loads nothing, pulses on le latch RX 1, 2, 4, 8, 16 and 31, and le held at 1 gives direct control of TX 0 and TX 31. The reference lasts 40 ns and is read over its last cycles (section 1.27), every other state lasts 20 ns and is read 15 ns after its change as before, and the run grows from 180 to 238 ns. The port's output delay in d_cosim is 1 ns, and the bridges switch at half the supply and give a 100 ps edge into 1 kohm.
+The function bench (scripts/function_bench.py and benches/function.inc) drives minstep_top, with the port's RTL in Icarus under d_cosim, and reads each window's state from the port's outputs. A reset gives the power-up state, RX 31, which the script checks while the RF is off. A serial word for address 5 then sets RX 0, the reference, shifted on 16 edges of a 2 GHz bench clock. The RTL runs without delays, so the clock rate checks the function only, and the port's timing is the flow's. RF starts at the word's le edge, ps falls with le at 0 and loads nothing, pulses on le latch RX 1, 2, 4, 8, 16 and 31, and le held at 1 gives direct control of TX 0 and TX 31. The reference lasts 40 ns and is read over its last cycles (section 1.27), every other state lasts 20 ns and is read 15 ns after its change as before, and the run grows from 180 to 212.5 ns. A first cut shifted the word at 500 MHz in a run of 238 ns (commit a9a12d0), and the faster bench clock moved no state by more than 0.0024 dB against it.
 
-The following table compares the bench with the port against the former bench, which drove the drivers' pins from sources (figures of the CI run of commit a243b81), at each corner. The port's figures are from runs of the bench alone on commit a9a12d0.
+The port's output delay in d_cosim is 1 ns, and each output reaches the drivers with a 100 ps edge through 1 kohm, the drive that the state pins had in the former bench. OpenSTA on the routed port, with an output delay added for the measure alone, gives 2.65 to 3.89 ns from le's rising edge to the outputs at the slow corner and 0.93 to 1.31 ns at the fast one, with edges of 0.11 and 0.04 ns from the clkdlybuf4s15_1 that drives each output into 5 fF. The windows are found from the outputs, so the figures do not rest on the delay.
+
+The following table compares the bench with the port against the former bench, which drove the drivers' pins from sources (figures of the CI run of commit a243b81), at each corner. The port's figures are from runs of the bench alone on commit b6a8b3d's decks.
 
 =========  ==========================  ==========================  ==============================
 Corner     RMS step error, port (dB)   RMS step error, pins (dB)   Largest change of a state (dB)
 =========  ==========================  ==========================  ==============================
-tt         0.0587                      0.0593                      0.0030
-ss_hot     0.0823                      0.0811                      0.0075
-ss_cold    0.0906                      0.0907                      0.0029
-ff_hot     0.0550                      0.0562                      0.0059
-ff_cold    0.1017                      0.1016                      0.0006
+tt         0.0591                      0.0593                      0.0017
+ss_hot     0.0819                      0.0811                      0.0055
+ss_cold    0.0904                      0.0907                      0.0015
+ff_hot     0.0553                      0.0562                      0.0044
+ff_cold    0.1014                      0.1016                      0.0010
 =========  ==========================  ==========================  ==============================
 
-The last column is the largest change of any state's attenuation or of the insertion loss. The following table gives the CPU in seconds (user and system) of the function bench at each corner, the port's from the same runs, five at once on six cores that CI was not using, and the former bench's from section 4.3.
-
-==============  ======  ======  =======  ======  =======  =====
-Bench           tt      ss_hot  ss_cold  ff_hot  ff_cold  Total
-==============  ======  ======  =======  ======  =======  =====
-function, port  142     145     140      146     143      716
-function, pins  102     105     105      92      102      506
-==============  ======  ======  =======  ======  =======  =====
-
-The longer run costs about 30 % and the event-driven bridges about 10 %. With trtol at ngspice's XSPICE value of 1 the first cut took 185 s at ff_cold against 132 s (section 1.24). The control bench takes 3.8 s of CPU and the flow bench 231 s, measured alone on a machine that other runs shared (an identical run took 170 s). Of the flow, detailed routing takes about 60 s, Magic's extraction for LVS 53 s and global routing 47 s. The address fault reruns the control bench, a few seconds, and the gate-swap fault one function run at tt, so the port adds about 8 CPU minutes to CI, within its budget of 15.
+The last column is the largest change of any state's attenuation or of the insertion loss. At tt the bench took 118 s of CPU (user and system) run alone on a quiet core, against 102 s for the former bench (section 4.3), and the run of 238 ns had taken 133 to 146 s at each corner on a shared machine. With trtol at ngspice's XSPICE value of 1 the first cut took 185 s at ff_cold against 132 s (section 1.24). The control bench takes 3.8 s of CPU. The flow bench took 166 s alone on a quiet core, with its LVS extraction already without parasitics, of which detailed routing takes about 60 s and global routing 47 s, 43 s of those in pin access. Magic's extraction for LVS took 40 s with parasitics and takes 1.5 s without, which LVS does not need. The address fault reruns the control bench, a few seconds, and the gate-swap fault one function run at tt.

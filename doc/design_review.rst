@@ -110,12 +110,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - A latch that is transparent in serial mode loads every chip on a shared bus, and so do words of the wrong length or with nonzero top bits.
      - serious
      - Only parallel mode has a transparent latch. In serial mode the state latch is held open on a word register that loads on the rising edge of le only when exactly 16 clock edges came since le fell, the address matches and bits 14 and 15 are 0. The count is held clear while le is 1, from two registers that follow le, so edges while le is 1 are never counted and le pulses with no clock load nothing. A change of ps loads nothing.
-     - Row control_failures (control bench, rtl/control_tb.sv): a case for each failing case named here, a word for another address with a second chip on the bus, words of 15 and 17 edges, nonzero top bits, edges while le is 1 before, after and from a reset, changes of ps with le at 1 and at 0, le pulses with no clock, and a reset in the middle of a word. The address_compare fault. In the CI run of commit a9a12d0 the bench gave 22 cases and no failure, and the address fault 93 failed checks (datasheet, section 10).
+     - Row control_failures (control bench, rtl/control_tb.sv): a case for each failing case named here, a word for another address with a second chip on the bus, words of 15 and 17 edges, nonzero top bits, edges while le is 1 before, after and from a reset, changes of ps with le at 1 and at 0, le pulses with no clock, and a reset in the middle of a word. The address_compare fault. In the CI run of commit b6a8b3d the bench gave 22 cases and no failure, and the address fault 93 failed checks (datasheet, section 10).
    * - DR-18
      - The whole circuit with its logic ran at tt alone, so the tight timing of the drivers at ss_hot and ff_cold is unseen with the logic in the loop.
      - serious
      - The function bench drives the level above (minstep_top), whose control port runs as its RTL in Icarus under d_cosim beside the transistors at every corner. A serial word with RF off sets the reference state, then pulses on le latch the RX windows and le held at 1 gives direct control of the TX windows.
-     - Rows function_typical and function (function bench, every corner), and the gate_swap fault. In the CI run of commit a9a12d0 the rows gave 0.0587 dB at tt and 0.1017 dB at worst (ff_cold) against 0.4 dB, and the fault 4.23 dB.
+     - Rows function_typical and function (function bench, every corner), and the gate_swap fault. In the CI run of commit b6a8b3d the rows gave 0.0591 dB at tt and 0.1014 dB at worst (ff_cold) against 0.4 dB, and the fault 4.23 dB.
    * - DR-19
      - Simulating the drawn SPDT in signoff/minstep.toml drops the specification's own case, and the drawn stacks spend return loss that no budget holds.
      - serious

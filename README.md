@@ -46,7 +46,7 @@ The RF ports must be AC coupled outside, because the shunt inductors hold the RF
 
 ## 2 Results
 
-The table below is from `signoff run signoff/minstep.toml` in the CI run of commit a9a12d0 (signoff 1.6c, 2026-12-21), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a diode on each isolated well sized from the drawing (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The T/R switch is schematic, as the specification states. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
+The table below is from `signoff run signoff/minstep.toml` in the CI run of commit b6a8b3d (signoff 1.6c, 2026-12-21), which ended in SIGNOFF PASS. Every figure is the worst over the five corners (tt; ss at 1.62 V, -40 and 95 C with passives high; ff at 1.98 V, -40 and 95 C with passives low), over 3.3 to 3.8 GHz. The attenuator core is simulated as drawn: Magic's capacitance extraction of atten_core, with a diode on each isolated well sized from the drawing (scripts/junctions.py) and each FET's fingers merged into one instance (scripts/fingers.py). The T/R switch is schematic, as the specification states. signoff labels these rows "met on the schematic", because it takes the project's extracted netlist (`netlist =`) as a schematic. doc/datasheet.rst gives the same figures with their conditions, and the model's curves.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Static supply power, tt 1.8 V 27 C | at most 2 uW | 0.086 uW | tt | extracted core |
 | Smallest step under mismatch, 20 samples | above 0 dB | 0.374 dB | tt | extracted core |
 | Whole circuit in transient through the control port, tt | at most 0.4 dB | 0.059 dB | tt | extracted core |
-| Whole circuit in transient through the control port, every corner | at most 0.4 dB | 0.102 dB | ff_cold | extracted core |
+| Whole circuit in transient through the control port, every corner | at most 0.4 dB | 0.101 dB | ff_cold | extracted core |
 | Model against transistors, 3.5 GHz | at most 0.2 dB | 0.0036 dB | ff_hot | model |
 | Gain rise during a change of state, nine changes (project row) | at most 0.5 dB | 0.162 dB | ff_hot | extracted core |
 | Gain rise on the carry from 16 to 15 (project row) | at most 0.5 dB | 0.0015 dB | ff_hot | extracted core |
@@ -78,7 +78,7 @@ The table below is from `signoff run signoff/minstep.toml` in the CI run of comm
 | Control port: hold slack (project row) | at least 0 ns | 0.21 ns | fast | routed |
 | Control port: DRC, routing and LVS violations (project rows) | at most 0 | 0 | | routed |
 
-The control port's rows run once, with no corner: the logic benches in Icarus, and the flow at its own Liberty corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). Its set-up slack reads 0 because the paths into its state latch borrow time, which OpenSTA reports as 0 while the latch's closing edge is met, and every flip-flop has at least 6.05 ns of set-up slack at the slow corner. The flow's DRC deck checks the back-end layers only, and Magic's extraction of the routed GDS stands in for the flow's own LVS, which fails as installed.
+The control port's rows run once, with no corner: the logic benches in Icarus, and the flow at its own Liberty corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). Its set-up slack reads 0 because the paths into its state latch borrow time, which OpenSTA reports as 0 while the latch's closing edge is met, and every flip-flop has at least 6.05 ns of set-up slack at the slow corner. The flow's DRC deck checks the back-end layers only. Magic's full DRC of the routed GDS, run by hand, reports 54 licon.8a errors that no cell shows alone, which stay open in signoff/pending. Magic's extraction of the routed GDS stands in for the flow's own LVS, which fails as installed.
 
 The noise row is unmet and listed in signoff/pending. The path is passive, so its noise figure is its available loss (3.54 dB at tt in state 0), but the kit's FET model makes less channel noise than a resistor of its on-resistance, and .noise reads up to 0.54 dB low (doc/design_notes.rst, section 1.20). signoff/pending also holds two limits of the sign-off tool, the well junctions that its extraction lacks (below) and the share of the cores that the settling benches take, since signoff does not tell a command bench how many corners run beside it.
 
@@ -88,7 +88,7 @@ The same runs planted five faults in copies of the project, and each was caught:
 
 At tt the reference-state loss is 3.61 dB, the RMS amplitude error 0.101 dB and the RMS phase error 1.11 deg. Each change of state settles within 13.4 ns, and the gain never rises more than 0.16 dB above both of its end states (it rose 2.3 dB on the change from 16 to 15 before the drivers became glitch-safe). While a bit waits for its bypass delay the gain dips toward the union of the two states, on the carries between 15 and 16 by up to 7.9 dB under the lower end gain for up to 9.1 ns (datasheet, section 6.1). The T/R switch's driver is break-before-make, and the series arms never conduct together. `make crossings` ran in full on the circuits as they stand (commit 208e25b), and every row held at every crossing of process, supply, temperature and passives (doc/design_notes.rst, section 2).
 
-CI runs on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). On commit a9a12d0, with the control port in, it passed in 3155 s of wall time and spent 97.4 CPU minutes (5724.0 s user and 122.6 s system), and on commit f82a533, the port's first cut, in 3109 s and 96.2 CPU minutes. Before the port, commit c1473b7 took 2593 s and 80.4 CPU minutes, and commit a243b81 2857 s and 88.0, on the same machine, whose CPU speed varies by about 10 % from one hour to the next. The budget is 90 CPU minutes for Minstep and 15 for the port, and a run on two cores must end within 120 minutes to land. doc/design_notes.rst, sections 4 and 5.4, gives the CPU of every bench at every corner.
+CI runs on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). On commit b6a8b3d, with the control port in, it passed in 2761 s of wall time and spent 85.8 CPU minutes (5034.3 s user and 114.5 s system), within the 90 that let it land on a machine of two cores. The same benches less two small cuts (a shorter function run and an LVS extraction without parasitics, about 3 CPU minutes together) had spent 96.2 and 97.4 CPU minutes on commits f82a533 and a9a12d0, so most of the difference is this machine's own variation, about 10 % from one hour to the next, and the margin under 90 is not assured. Before the port, commit c1473b7 took 80.4 CPU minutes and commit a243b81 88.0. doc/design_notes.rst, sections 4 and 5.4, gives the CPU of every bench and the cuts tried.
 
 ## 3 Layout
 
