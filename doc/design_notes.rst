@@ -421,7 +421,7 @@ signoff/minstep_drawn.toml, rows            118
 signoff/spdt.toml, DRC, LVS, PEX and row    46
 ==========================================  ========
 
-The two cuts kept come to about 3 CPU minutes by the benches measured alone, so most of the 11.6 minutes between the runs of commits a9a12d0 and b6a8b3d is the machine's own variation, the same 10 % seen between the two runs before the port. The margin under 90 minutes is therefore not assured, and a slow hour can pass it. The phase shifter's 45 minutes more would bring CI to about 130 CPU minutes. The largest benches are settling (921 s), p1db (677 s), function (about 600 s), tr (515 s) and mismatch (481 s), and the flow bench takes 166 s (section 5.4).
+The two cuts kept come to about 3 CPU minutes by the benches measured alone, so most of the 11.6 minutes between the runs of commits a9a12d0 and b6a8b3d is the machine's own variation, the same 10 % seen between the two runs before the port. The margin under 90 minutes is therefore not assured, and a slow hour can pass it. The same CI unpinned on all eight cores (commit 6e05e35, documents and open items only after b6a8b3d) passed in 1539 s and spent 127.7 CPU minutes (7499.8 s user and 163.0 s system), because eight busy cores slow each other. The phase shifter's 45 minutes more would bring CI to about 130 CPU minutes. The largest benches are settling (921 s), p1db (677 s), function (about 600 s), tr (515 s) and mismatch (481 s), and the flow bench takes 166 s (section 5.4).
 
 4.6 Further cuts tried
 ----------------------

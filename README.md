@@ -88,7 +88,7 @@ The same runs planted five faults in copies of the project, and each was caught:
 
 At tt the reference-state loss is 3.61 dB, the RMS amplitude error 0.101 dB and the RMS phase error 1.11 deg. Each change of state settles within 13.4 ns, and the gain never rises more than 0.16 dB above both of its end states (it rose 2.3 dB on the change from 16 to 15 before the drivers became glitch-safe). While a bit waits for its bypass delay the gain dips toward the union of the two states, on the carries between 15 and 16 by up to 7.9 dB under the lower end gain for up to 9.1 ns (datasheet, section 6.1). The T/R switch's driver is break-before-make, and the series arms never conduct together. `make crossings` ran in full on the circuits as they stand (commit 208e25b), and every row held at every crossing of process, supply, temperature and passives (doc/design_notes.rst, section 2).
 
-CI runs on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). On commit b6a8b3d, with the control port in, it passed in 2761 s of wall time and spent 85.8 CPU minutes (5034.3 s user and 114.5 s system), within the 90 that let it land on a machine of two cores. The same benches less two small cuts (a shorter function run and an LVS extraction without parasitics, about 3 CPU minutes together) had spent 96.2 and 97.4 CPU minutes on commits f82a533 and a9a12d0, so most of the difference is this machine's own variation, about 10 % from one hour to the next, and the margin under 90 is not assured. Before the port, commit c1473b7 took 80.4 CPU minutes and commit a243b81 88.0. doc/design_notes.rst, sections 4 and 5.4, gives the CPU of every bench and the cuts tried.
+CI runs on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run` under `time`). On commit b6a8b3d, with the control port in, it passed in 2761 s of wall time and spent 85.8 CPU minutes (5034.3 s user and 114.5 s system), within the 90 that let it land on a machine of two cores. The same benches less two small cuts (a shorter function run and an LVS extraction without parasitics, about 3 CPU minutes together) had spent 96.2 and 97.4 CPU minutes on commits f82a533 and a9a12d0, so most of the difference is this machine's own variation, about 10 % from one hour to the next, and the margin under 90 is not assured. Before the port, commit c1473b7 took 80.4 CPU minutes and commit a243b81 88.0. Unpinned on all eight cores of this machine, CI on commit 6e05e35, which changes only documents and the list of open items from b6a8b3d, passed in 1539 s and spent 127.7 CPU minutes (7499.8 s user and 163.0 s system), since eight busy cores slow each other; the two-core figure is the one that decides whether a run lands. doc/design_notes.rst, sections 4 and 5.4, gives the CPU of every bench and the cuts tried.
 
 ## 3 Layout
 
